@@ -1,0 +1,23 @@
+wimshunt cmrr: 100 mV peak 20 kHz common-mode tone, then the gain step
+.include ../spice/wimshunt.spice
+.include wimshunt_fixture.spice
+
+* AMPLIFIER, DIV = 2 FOR N = 20
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
+vcommon shn 0 dc {vcm} sin({vcm} 0.1 20k)
+iload 0 shp pwl(0 0 70u 0 71u 4)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
+tran 2n 100u
+let ph1 = v(xdut.xloop.fbph1)
+set wr_singlescale
+set wr_vecnames
+wrdata cmrr.data v(outp) v(outn) v(shp) v(shn) ph1
+.endc
+.end

@@ -1,0 +1,21 @@
+wimshunt noise: input-referred density at 50 kHz, choppers held in phase 1 by reset
+.include ../spice/wimshunt.spice
+.include wimshunt_fixture.spice
+
+* AMPLIFIER, DIV = 2 FOR N = 20
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.param vcm=0.1
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vreset rst_n 0 0
+vcommon shn 0 {vcm}
+iload 0 shp 0
+
+.control
+set num_threads=1
+noise v(outp,outn) vsense lin 1 50k 50k 1
+setplot noise1
+print all > noise.data
+.endc
+.end

@@ -1,0 +1,44 @@
+.include wimshunt_chopper.spice
+.include wimshunt_core.spice
+.include wimshunt_ota.spice
+.include wimshunt_cmfb.spice
+.include wimshunt_bias.spice
+.include wimshunt_phasegen.spice
+.include ../build/clkdiv/wimshunt_clkdiv.spice
+
+.subckt wimshunt avdd dvdd vss inp inn outp outn ibias clk rst_n div0 div1 div2 div3
+xloop avdd dvdd vss inp inn outp outn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt_loop
+.ends wimshunt
+
+* The loop is its own level so that the stability bench can open it at the OTA outputs
+* (otap, otan), which the top level joins to outp and outn.
+.subckt wimshunt_loop avdd dvdd vss inp inn otap otan outp outn ibias clk rst_n div0 div1 div2 div3
+
+* CHOPPING CLOCK
+xclkdiv clk rst_n div0 div1 div2 div3 chop dvdd vss wimshunt_clkdiv
+xphasegen chop dvdd inph1 inph1b inph2 inph2b fbph1 fbph1b fbph2 fbph2b vgph1 vgph1b vgph2 vgph2b
++ c1ph1 c1ph1b c1ph2 c1ph2b c2ph1 c2ph1b c2ph2 c2ph2b avdd vss wimshunt_phasegen
+
+* SIGNAL PATH
+xcore inp inn j1 j2 outp outn inph1 inph1b inph2 inph2b fbph1 fbph1b fbph2 fbph2b avdd vss wimshunt_core
+xota j1 j2 otap otan cmc vbn vbp vcn vcp vgph1 vgph1b vgph2 vgph2b
++ c1ph1 c1ph1b c1ph2 c1ph2b c2ph1 c2ph1b c2ph2 c2ph2b avdd vss wimshunt_ota
+xcmfb outp outn cmc vbn avdd vss wimshunt_cmfb
+xbias ibias vbn vbp vcn vcp avdd vss wimshunt_bias
+
+* WIRE LOADS
+* Phase lines to the core cross the resistor array, about 150 um of metal 2.
+xwinph1 inph1 vss cparasitic c=25f
+xwinph1b inph1b vss cparasitic c=25f
+xwinph2 inph2 vss cparasitic c=25f
+xwinph2b inph2b vss cparasitic c=25f
+xwfbph1 fbph1 vss cparasitic c=25f
+xwfbph1b fbph1b vss cparasitic c=25f
+xwfbph2 fbph2 vss cparasitic c=25f
+xwfbph2b fbph2b vss cparasitic c=25f
+xwj1 j1 vss cparasitic c=10f
+xwj2 j2 vss cparasitic c=10f
+xwoutp outp vss cparasitic c=40f
+xwoutn outn vss cparasitic c=40f
+
+.ends wimshunt_loop

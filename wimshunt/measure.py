@@ -1,0 +1,368 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+class MeasureError(Exception):
+    pass
+
+
+# TIMELINES
+# The decks in benches/ step their input at these times. Windows are whole chopping
+# periods ending at the step and at the end of the run, and the rejection window is also
+# a whole number of tone periods (one period of 20 kHz is five chopping periods at N = 20).
+CLOCK_PERIOD = 500e-9
+CHOP_PERIOD = 20 * CLOCK_PERIOD
+TONE_HZ = 20e3
+TONE_PEAK = 0.1
+STEP_VOLTS = 0.04
+RAIL_MARGIN = 0.3
+
+STEP_TIMES = {"dc": (50e-6, 100e-6, 30e-6), "function": (50e-6, 100e-6, 30e-6), "cmrr": (70e-6, 100e-6, 10e-6), "psrr": (70e-6, 100e-6, 10e-6)}
+TONE_WINDOW = (20e-6, 70e-6)
+CURRENT_WINDOW = (20e-6, 70e-6)
+STARTUP_RELEASE = 20e-6
+
+
+def chop_period(code):
+    """Chopping period for a DIV code: N = 16 + 2 DIV, codes 9 to 15 give 32."""
+    if code != int(code) or not 0 <= code <= 15:
+        raise MeasureError(f"DIV code {code} is not an integer from 0 to 15")
+    return min(16 + 2 * int(code), 32) * CLOCK_PERIOD
+
+
+def step_windows(bench, period=CHOP_PERIOD):
+    step, stop, span = STEP_TIMES[bench]
+    length = max(1, int(span / period + 1e-9)) * period
+    return (step - length, step), (stop - length, stop)
+
+
+# Printed where a check fails, so that a dead or latched circuit never passes a row.
+FAILING = {"offset_uv": 1000.0, "cmrr_db": 0.0, "psrr_db": 0.0, "gain_vv": 0.0, "settle_us": 1000.0}
+
+
+# READING
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing simulation output {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable line") from None
+    if not header or not rows:
+        raise MeasureError(f"{path}: no data")
+    widths = {len(row) for row in rows}
+    if widths != {len(header)}:
+        raise MeasureError(f"{path}: rows of {sorted(widths)} columns under a header of {len(header)}")
+    table = np.array(rows)
+    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    result = {"time": table[:, 0]}
+    for name in names:
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+        result[name] = columns[name.lower()]
+    if np.any(np.diff(result["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return result
+
+
+# SIGNAL MEASURES
+def _window(t, y, t0, t1):
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasureError(f"window {t0:g} to {t1:g} s outside the run, {t[0]:g} to {t[-1]:g} s")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    yw = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return tw, yw
+
+
+def mean_over(t, y, t0, t1):
+    """Time average over [t0, t1], trapezoidal on the simulator's own time points."""
+    tw, yw = _window(t, y, t0, t1)
+    return np.trapezoid(yw, tw) / (t1 - t0)
+
+
+def line_amplitude(t, y, freq, t0, t1):
+    """Peak amplitude of the component at freq over [t0, t1], as a spectrum analyser's line."""
+    tw, yw = _window(t, y, t0, t1)
+    phasor = np.exp(-2j * math.pi * freq * tw)
+    return abs(2.0 * np.trapezoid(yw * phasor, tw) / (t1 - t0))
+
+
+def rising_edges(t, y, level, t0=None, t1=None):
+    """Times at which y crosses level upwards, interpolated between time points."""
+    below = y[:-1] < level
+    above = y[1:] >= level
+    index = np.nonzero(below & above)[0]
+    times = t[index] + (level - y[index]) * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
+    if t0 is not None:
+        times = times[times >= t0]
+    if t1 is not None:
+        times = times[times <= t1]
+    return times
+
+
+def rails_kept(t, outputs, vdd, t0, t1, margin=RAIL_MARGIN):
+    inside = (t >= t0) & (t <= t1)
+    return all(np.min(y[inside]) >= margin and np.max(y[inside]) <= vdd - margin for y in outputs)
+
+
+def period_means(t, y, t_start, t_end, period=CHOP_PERIOD, step=None):
+    """Running mean over one period, evaluated every step from t_start + period to t_end."""
+    step = step or period / 20
+    ends = np.arange(t_start + period, t_end + step / 2, step)
+    ends = ends[ends <= t[-1]]
+    means = np.array([mean_over(t, y, end - period, end) for end in ends])
+    return ends, means
+
+
+def settled_from(ends, good):
+    """First end time from which every later sample is good, or None."""
+    if len(good) == 0 or not good[-1]:
+        return None
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    return ends[first]
+
+
+# BENCH FIGURES
+def _differential(data):
+    return data["v(outp)"] - data["v(outn)"]
+
+
+def _shunt(data):
+    return data["v(shp)"] - data["v(shn)"]
+
+
+def step_gain(data, bench, period=CHOP_PERIOD):
+    (a0, a1), (b0, b1) = step_windows(bench, period)
+    t = data["time"]
+    out = _differential(data)
+    vin = _shunt(data)
+    d_out = mean_over(t, out, b0, b1) - mean_over(t, out, a0, a1)
+    d_in = mean_over(t, vin, b0, b1) - mean_over(t, vin, a0, a1)
+    if abs(d_in) < 1e-3:
+        raise MeasureError(f"input step of {d_in:g} V is too small to measure a gain")
+    return d_out / d_in
+
+
+def loop_checks(data, bench, vdd, gain, period=CHOP_PERIOD):
+    """The checks that every rejection and offset run must pass before its figure counts."""
+    t = data["time"]
+    start = step_windows(bench, period)[0][0] if bench not in ("cmrr", "psrr") else TONE_WINDOW[0]
+    end = t[-1]
+    edges = rising_edges(t, data["ph1"], vdd / 2, start, end)
+    # a window of k whole periods holds k rising edges, or k - 1 where two fall on its ends
+    expected = int((end - start) / period) - 1
+    failures = []
+    if not 0.9 * 20 <= gain <= 1.1 * 20:
+        failures.append(f"gain {gain:.4g}")
+    if not rails_kept(t, (data["v(outp)"], data["v(outn)"]), vdd, start, end):
+        failures.append("an output within 0.3 V of a rail")
+    if len(edges) < expected:
+        failures.append(f"{len(edges)} ph1 edges where {expected} were due")
+    return failures, len(edges)
+
+
+def figures_dc(data, vdd, period=CHOP_PERIOD):
+    gain = step_gain(data, "dc", period)
+    failures, edges = loop_checks(data, "dc", vdd, gain, period)
+    (a0, a1), _ = step_windows("dc", period)
+    t = data["time"]
+    out_zero = mean_over(t, _differential(data), a0, a1)
+    in_zero = mean_over(t, _shunt(data), a0, a1)
+    offset = out_zero / gain - in_zero
+    figures = {"gain_vv": gain, "offset_uv": offset * 1e6, "ph1_edges": edges}
+    if failures:
+        figures["offset_uv"] = FAILING["offset_uv"]
+    return figures, failures
+
+
+def figures_rejection(data, vdd, bench):
+    gain = step_gain(data, bench)
+    failures, edges = loop_checks(data, bench, vdd, gain)
+    t = data["time"]
+    line = line_amplitude(t, _differential(data), TONE_HZ, *TONE_WINDOW)
+    name = f"{bench}_db"
+    rejection = 20 * math.log10(abs(gain) * TONE_PEAK / max(line, 1e-15))
+    figures = {name: rejection, "gain_vv": gain, "line_uv": line * 1e6, "ph1_edges": edges}
+    if failures:
+        figures[name] = FAILING[name]
+    return figures, failures
+
+
+def figures_function(data, vdd):
+    t = data["time"]
+    gain = step_gain(data, "function")
+    failures, edges = loop_checks(data, "function", vdd, gain)
+    ph1 = rising_edges(t, data["ph1"], vdd / 2)
+    clock = rising_edges(t, data["v(clk)"], data["dvdd"] / 2)
+    if len(ph1) < 2:
+        raise MeasureError(f"only {len(ph1)} rising ph1 edges, no chopping period to count")
+    per_period = [np.count_nonzero((clock > a) & (clock <= b)) for a, b in zip(ph1[:-1], ph1[1:])]
+    figures = {"gain_vv": gain, "ph1_edges": len(ph1), "chop_ratio": min(per_period), "chop_ratio_max": max(per_period)}
+    if failures:
+        figures["gain_vv"] = FAILING["gain_vv"]
+    return figures, failures
+
+
+def figures_current(data, vdd):
+    t = data["time"]
+    total = -(data["i(vavdd)"] + data["i(vdvdd)"] + data["i(vibias)"])
+    figures = {
+        "supply_ua": mean_over(t, total, *CURRENT_WINDOW) * 1e6,
+        "avdd_ua": -mean_over(t, data["i(vavdd)"], *CURRENT_WINDOW) * 1e6,
+        "dvdd_ua": -mean_over(t, data["i(vdvdd)"], *CURRENT_WINDOW) * 1e6,
+    }
+    return figures, []
+
+
+def startup_time(data, vdd, target=20 * STEP_VOLTS):
+    """First time from which the period mean stays within 1 % of target, the output common
+    mode within 50 mV of AVDD/2 and ph1 toggles; None if the run never gets there."""
+    t = data["time"]
+    ends, diff = period_means(t, _differential(data), STARTUP_RELEASE, t[-1])
+    _, common = period_means(t, (data["v(outp)"] + data["v(outn)"]) / 2, STARTUP_RELEASE, t[-1])
+    edges = rising_edges(t, data["ph1"], vdd / 2)
+    toggling = np.array([np.count_nonzero((edges > end - CHOP_PERIOD * 1.5) & (edges <= end)) >= 1 for end in ends])
+    good = (np.abs(diff - target) <= 0.01 * target) & (np.abs(common - vdd / 2) <= 0.05) & toggling
+    return settled_from(ends, good)
+
+
+def figures_startup(runs, vdd):
+    times = []
+    failures = []
+    for label, data in runs:
+        settled = startup_time(data, vdd)
+        if settled is None:
+            failures.append(f"{label} never settled")
+        else:
+            times.append(settled)
+    figures = {"settle_us": FAILING["settle_us"] if failures else max(times) * 1e6}
+    return figures, failures
+
+
+# STABILITY
+def loop_margins(freq, loop):
+    """Phase margin at the worst unity crossing, crossover, DC loop gain and the largest
+    loop gain above 1.5 times the first crossover, from complex loop gain samples."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    falling = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if magnitude[0] < 1.0 or len(falling) == 0:
+        raise MeasureError("the loop gain never falls through 1")
+    margins = []
+    crossings = []
+    for index in falling:
+        m0, m1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = m0 / (m0 - m1)
+        log_freq = np.log(freq[index]) + share * (np.log(freq[index + 1]) - np.log(freq[index]))
+        crossings.append(math.exp(log_freq))
+        margin = 180.0 + phase[index] + share * (phase[index + 1] - phase[index])
+        # a loop that starts inverted lands above 180 degrees, and reads as a negative margin
+        margins.append((margin + 180.0) % 360.0 - 180.0)
+    above = freq > 1.5 * crossings[0]
+    peak = float(np.max(magnitude[above])) if np.any(above) else 0.0
+    return {"margin": min(margins), "crossover": crossings[0], "dc_db": 20 * math.log10(magnitude[0]), "peak": peak}
+
+
+def figures_stability(data):
+    freq = data["frequency"]
+    figures = {}
+    for mode in ("dm", "cm"):
+        result = loop_margins(freq, data[f"{mode}_real"] + 1j * data[f"{mode}_imag"])
+        figures[f"pm_{mode}_deg"] = result["margin"]
+        figures[f"crossover_{mode}_khz"] = result["crossover"] / 1e3
+        figures[f"loop_gain_{mode}_db"] = result["dc_db"]
+        figures[f"peak_above_{mode}"] = result["peak"]
+    return figures, []
+
+
+# NOISE
+def figures_noise(values):
+    """values: name to density at 50 kHz from the noise plot (V/rtHz)."""
+    if "inoise_spectrum" not in values or "onoise_spectrum" not in values:
+        raise MeasureError("noise output lacks inoise_spectrum or onoise_spectrum")
+    gain = values["onoise_spectrum"] / values["inoise_spectrum"]
+    rin = [value for name, value in values.items() if ".xcore.xri" in name and name.endswith(".nr1")]
+    if len(rin) != 4:
+        raise MeasureError(f"found {len(rin)} input resistor units in the noise output, not 4")
+    rin_input = math.sqrt(sum(value**2 for value in rin)) / gain
+    return {"noise_nv": values["inoise_spectrum"] * 1e9, "rin_nv": rin_input * 1e9}, []
+
+
+def read_noise(path):
+    values = {}
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing noise output {path}")
+    with open(path) as handle:
+        for line in handle:
+            if " = " not in line:
+                continue
+            name, _, value = line.rpartition(" = ")
+            try:
+                values[name.strip().lower()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable value in {line.strip()}") from None
+    return values
+
+
+# COMMAND
+TRANSIENT_COLUMNS = ["v(outp)", "v(outn)", "v(shp)", "v(shn)", "ph1"]
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        raise MeasureError("usage: python -m wimshunt.measure BENCH [FOLDER]")
+    bench = argv[0]
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
+    if math.isnan(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    path = os.path.join(folder, f"{bench}.data")
+    if bench == "dc":
+        period = chop_period(float(os.environ.get("SIGNOFF_DIVCODE") or 2))
+        figures, failures = figures_dc(read_wrdata(path, TRANSIENT_COLUMNS), vdd, period)
+    elif bench in ("cmrr", "psrr"):
+        figures, failures = figures_rejection(read_wrdata(path, TRANSIENT_COLUMNS), vdd, bench)
+    elif bench == "function":
+        data = read_wrdata(path, TRANSIENT_COLUMNS + ["v(clk)"])
+        data["dvdd"] = float(os.environ.get("SIGNOFF_DVDD") or "nan")
+        figures, failures = figures_function(data, vdd)
+    elif bench == "current":
+        figures, failures = figures_current(read_wrdata(path, ["i(vavdd)", "i(vdvdd)", "i(vibias)"]), vdd)
+    elif bench == "startup":
+        runs = [(label, read_wrdata(os.path.join(folder, f"startup_{label}.data"), TRANSIENT_COLUMNS)) for label in ("low", "high")]
+        figures, failures = figures_startup(runs, vdd)
+    elif bench == "stability":
+        data = read_wrdata(path, ["dm_real", "dm_imag", "cm_real", "cm_imag"])
+        data["frequency"] = data["time"]
+        figures, failures = figures_stability(data)
+    elif bench == "noise":
+        figures, failures = figures_noise(read_noise(os.path.join(folder, "noise.data")))
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+    for failure in failures:
+        print(f"check failed: {failure}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)
