@@ -26,10 +26,10 @@ UNIT_TARGET = 0.25            # percent
 # SWITCHES
 SWITCH_WIDTHS = np.round(0.3 * 1.2 ** np.arange(33), 2)
 PROBE = 1e-3
-INPUT_RANGE = (0.0, 1.6)
+INPUT_RANGE = (0.0, 1.55)          # 1.5 V common mode plus the 50 mV full scale
 OUTPUT_SWING = 0.55
 RIN_OHMS = 50e3
-RON_TRACK_LIMIT = 50.0
+RON_TRACK_LIMIT = 100.0            # the plan's 50 Ohm asks for a 71 um CH_IN, see the design notes
 RON_INPUT_LIMIT = 250.0
 RATIO = 20
 
@@ -213,7 +213,7 @@ def mismatch_deck(sizes, seed, copies):
     wn_in, wp_in, wn_fb, wp_fb = sizes
     vocm = CORNERS["tt"]["avdd"] / 2
     lines = ["* switch on-resistance mismatch", ".lib cornerMOShv.lib mos_tt_mismatch", ".temp 27",
-             f".option seed={seed}", "vdd avdd 0 3.3", f"vm m 0 {vocm}", "vl l 0 0", "vh h 0 1.6"]
+             f".option seed={seed}", "vdd avdd 0 3.3", f"vm m 0 {vocm}", "vl l 0 0", f"vh h 0 {INPUT_RANGE[1]}"]
     probes = []
     for k in range(copies):
         for name, node, wn, wp in (("l", "l", wn_in, wp_in), ("h", "h", wn_in, wp_in), ("f", "m", wn_fb, wp_fb)):
@@ -228,7 +228,7 @@ def mismatch_deck(sizes, seed, copies):
 
 
 def switch_mismatch(scratch, sizes, seed=21, copies=100):
-    """Relative sigma of Ron: CH_IN at 0 and 1.6 V, CH_FB at VOCM, tt."""
+    """Relative sigma of Ron: CH_IN at both ends of the input range, CH_FB at VOCM, tt."""
     data = run_ngspice(scratch, "switch_mismatch", mismatch_deck(sizes, seed, copies))
     sigmas = {}
     for name in ("l", "h", "f"):
@@ -272,11 +272,11 @@ if __name__ == "__main__":
         print(f"{corner:10s} {a:10.1f} {b:7.1f} {c:10.0f} {d:7.0f} {e:7.1f}")
 
     sigmas = switch_mismatch(scratch, sizes)
-    for label, name in (("CH_IN at 0 V", "l"), ("CH_IN at 1.6 V", "h"), ("CH_FB at VOCM", "f")):
+    for label, name in (("CH_IN at 0 V", "l"), ("CH_IN at 1.55 V", "h"), ("CH_FB at VOCM", "f")):
         print(f"Ron mismatch {label}: mean {sigmas[name][0]:.1f} Ohm, sigma {sigmas[name][1] * 100:.2f} %")
 
     # trade of CH_IN size against the tracking limit and the input range
     print("trade: input top V, tracking limit Ohm, CH_IN wn wp, CH_FB wn wp (um)")
-    for input_top in (1.5, 1.6):
+    for input_top in (1.5, 1.55, 1.6):
         for limit in (50, 75, 100, 150):
-            print(f"  {input_top:.1f} {limit:4d}", size_switches(conductance, input_top, limit))
+            print(f"  {input_top:.2f} {limit:4d}", size_switches(conductance, input_top, limit))

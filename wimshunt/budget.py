@@ -11,14 +11,14 @@ UNIT_PELGROM = 5.141e-2 * 1e-6   # sigma times sqrt(W L), m
 UNIT_CAPACITANCE = 49.26e-15     # to body, equal at every res corner
 
 # chopper on-resistance, from the same run (sizing/results/chopper_ron.csv), Ohm
-CH_IN_SIZE = (71.21e-6, 1.07e-6)   # wn, wp
-CH_FB_SIZE = (1.86e-6, 9.58e-6)
-RON_IN = {"tt": (19.4, 51.2), "slow_cold": (17.1, 99.4), "fast_hot": (23.3, 46.7)}     # min, max over 0 to 1.6 V
-RON_FB = {"tt": (853, 1247), "slow_cold": (988, 1302), "fast_hot": (757, 1332)}       # min, max over VOCM +/- 0.55 V
+CH_IN_SIZE = (28.62e-6, 0.3e-6)    # wn, wp
+CH_FB_SIZE = (0.9e-6, 4.62e-6)
+RON_IN = {"tt": (48.3, 113.9), "slow_cold": (42.4, 186.6), "fast_hot": (58.1, 109.5)}     # min, max over 0 to 1.55 V
+RON_FB = {"tt": (1742, 2685), "slow_cold": (2109, 2835), "fast_hot": (1550, 2832)}        # min, max over VOCM +/- 0.55 V
 
 # switch mismatch at tt, mos_tt_mismatch, seed 21, 100 copies, same run
-RON_IN_NOMINAL, RON_IN_SIGMA = 51.3, 1.21e-2      # CH_IN at 1.6 V, the worse end
-RON_FB_NOMINAL, RON_FB_SIGMA = 1008.4, 1.01e-2    # CH_FB at VOCM
+RON_IN_NOMINAL, RON_IN_SIGMA = 115.5, 1.17e-2     # CH_IN at 1.55 V, the worse end
+RON_FB_NOMINAL, RON_FB_SIGMA = 2115.7, 1.22e-2    # CH_FB at VOCM
 
 # rhigh sheet resistance and temperature coefficients of the kit, and the corners
 SHEET = {"tt": 1360.0, "slow_cold": 1700.0, "fast_hot": 1020.0}
