@@ -8,7 +8,7 @@ export PDK_ROOT
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv test signoff pending function tables
+.PHONY: all check venv clkdiv test signoff pending function ratios tables
 
 all: clkdiv
 
@@ -26,8 +26,8 @@ clkdiv: $(CLKDIV)
 $(CLKDIV): rtl/wimshunt_clkdiv.sv rtl/wimshunt_clkdiv.ys rtl/clkdiv_spice.py | $(PYTHON)
 	mkdir -p build/clkdiv
 	ln -sfn $(STDCELL) build/clkdiv/stdcell
-	TMPDIR=/tmp yosys -q -l build/clkdiv/yosys.log -s rtl/wimshunt_clkdiv.ys
-	$(PYTHON) rtl/clkdiv_spice.py build/clkdiv/wimshunt_clkdiv.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+	TMPDIR=/tmp yosys -q -l build/clkdiv/yosys.log rtl/wimshunt_clkdiv.ys
+	$(PYTHON) rtl/clkdiv_spice.py build/clkdiv/wimshunt_clkdiv.json $@
 
 # CHECKS
 test: $(PYTHON)
@@ -47,6 +47,23 @@ check: clkdiv test
 function: clkdiv $(PYTHON)
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) -m wimshunt.plot build/signoff/wimshunt.sim.function/spec/function/tt/function.data doc/function_tt.png
+
+# GAIN AT N = 16 AND 32
+# The dc deck again with DIV = 0 and DIV = 8, at typical and vcm 0.75 V. The figures are
+# recorded in doc/design_notes.md with the date of the run.
+ratios: clkdiv $(PYTHON)
+	mkdir -p build/ratios
+	echo 'include = "signoff/wimshunt.toml"' > build/ratios/ratios.toml
+	for n in 16 32; do \
+	  case $$n in 16) code=0; ties="0 0 0 0";; 32) code=8; ties="0 0 0 dvdd";; esac; \
+	  sed -e 's#\.\./spice/#../../spice/#' \
+	      -e 's#^\.include wimshunt_fixture.spice#.include ../../benches/wimshunt_fixture.spice#' \
+	      -e "s#^\* AMPLIFIER, DIV = 2 FOR N = 20#* AMPLIFIER, DIV = $$code FOR N = $$n#" \
+	      -e "s#rst_n 0 dvdd 0 0 wimshunt#rst_n $$ties wimshunt#" benches/dc.spice > build/ratios/dc_n$$n.spice; \
+	  printf '\n[[bench]]\nname = "dc_n%s"\ndeck = "build/ratios/dc_n%s.spice"\npost = "sh -c '"'"'SIGNOFF_DIVCODE=%s $(PYTHON) -m wimshunt.measure dc'"'"'"\n' $$n $$n $$code >> build/ratios/ratios.toml; \
+	done
+	signoff sim build/ratios/ratios.toml dc_n16 --corner tt --at vcm=0.75
+	signoff sim build/ratios/ratios.toml dc_n32 --corner tt --at vcm=0.75
 
 # SIZING TABLES
 tables: $(PYTHON)

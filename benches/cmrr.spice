@@ -7,7 +7,7 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
+vreset rst_n 0 pwl(0 0 1.1u 0 1.101u {dvdd})
 vcommon shn 0 dc {vcm} sin({vcm} 0.1 20k)
 iload 0 shp pwl(0 0 70u 0 71u 4)
 

@@ -1,3 +1,5 @@
+.include wimshunt_chopper.spice
+
 .subckt wimshunt_ota j1 j2 outp outn cmc vbn vbp vcn vcp vgph1 vgph1b vgph2 vgph2b
 + c1ph1 c1ph1b c1ph2 c1ph2b c2ph1 c2ph1b c2ph2 c2ph2b avdd vss
 

@@ -1,0 +1,43 @@
+// Divides the converter clock by N = 16 + 2*DIV into the 50 % duty chopping clock.
+module wimshunt_clkdiv (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [3:0] div,
+    output logic       chop
+);
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  logic       running;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign running = reset_sync[1];
+
+  // UP AND DOWN COUNTER
+  // COUNT rises while CHOP is low and falls back to zero while it is high,
+  // so the second half of a period always repeats the first. DIV is read
+  // only while the count rises, and a change there sets the turning point
+  // of that period; no register holds it.
+  logic [4:0] count;
+  logic [4:0] top;     // half period in CLK periods, codes 9 to 15 as 8
+  logic       turn;
+
+  assign top  = div[3] ? 5'd16 : 5'd8 + {2'b00, div[2:0]};
+  assign turn = chop ? (count == 5'd0) : (count >= top);
+
+  always_ff @(posedge clk or negedge running)
+    if (!running)  count <= 5'd0;
+    else if (chop) count <= count - 5'd1;
+    else           count <= count + 5'd1;
+
+  // CHOP RETIMING
+  // Toggles on the falling edge inside the turning count, so every CHOP
+  // edge lies midway between two rising CLK edges.
+  always_ff @(negedge clk or negedge running)
+    if (!running)  chop <= 1'b0;
+    else if (turn) chop <= !chop;
+
+endmodule
