@@ -6,16 +6,16 @@ wimshunt current: AVDD, DVDD and IBIAS currents over five chopping periods
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1.1u 0 1.101u {dvdd})
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
 vcommon shn 0 {vcm}
 iload 0 shp 0
 
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vibias)
-tran 2n 70u
+tran 20n 65u
 set wr_singlescale
 set wr_vecnames
 wrdata current.data i(vavdd) i(vdvdd) i(vibias)

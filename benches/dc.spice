@@ -5,16 +5,16 @@ wimshunt dc: offset at zero input, then gain from a +40 mV step
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1.1u 0 1.101u {dvdd})
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
 vcommon shn 0 {vcm}
-iload 0 shp pwl(0 0 50u 0 51u 4)
+iload 0 shp pwl(0 0 35u 0 36u 4)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 2n 100u
+tran 20n 65u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

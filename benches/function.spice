@@ -6,20 +6,20 @@ wimshunt function: converter shunt current at two levels, chopping from the 2 MH
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1.1u 0 1.101u {dvdd})
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
 vcommon shn 0 {vcm}
 
 * CONVERTER CURRENT
 * 1 A then 4 A, with a 1 A peak-to-peak triangle whose valleys fall on the rising CLK edges
-iload 0 shp pwl(0 1 50u 1 51u 4)
+iload 0 shp pwl(0 1 35u 1 36u 4)
 iripple 0 shp pulse(-0.5 0.5 0 250n 250n 0 500n)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1) v(clk)
-tran 2n 100u
+tran 20n 65u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -6,6 +6,11 @@ wimshunt noise: input-referred density at 50 kHz, choppers held in phase 1 by re
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 
+* Starting guesses: the outputs at AVDD/2 and the level shifter in its reset state.
+* Without them the operating point search ends in NaN at some corners.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.xloop.xphasegen.shiftlow)={vdd} v(xdut.xloop.xphasegen.shifthigh)=0
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vreset rst_n 0 0
@@ -14,6 +19,7 @@ iload 0 shp 0
 
 .control
 set num_threads=1
+alter @vsense[acmag]=1
 noise v(outp,outn) vsense lin 1 50k 50k 1
 setplot noise1
 print all > noise.data

@@ -7,16 +7,17 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 .param vcm=0.1
 
-vavdd avdd 0 dc {vdd} sin({vdd} 0.1 20k)
-vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1.1u 0 1.101u {dvdd})
+vavdd avddbase 0 pwl(0 0 1u {vdd})
+vtone avdd avddbase sin(0 0.1 20k)
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
 vcommon shn 0 {vcm}
-iload 0 shp pwl(0 0 70u 0 71u 4)
+iload 0 shp pwl(0 0 65u 0 66u 4)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 2n 100u
+tran 20n 85u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

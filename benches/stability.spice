@@ -16,6 +16,11 @@ iinjectn 0 yn dc 0 ac 0
 vfeedp yp outp 0
 vfeedn yn outn 0
 
+* Starting guesses: the outputs at AVDD/2 and the level shifter in its reset state.
+* Without them the operating point search ends in NaN at some corners.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(otap)={vdd/2} v(otan)={vdd/2} v(yp)={vdd/2} v(yn)={vdd/2}
+.nodeset v(xdut.xphasegen.shiftlow)={vdd} v(xdut.xphasegen.shifthigh)=0
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vreset rst_n 0 0

@@ -21,8 +21,11 @@ def chopping(t, vdd=VDD):
     return np.where((t % measure.CHOP_PERIOD) < measure.CHOP_PERIOD / 2, vdd, 0.0)
 
 
-def amplifier_run(gain=20.0, offset=0.0, line=0.0, step_at=70.5e-6, swap=False, stop=100e-6):
-    """Outputs of an ideal amplifier with a 20 kHz line, chopping ripple and a gain step."""
+def amplifier_run(gain=20.0, offset=0.0, line=0.0, bench="cmrr", step_at=None, swap=False):
+    """Outputs of an ideal amplifier with a 20 kHz line, chopping ripple and a gain step just
+    after the bench's step time."""
+    step, stop, _ = measure.STEP_TIMES[bench]
+    step_at = step + 0.5e-6 if step_at is None else step_at
     t = time_axis(stop)
     vin = np.where(t >= step_at, measure.STEP_VOLTS, 0.0)
     ripple = 0.03 * np.sin(2 * math.pi * t / measure.CHOP_PERIOD) + 0.01 * np.sin(6 * math.pi * t / measure.CHOP_PERIOD)
@@ -116,19 +119,19 @@ def test_settled_from():
 
 # BENCH FIGURES
 def test_dc_gain_and_offset():
-    figures, failures = measure.figures_dc(amplifier_run(gain=20.1, offset=12e-6, step_at=50.5e-6), VDD)
+    figures, failures = measure.figures_dc(amplifier_run(gain=20.1, offset=12e-6, bench="dc"), VDD)
     assert failures == []
     assert figures["gain_vv"] == pytest.approx(20.1, rel=1e-4)
     assert figures["offset_uv"] == pytest.approx(12.0, abs=0.2)
 
 
 def test_dc_negative_offset():
-    figures, _ = measure.figures_dc(amplifier_run(offset=-7e-6, step_at=50.5e-6), VDD)
+    figures, _ = measure.figures_dc(amplifier_run(offset=-7e-6, bench="dc"), VDD)
     assert figures["offset_uv"] == pytest.approx(-7.0, abs=0.2)
 
 
 def test_swapped_outputs_fail():
-    figures, failures = measure.figures_dc(amplifier_run(swap=True, step_at=50.5e-6), VDD)
+    figures, failures = measure.figures_dc(amplifier_run(swap=True, bench="dc"), VDD)
     assert failures
     assert figures["offset_uv"] == measure.FAILING["offset_uv"]
 
@@ -164,7 +167,7 @@ def test_stopped_chopping_fails():
 
 
 def test_function_chop_ratio():
-    data = amplifier_run(step_at=50.5e-6)
+    data = amplifier_run(bench="dc")
     t = data["time"]
     data["v(clk)"] = np.where((t % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
     data["dvdd"] = 1.2

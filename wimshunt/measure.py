@@ -19,9 +19,10 @@ TONE_PEAK = 0.1
 STEP_VOLTS = 0.04
 RAIL_MARGIN = 0.3
 
-STEP_TIMES = {"dc": (50e-6, 100e-6, 30e-6), "function": (50e-6, 100e-6, 30e-6), "cmrr": (70e-6, 100e-6, 10e-6), "psrr": (70e-6, 100e-6, 10e-6)}
-TONE_WINDOW = (20e-6, 70e-6)
-CURRENT_WINDOW = (20e-6, 70e-6)
+# step time, end of run, length of each window
+STEP_TIMES = {"dc": (35e-6, 65e-6, 20e-6), "function": (35e-6, 65e-6, 20e-6), "cmrr": (65e-6, 85e-6, 10e-6), "psrr": (65e-6, 85e-6, 10e-6)}
+TONE_WINDOW = (15e-6, 65e-6)
+CURRENT_WINDOW = (15e-6, 65e-6)
 STARTUP_RELEASE = 20e-6
 
 
@@ -204,8 +205,10 @@ def figures_function(data, vdd):
     t = data["time"]
     gain = step_gain(data, "function")
     failures, edges = loop_checks(data, "function", vdd, gain)
-    ph1 = rising_edges(t, data["ph1"], vdd / 2)
-    clock = rising_edges(t, data["v(clk)"], data["dvdd"] / 2)
+    # edges from the first measurement window on, after power-up and reset
+    start = step_windows("function")[0][0]
+    ph1 = rising_edges(t, data["ph1"], vdd / 2, start)
+    clock = rising_edges(t, data["v(clk)"], data["dvdd"] / 2, start)
     if len(ph1) < 2:
         raise MeasureError(f"only {len(ph1)} rising ph1 edges, no chopping period to count")
     per_period = [np.count_nonzero((clock > a) & (clock <= b)) for a, b in zip(ph1[:-1], ph1[1:])]

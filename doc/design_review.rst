@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan followed later. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CH_FB moves the far end of each Rf line between the outputs at every swap. The charge that the line's capacitance draws through J acts as a conductance of 2 f_chop C_Rf / 3 across Rf and raises the gain by 2 to 5 %, in proportion to f_chop.
+     - serious
+     - Rf is ten 100 kOhm units in series, which keeps C_Rf near 0.5 pF, and a bridge capacitor of C_Rf/6 across each Rf, inside its swapped leg, returns the charge at the edge.
+     - gain and function rows at every corner; ``make ratios`` (dc bench at N = 16 and 32, figures in the design notes); ``tests/test_budget.py`` line capacitance cases
+   * - The same Rf line is a distributed RC in the feedback path and takes 20 to 35 degrees of phase margin at a 0.7 MHz crossover.
+     - serious
+     - The bridge cancels the line's first-order delay, the crossover is near 0.4 MHz, and every deck simulates Rf as its chain of units.
+     - stability_dm row at every corner; the stability bench prints the largest loop gain above crossover (peak_above_dm)
+   * - A model that carries only resistor and switch mismatch predicts about 128 dB, where the transistors give 92 to 110 dB, so the 3 dB agreement row cannot be met.
+     - serious
+     - The model also takes each chopper's injected charge against common mode and AVDD, the OTA's common-mode transfer and the line capacitances, from decks of the same sample.
+     - pending: ``model``
+   * - Rejection read from per-period averages folds the DEM residue at f_chop - 20 kHz back onto 20 kHz and keeps only about 10 dB of the DEM gain at N = 20.
+     - serious
+     - Rejection is the 20 kHz line over a window of whole chopping and tone periods, where the residue at k f_chop +/- 20 kHz is orthogonal. The datasheet states the host's decimation filter.
+     - cmrr and psrr benches; ``tests/test_measure.py`` line amplitude cases; pending: ``model`` for the sweep after the host's filter
+   * - A start-up bench at zero input passes a circuit stuck with both outputs at VSS.
+     - serious
+     - The bench applies +40 mV at vcm 0.1 V and 1.4 V and requires the period mean within 1 % of 0.8 V, the output common mode within 50 mV of AVDD/2 and ph1 toggling.
+     - startup row at every corner; ``tests/test_measure.py`` start-up cases; pending: ``startup_records`` for AVDD before DVDD and the 1 ms ramp
+   * - A start-up run that never settles prints its end time, which is below the 100 us limit, so a latched circuit passes (second review, case 1).
+     - serious
+     - A run that never meets every start-up condition prints a fixed failing figure of 1000 us.
+     - ``tests/test_measure.py::test_startup_never_settles_prints_failing_figure``; startup row
+   * - With CH_FB on the wrong phases the loop latches at the rails, the tone no longer reaches the output, and the rejection reads above 100 dB.
+     - moderate
+     - Every rejection and offset transient ends with a +40 mV step. The figure is referred to the gain of that run, the outputs must stay 0.3 V inside the rails and the ph1 edges are counted. A failed check prints a failing figure.
+     - the planted fault ``tests/faults/feedback_chopper_phase.patch``, which the cmrr row catches; ``tests/test_measure.py`` rail and edge cases
+   * - 1:20 scaling of CH_FB from CH_IN leaves about 125 Ohm of Ron difference, and with the dead time and random ratio the gain budget totals 1.07 to 1.12 %.
+     - moderate
+     - CH_IN and CH_FB are sized on their own for Ron tracking, the dead time is 1 to 5 ns and equal in both, and the unit sigma is at most 0.25 %.
+     - gain row at vcm 0, 0.75 and 1.5 V at every corner; ``tests/test_budget.py`` Ron tracking cases
+   * - The offset budget omits the charge injection of CH_IN, about 6 uV at 3 sigma.
+     - moderate
+     - A line for CH_IN is added to the offset budget, and the 5 ns dead-time bound keeps it near 4 uV.
+     - offset_mismatch row
+   * - A 200 us deck with 800 clock edges into the standard cells costs 250 to 500 s, which puts CI at 25 to 50 minutes.
+     - moderate
+     - Transients simulate at most 100 us, and the cost per simulated us was measured before the decks were sized.
+     - CI time in the README; design notes, simulation cost
+   * - The level shifter is checked with DVDD at 1.08 V only at slow_cold, where AVDD is 3.0 V. At AVDD 3.6 V with DVDD 1.08 V the shifter's PMOS is about 1.6 times stronger, and a shifter with small margin at slow_cold sticks there (second review, case 2).
+     - serious
+     - The phase generator is sized to switch within its dead-time and duty-cycle limits at AVDD 3.6 V, DVDD 1.08 V, slow process and -40 C.
+     - the project's row ``function_shifter_worst`` (function bench at slow_cold with AVDD 3.6 V)
+   * - The model's injected charge, skews and dead time cannot be measured in decks whose clock is stopped, and without them the model misses the transistors by about 8 dB (second review, case 3).
+     - serious
+     - Resistances and OTA parameters come from the stopped-clock decks. Charge, skew and dead time come from the same top cell and seed run through one chopping edge in each direction at each common mode and AVDD.
+     - pending: ``model``

@@ -1,0 +1,70 @@
+# wimshunt
+
+wimshunt is a chopped current-sense amplifier IP for a power-management chip on IHP SG13G2. It reads a ground-side shunt at 0 to 1.5 V common mode with a gain of 20 V/V into the 2 pF sampling load of the host's ADC, and aims at 90 dB of common-mode rejection at 20 kHz on resistors that match to a few tenths of a percent. It does so by dynamic element matching: choppers swap the input and feedback resistors of a fully differential resistive-feedback amplifier, together with the first stage of its OTA, so that resistor and switch mismatch move to the chopping frequency and average out of the band. The analog blocks run from AVDD (3.0 to 3.6 V) on sg13_hv devices and rhigh resistors. The chopping clock is divided from the host's 2 MHz converter clock by a small SystemVerilog divider in the kit's 1.2 V standard cells on DVDD.
+
+## Block diagram
+
+```
+ CLK, RST_N, DIV[3:0] (DVDD)
+        |
+   +---------+ CHOP  +----------+  ph1, ph1b, ph2, ph2b (AVDD), one driver for each chopper
+   | clkdiv  |------>| phasegen |----------------------------------------------+
+   +---------+       +----------+                                              |
+                                                                               v
+        +--------- core (DEM network) -------------+     +-------- ota --------------------+
+ INP ---| CH_IN --- Rin1 ---+--- Rf1 --- CH_FB     |--J1-| CH_VG - CH1 - stage 1 - CH2 -   |--+-- OUTP
+ INN ---|       --- Rin2 ---+--- Rf2 ---           |--J2-|                        stage 2  |--+-- OUTN
+        +-------------------------------^----------+     +--------------------------^------+  |
+                                        +-- OUTP, OUTN (feedback)                    |         |
+                                                                    cmfb (sense, AVDD/2) <----+
+ IBIAS --> bias (mirror tree) --> every block                                 2 pF sampling load per output
+```
+
+Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series, with a bridge capacitor of a sixth of the line's capacitance across it. All five choppers switch on the same two phases, with 2.5 to 3.5 ns of dead time.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.08 to 1.32 V | standard-cell supply of the divider |
+| VSS | ground | 0 V | common ground |
+| INP, INN | input | 0 to 1.5 V common mode | Kelvin sense of the shunt, full scale +/-50 mV |
+| OUTP, OUTN | output | AVDD/2 common mode | OUTP - OUTN = 20 (INP - INN), 2 pF each |
+| IBIAS | input | near VSS | 1 uA sourced by the host into the bias tree |
+| CLK | input | DVDD | 2 MHz converter clock, converter switching on its rising edge |
+| RST_N | input | DVDD | asynchronous reset, active low, holds the choppers in phase 1 |
+| DIV[3:0] | input | DVDD | chopping ratio N = 16 + 2 DIV, codes 9 to 15 give 32 |
+
+## Results
+
+RESULTS_TABLE
+
+## Building and checking
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches here. Only a run whose last line reads SIGNOFF PASS is signed off. While any row or part is open, the run ends with SIGNOFF OPEN, and the open items are listed in signoff/pending with their measured figures.
+
+The test command builds everything from source (the Python venv in build/, the divider's netlist by Yosys), runs the unit tests and the whole sign-off, and prints the pending list:
+
+    make check
+
+The main job runs the function bench at the typical corner, prints the gain and writes a plot of the output over the run to doc/function_tt.png:
+
+    make function
+
+Other targets: `make ratios` runs the dc bench at N = 16 and 32, `make tables` regenerates the gm/ID and inverter delay tables under sizing/tables, and `python -m wimshunt.budget` prints the error budget.
+
+CI_TIME
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: core, chopper, ota, cmfb, bias, phasegen, and the top cell wimshunt |
+| rtl/ | the divider in SystemVerilog, its Yosys script and the netlist writer |
+| benches/ | the ngspice decks of the sign-off and their shared fixture |
+| wimshunt/ | the error budget, the measurements that the benches print, the plot |
+| sizing/ | the gm/ID and delay tables and the unit and switch sizing, with their generators |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc/ | design notes, the design review, the error budget |
+| tests/ | unit tests, test inputs (cases) and planted faults |

@@ -1,0 +1,38 @@
+# Design notes
+
+We keep here each design failure met while building wimshunt, with its cause and its fix, and the few measurements that steered the plan. Figures name the run that made them.
+
+## Simulation cost
+
+SIMULATION_COST
+
+## Matching core
+
+- The kit's random draws did not follow `set rndseed` in the init file, so one seed gave different values on two runs. The seed is taken from `.option seed=N`, which signoff also sets, and two instances of one unit then differ as they should (sizing/unit_and_switches.py).
+- The rhigh unit came out wider than the plan's 320 um2. The Monte Carlo of one unit gives sigma(dR/R) = 5.14 % um / sqrt(W L), so a 0.25 % unit needs about 445 um2 (w 2.5 um, l 177.8 um). Each unit then carries 49 fF to its body, C_Rf is 0.49 pF and the bridge is 82 fF.
+- CH_IN sized for |Ron_in - Ron_fb/20| of at most 50 Ohm over every pair of input and output voltage came out as a 71 um NMOS, six times the width that the offset budget assumed for its charge injection. The limit binds at slow_cold, where the NMOS has little overdrive at the top of the input range and the PMOS helps little. We took the 100 Ohm point over the real input range (0 to 1.55 V): CH_IN wn 28.6 um, wp 0.3 um. The cost is up to 0.2 % of systematic gain error, which the gain rows judge.
+- CH_FB could not be CH_IN scaled to 1/20, because a mid-rail gate at 3.0 V and -40 C is weak in both devices. It is sized on its own and PMOS-heavy (wn 0.9 um, wp 4.62 um).
+- Switch mismatch does not cancel under DEM, because the two phases route each leg through different transmission gates. The budget gives 2.3 uV/V of CMRR for it at 3 sigma, against a 1 uV/V line. The total still closes near 93 dB.
+- The bridge capacitor misses its 0.25 % gain allocation at slow_cold (0.48 %), because the kit's rhigh capacitance has no corner while cap_cmim moves by 10 % with its own.
+
+## Clock logic and phase generator
+
+- The kit's Liberty lists the pins of a cell in another order than its SPICE subcircuit (sg13g2_dfrbpq_1 has CLK D Q RESET_B against Q CLK D RESET_B), and `write_spice` puts a 0 V source on aliased nets. The netlist is written from Yosys's JSON by rtl/clkdiv_spice.py, which maps every pin by name onto the kit's SPICE order.
+- A counter with a DIV register took 11 flops and 576 transistors, and the divider set the cost of every transient. The counter now runs up while CHOP is low and back down while it is high, so the second half repeats the first without a register: 8 flops and about 440 transistors.
+- The operating point failed at ss and -40 C with the divider in the deck. The phase generator decks ramp the supplies from 0 V over 0.2 us.
+- The first level shifter (4 um NMOS against a 0.3 um / 1 um PMOS) did not switch at DVDD 0.9 V at the worst supply pair. It now has 8 um NMOS and 0.3 um / 2 um PMOS, and still switches at DVDD 0.8 V there.
+- The first delay cell (L 2 um) gave 0.8 ns of dead time at tt. It now has L 7 um, which gives 2.7 to 3.5 ns over the corners.
+
+## Standard cells in long transients
+
+Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
+
+The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (build/work/lead/cpu, clk2 decks).
+
+## OTA, CMFB and bias
+
+- The OTA first came up dead with both outputs at 0 V, because nothing in the bias tree drove vbn. An internal NMOS diode fed by a PMOS mirror now makes vbn, and the IBIAS pin feeds only the input diode.
+- The common-mode loop had 42 degrees of margin at 2 MHz, because the CMFB error pair ran at gm/ID 15. The pair now runs at gm/ID 5 (1 um / 4 um, 3 uA tail) into a 1:2 load mirror, which gives 58 to 72 degrees.
+- The folding sinks ran at 10.4 uA and the outputs railed after a change of the sink length alone. Every NMOS mirror now has one length (10 um) and scales by width.
+- The first sizing gave 2.16 mV of OTA offset at 3 sigma. The pair grew to 200 um / 2 um and the sinks to 87.5 um / 10 um, which gives 1.68 mV, and Cc went to 1.4 pF to restore the crossover.
+- The pair had 0.07 V of saturation margin at fast_hot with its gates at 0 V. A narrower vcn diode lowers the folding nodes by 30 mV, and the pair and sinks now both keep about 0.09 V.
