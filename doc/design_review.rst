@@ -14,7 +14,7 @@ The plan was reviewed before design work, and a second review of the plan follow
    * - CH_FB moves the far end of each Rf line between the outputs at every swap. The charge that the line's capacitance draws through J acts as a conductance of 2 f_chop C_Rf / 3 across Rf and raises the gain by 2 to 5 %, in proportion to f_chop.
      - serious
      - Rf is ten 100 kOhm units in series, which keeps C_Rf near 0.5 pF, and a bridge capacitor of C_Rf/6 across each Rf, inside its swapped leg, returns the charge at the edge.
-     - gain and function rows at every corner; ``make ratios`` (dc bench at N = 16 and 32, figures in the design notes); ``tests/test_budget.py`` line capacitance cases
+     - gain and function rows at every corner; ``make ratios`` (dc bench at N = 16 and 32, figures in the design notes); the line capacitance cases of ``tests/test_budget.py``
    * - The same Rf line is a distributed RC in the feedback path and takes 20 to 35 degrees of phase margin at a 0.7 MHz crossover.
      - serious
      - The bridge cancels the line's first-order delay, the crossover is near 0.4 MHz, and every deck simulates Rf as its chain of units.
@@ -42,7 +42,7 @@ The plan was reviewed before design work, and a second review of the plan follow
    * - 1:20 scaling of CH_FB from CH_IN leaves about 125 Ohm of Ron difference, and with the dead time and random ratio the gain budget totals 1.07 to 1.12 %.
      - moderate
      - CH_IN and CH_FB are sized on their own for Ron tracking, the dead time is 1 to 5 ns and equal in both, and the unit sigma is at most 0.25 %.
-     - gain row at vcm 0, 0.75 and 1.5 V at every corner; ``tests/test_budget.py`` Ron tracking cases
+     - gain row at vcm 0, 0.75 and 1.5 V at every corner; the Ron tracking cases of ``tests/test_budget.py``
    * - The offset budget omits the charge injection of CH_IN, about 6 uV at 3 sigma.
      - moderate
      - A line for CH_IN is added to the offset budget, and the 5 ns dead-time bound keeps it near 4 uV.

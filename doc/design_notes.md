@@ -4,7 +4,19 @@ We keep here each design failure met while building wimshunt, with its cause and
 
 ## Simulation cost
 
-SIMULATION_COST
+We timed 20 us slices of the whole circuit at tt before sizing the decks. The runs were made on 2026-12-19 on this machine's 8 cores, one ngspice thread each, and the figures are CPU seconds per simulated microsecond, start-up and operating point included.
+
+| Circuit and settings | s/us |
+|---|---|
+| Divider netlist alone, 11 flops, gear, reltol 1e-3 | 3.1 |
+| Whole circuit without the divider (an ideal CHOP source) | 0.6 |
+| Whole circuit, gear, reltol 1e-4, 2 ns maximum step | 6.7 |
+| Whole circuit, gear, reltol 3e-4, chgtol 1e-13, 20 ns maximum step | 3.8 |
+| dc deck, same settings, with the machine loaded by a full sign-off run | 3.4 |
+
+The divider's 440 to 580 transistors of standard cells cost five times the whole analog path. Each CLK edge takes some 70 time points at reltol 3e-4, and the 2 MHz clock has 400 edges in 100 us, so the clock and not the chopping sets the cost. Three changes followed. The divider went from 11 flops to 8. The decks no longer cap the step at their print step (`tran 2n` caps it at 2 ns). The transients were cut from 100 us to 65 us (dc, function, current), 85 us (cmrr, psrr) and twice 60 us (startup), with windows of two chopping periods for offset and gain and one tone period for rejection.
+
+A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transients of the sign-off would have taken over 90 minutes on 8 cores. At reltol 3e-4 with the shorter decks we expect 35 to 45 minutes; the README records the measured CI time.
 
 ## Matching core
 
@@ -13,6 +25,7 @@ SIMULATION_COST
 - CH_IN sized for |Ron_in - Ron_fb/20| of at most 50 Ohm over every pair of input and output voltage came out as a 71 um NMOS, six times the width that the offset budget assumed for its charge injection. The limit binds at slow_cold, where the NMOS has little overdrive at the top of the input range and the PMOS helps little. We took the 100 Ohm point over the real input range (0 to 1.55 V): CH_IN wn 28.6 um, wp 0.3 um. The cost is up to 0.2 % of systematic gain error, which the gain rows judge.
 - CH_FB could not be CH_IN scaled to 1/20, because a mid-rail gate at 3.0 V and -40 C is weak in both devices. It is sized on its own and PMOS-heavy (wn 0.9 um, wp 4.62 um).
 - Switch mismatch does not cancel under DEM, because the two phases route each leg through different transmission gates. The budget gives 2.3 uV/V of CMRR for it at 3 sigma, against a 1 uV/V line. The total still closes near 93 dB.
+- The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20.
 - The bridge capacitor misses its 0.25 % gain allocation at slow_cold (0.48 %), because the kit's rhigh capacitance has no corner while cap_cmim moves by 10 % with its own.
 
 ## Clock logic and phase generator
@@ -28,6 +41,12 @@ SIMULATION_COST
 Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
 
 The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (build/work/lead/cpu, clk2 decks).
+
+## Operating point
+
+- With the phase generator's latch and the divider's flops in the deck, the DC operating point failed at tt (gmin and source stepping and the transient fallback). Every transient bench now ramps AVDD and DVDD from 0 V over 1 us and releases reset at 3 us, so its operating point is the trivial one at zero supply.
+- The noise and stability benches need a real operating point. Their search ended in NaN until they were given starting guesses: both outputs (and the probe's nodes) at AVDD/2, and the level shifter in its reset state. With these the operating point converges at -40 C and 125 C.
+- The noise bench first stopped because its input source had no AC magnitude. It is now set to 1 before the analysis.
 
 ## OTA, CMFB and bias
 
