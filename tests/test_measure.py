@@ -171,10 +171,26 @@ def test_function_chop_ratio():
     t = data["time"]
     data["v(clk)"] = np.where((t % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
     data["dvdd"] = 1.2
+    for line in measure.OTHER_CHOPPERS:
+        data[line] = data["ph1"]
     figures, failures = measure.figures_function(data, VDD)
     assert failures == []
     assert figures["chop_ratio"] == 20
     assert figures["chop_ratio_max"] == 20
+    assert figures["choppers_switching"] == 5
+
+
+def test_function_stopped_chopper_fails():
+    data = amplifier_run(bench="dc")
+    t = data["time"]
+    data["v(clk)"] = np.where((t % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
+    data["dvdd"] = 1.2
+    for line in measure.OTHER_CHOPPERS:
+        data[line] = data["ph1"]
+    data["c2_ph1"] = np.full_like(t, VDD)
+    figures, failures = measure.figures_function(data, VDD)
+    assert figures["choppers_switching"] == 4
+    assert figures["gain_vv"] == measure.FAILING["gain_vv"]
 
 
 def test_startup_never_settles_prints_failing_figure():

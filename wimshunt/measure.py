@@ -212,7 +212,12 @@ def figures_function(data, vdd):
     if len(ph1) < 2:
         raise MeasureError(f"only {len(ph1)} rising ph1 edges, no chopping period to count")
     per_period = [np.count_nonzero((clock > a) & (clock <= b)) for a, b in zip(ph1[:-1], ph1[1:])]
-    figures = {"gain_vv": gain, "ph1_edges": len(ph1), "chop_ratio": min(per_period), "chop_ratio_max": max(per_period)}
+    # every chopper's ph1 must toggle as often as CH_FB's
+    switching = 1 + sum(len(rising_edges(t, data[line], vdd / 2, start)) == len(ph1) for line in OTHER_CHOPPERS)
+    if switching < 1 + len(OTHER_CHOPPERS):
+        failures.append(f"{switching} of {1 + len(OTHER_CHOPPERS)} choppers switch with CH_FB")
+    figures = {"gain_vv": gain, "ph1_edges": len(ph1), "chop_ratio": min(per_period), "chop_ratio_max": max(per_period),
+               "choppers_switching": switching}
     if failures:
         figures["gain_vv"] = FAILING["gain_vv"]
     return figures, failures
@@ -322,6 +327,7 @@ def read_noise(path):
 
 # COMMAND
 TRANSIENT_COLUMNS = ["v(outp)", "v(outn)", "v(shp)", "v(shn)", "ph1"]
+OTHER_CHOPPERS = ["in_ph1", "vg_ph1", "c1_ph1", "c2_ph1"]
 
 
 def main(argv):
@@ -341,7 +347,7 @@ def main(argv):
     elif bench in ("cmrr", "psrr"):
         figures, failures = figures_rejection(read_wrdata(path, TRANSIENT_COLUMNS), vdd, bench)
     elif bench == "function":
-        data = read_wrdata(path, TRANSIENT_COLUMNS + ["v(clk)"])
+        data = read_wrdata(path, TRANSIENT_COLUMNS + ["v(clk)"] + OTHER_CHOPPERS)
         data["dvdd"] = float(os.environ.get("SIGNOFF_DVDD") or "nan")
         figures, failures = figures_function(data, vdd)
     elif bench == "current":
