@@ -38,7 +38,29 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the sign-off run of the CI check on 2026-12-19 (`make check` in a clean clone, started at 23:42), on schematics with estimated wire loads; nothing is drawn yet. Mismatch rows use six fixed seeds at tt. "Not measured" means that ngspice stopped with "timestep too small" in the kit's standard cells, which doc/design_notes.md describes; such rows stand in signoff/pending with the figures of the runs that finished.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_tt | 19.8 to 20.2 V/V | 20.025 | tt | met |
+| function | 19.8 to 20.2 V/V | 20.015 to 20.025 | tt, fast_hot; slow_cold not measured | pending |
+| gain | 19.8 to 20.2 V/V | 19.974 to 20.033 | 7 of 9 runs; slow_cold at vcm 0 and 1.5 V not measured | pending |
+| offset | +/-30 uV | 0.003 uV at most | 7 of 9 runs, no mismatch | pending |
+| offset_mismatch | +/-30 uV | -5.1 to 4.0 uV | 11 of 12 samples | pending |
+| cmrr | 90 dB min | 155.2 dB worst | tt, fast_hot; slow_cold not measured | pending |
+| cmrr_mismatch | 90 dB min | 108.2 dB worst | 11 of 12 samples | pending |
+| psrr | 80 dB min | 161.2 dB worst | tt, fast_hot; slow_cold not measured | pending |
+| psrr_mismatch | 80 dB min | 109.6 dB worst | 6 samples | met |
+| noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | 5 of 6 runs; tt at -40 C not measured | pending |
+| supply_current | 80 uA max | 50.2 uA | tt | met |
+| stability_dm | 60 deg min | 76.6 deg worst, loop gain above 1.5 times crossover at most 0.63 | all corners | met |
+| stability_cm | 50 deg min | 58.2 deg worst | all corners | met |
+| startup | 100 us max | 31 us | all corners | met |
+| model_agreement | 3 dB max | no model yet | | pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | pending |
+| function_shifter_worst (own row) | 19.8 to 20.2 V/V | 20.018 in a run at tt with AVDD 3.6 V; not measured at slow_cold | slow_cold, AVDD 3.6 V | pending |
+
+The stretch rows are printed and gate nothing: cmrr_stretch (100 dB) reads 108.2 dB worst and offset_stretch (10 uV) 5.1 uV worst, each over the samples that finished. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it (41.8 nV/rtHz at tt, 125 C).
 
 ## Building and checking
 
@@ -54,7 +76,7 @@ The main job runs the function bench at the typical corner, prints the gain and 
 
 Other targets: `make ratios` runs the dc bench at N = 16 and 32, `make tables` regenerates the gm/ID and inverter delay tables under sizing/tables, and `python -m wimshunt.budget` prints the error budget.
 
-CI_TIME
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) took 41 minutes on 8 cores on 2026-12-19: 35 minutes of sign-off benches, 6 minutes for the planted fault and under a minute for the build and the unit tests. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
 
 ## Tree
 

@@ -24,7 +24,7 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 - The rhigh unit came out wider than the plan's 320 um2. The Monte Carlo of one unit gives sigma(dR/R) = 5.14 % um / sqrt(W L), so a 0.25 % unit needs about 445 um2 (w 2.5 um, l 177.8 um). Each unit then carries 49 fF to its body, C_Rf is 0.49 pF and the bridge is 82 fF.
 - CH_IN sized for |Ron_in - Ron_fb/20| of at most 50 Ohm over every pair of input and output voltage came out as a 71 um NMOS, six times the width that the offset budget assumed for its charge injection. The limit binds at slow_cold, where the NMOS has little overdrive at the top of the input range and the PMOS helps little. We took the 100 Ohm point over the real input range (0 to 1.55 V): CH_IN wn 28.6 um, wp 0.3 um. The cost is up to 0.2 % of systematic gain error, which the gain rows judge.
 - CH_FB could not be CH_IN scaled to 1/20, because a mid-rail gate at 3.0 V and -40 C is weak in both devices. It is sized on its own and PMOS-heavy (wn 0.9 um, wp 4.62 um).
-- Switch mismatch does not cancel under DEM, because the two phases route each leg through different transmission gates. The budget gives 2.3 uV/V of CMRR for it at 3 sigma, against a 1 uV/V line. The total still closes near 93 dB.
+- Switch mismatch does not cancel under DEM, because the two phases route each leg through different transmission gates. The budget gives 5.3 uV/V of CMRR for it at 3 sigma with the switch sizes now in the core, against a 1 uV/V line. The total still closes near 92 dB.
 - The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20.
 - The bridge capacitor misses its 0.25 % gain allocation at slow_cold (0.48 %), because the kit's rhigh capacitance has no corner while cap_cmim moves by 10 % with its own.
 
@@ -40,12 +40,13 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 
 Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
 
-The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (build/work/lead/cpu, clk2 decks).
+The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer alone ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (runs of 2026-12-19). A sparser set, every 0.2 ns over 1.2 ns, saved 13 % of the time but failed in the first sign-off run, at 18.5 us in one mismatch sample and during the supply ramp in five more runs, so the 0.1 ns set stayed. With it the same cases ran through. The failure is not understood. In the CI check of 2026-12-19 it came back in 10 of the 80 runs: every transient at slow_cold but the start-up bench and the dc bench at vcm 0.75 V stopped 0.43 to 0.54 us into the 1 us supply ramp, and two mismatch samples at tt stopped at 0.30 and 0.35 us. The start-up bench, whose supplies ramp over 10 us, finished at every corner. The trouble node is mostly shp, the top of the shunt, or the clock buffer's internal node, and the last node voltages are NaN, so some model returns NaN on a Newton iterate and every later attempt fails. Replacing every rhigh by an ideal resistor did not help. Holding the clock until both supplies are up (first edge at 2 us) let four of six failing runs through in a 6 us test, and a 5 us ramp three of six; neither is in the benches yet. The rows concerned stand in signoff/pending with the figures of the runs that finished.
 
 ## Operating point
 
 - With the phase generator's latch and the divider's flops in the deck, the DC operating point failed at tt (gmin and source stepping and the transient fallback). Every transient bench now ramps AVDD and DVDD from 0 V over 1 us and releases reset at 3 us, so its operating point is the trivial one at zero supply.
 - The noise and stability benches need a real operating point. Their search ended in NaN until they were given starting guesses: both outputs (and the probe's nodes) at AVDD/2, and the level shifter in its reset state. With these the operating point converges at -40 C and 125 C.
+- At -40 C the search still failed at slow_cold and fast_hot. KLU found the point at once but cannot run .noise, and the operating point converges with Sparse when its pivoting favours stability (pivrel 0.5), which the noise and stability benches now set before their analysis. With that setting the search fails instead at tt and -40 C, which is pending.
 - The noise bench first stopped because its input source had no AC magnitude. It is now set to 1 before the analysis.
 
 ## OTA, CMFB and bias
@@ -55,3 +56,7 @@ The runs that got through stepped into the edges finely, so the fixture now forc
 - The folding sinks ran at 10.4 uA and the outputs railed after a change of the sink length alone. Every NMOS mirror now has one length (10 um) and scales by width.
 - The first sizing gave 2.16 mV of OTA offset at 3 sigma. The pair grew to 200 um / 2 um and the sinks to 87.5 um / 10 um, which gives 1.68 mV, and Cc went to 1.4 pF to restore the crossover.
 - The pair had 0.07 V of saturation margin at fast_hot with its gates at 0 V. A narrower vcn diode lowers the folding nodes by 30 mV, and the pair and sinks now both keep about 0.09 V.
+
+## Planted fault
+
+The fault that drives CH_FB from the other phase could not be judged in the CI check, because the cmrr row is not measured at slow_cold without the fault either, and signoff then refuses to count it. It stands in signoff/pending until the slow_cold runs finish.
