@@ -166,14 +166,19 @@ def test_stopped_chopping_fails():
     assert figures["cmrr_db"] == 0.0
 
 
-def test_function_chop_ratio():
-    data = amplifier_run(bench="dc")
+def function_run():
+    """A function-bench run with a 2 MHz clock and all five choppers switching together."""
+    data = amplifier_run(bench="function")
     t = data["time"]
     data["v(clk)"] = np.where((t % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
     data["dvdd"] = 1.2
     for line in measure.OTHER_CHOPPERS:
         data[line] = data["ph1"]
-    figures, failures = measure.figures_function(data, VDD)
+    return data
+
+
+def test_function_chop_ratio():
+    figures, failures = measure.figures_function(function_run(), VDD)
     assert failures == []
     assert figures["chop_ratio"] == 20
     assert figures["chop_ratio_max"] == 20
@@ -181,13 +186,8 @@ def test_function_chop_ratio():
 
 
 def test_function_stopped_chopper_fails():
-    data = amplifier_run(bench="dc")
-    t = data["time"]
-    data["v(clk)"] = np.where((t % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
-    data["dvdd"] = 1.2
-    for line in measure.OTHER_CHOPPERS:
-        data[line] = data["ph1"]
-    data["c2_ph1"] = np.full_like(t, VDD)
+    data = function_run()
+    data["c2_ph1"] = np.full_like(data["time"], VDD)
     figures, failures = measure.figures_function(data, VDD)
     assert figures["choppers_switching"] == 4
     assert figures["gain_vv"] == measure.FAILING["gain_vv"]
