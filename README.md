@@ -38,7 +38,7 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-All figures below come from the sign-off run of the CI check on 2026-12-19 (`make check` in a clean clone, started at 23:42), on schematics with estimated wire loads; nothing is drawn yet. Mismatch rows use six fixed seeds at tt. "Not measured" means that ngspice stopped with "timestep too small" in the kit's standard cells, which doc/design_notes.md describes; such rows stand in signoff/pending with the figures of the runs that finished.
+All figures below come from the sign-off runs of the CI check on 2026-12-19 and 2026-12-20 (`make check` in clean clones; the two runs gave the same figures), on schematics with estimated wire loads; nothing is drawn yet. Mismatch rows use six fixed seeds at tt. "Not measured" means that ngspice stopped with "timestep too small" in the kit's standard cells, which doc/design_notes.md describes; such rows stand in signoff/pending with the figures of the runs that finished.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ All figures below come from the sign-off run of the CI check on 2026-12-19 (`mak
 | startup | 100 us max | 31 us | all corners | met |
 | model_agreement | 3 dB max | no model yet | | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | pending |
-| function_shifter_worst (own row) | 19.8 to 20.2 V/V | 20.018 in a run at tt with AVDD 3.6 V; not measured at slow_cold | slow_cold, AVDD 3.6 V | pending |
+| function_shifter_worst (own row) | 19.8 to 20.2 V/V | not measured at slow_cold; 20.018 at tt with AVDD 3.6 V in a `signoff sim` run of 2026-12-19 | slow_cold, AVDD 3.6 V | pending |
 
 The stretch rows are printed and gate nothing: cmrr_stretch (100 dB) reads 108.2 dB worst and offset_stretch (10 uV) 5.1 uV worst, each over the samples that finished. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it (41.8 nV/rtHz at tt, 125 C).
 
@@ -76,7 +76,7 @@ The main job runs the function bench at the typical corner, prints the gain and 
 
 Other targets: `make ratios` runs the dc bench at N = 16 and 32, `make tables` regenerates the gm/ID and inverter delay tables under sizing/tables, and `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) took 41 minutes on 8 cores on 2026-12-19: 35 minutes of sign-off benches, 6 minutes for the planted fault and under a minute for the build and the unit tests. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run twice on clean clones on 8 cores. The first run, started 2026-12-19 at 23:42, spent 35 minutes on the sign-off benches and 6 minutes on the planted fault, about 42 minutes in all, and ended SIGNOFF FAIL because its pending list did not yet name the runs that ngspice stopped. The second run, started 2026-12-20 at 00:25 with the pending list and otherwise the same benches and circuits, took 3232 s (54 minutes) while other simulations shared the machine for part of it, and ended SIGNOFF OPEN with exit code 0. The 45-minute aim of this first cut is therefore met only on an idle machine, and not with margin. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
 
 ## Tree
 

@@ -59,4 +59,4 @@ The runs that got through stepped into the edges finely, so the fixture now forc
 
 ## Planted fault
 
-The fault that drives CH_FB from the other phase could not be judged in the CI check, because the cmrr row is not measured at slow_cold without the fault either, and signoff then refuses to count it. It stands in signoff/pending until the slow_cold runs finish.
+The fault that drives CH_FB from the other phase could not be judged in the CI check, because the cmrr row is not measured at slow_cold without the fault either, and signoff then refuses to count it. It stands in signoff/pending until the slow_cold runs finish. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure.
