@@ -76,7 +76,7 @@ The main job runs the function bench at the typical corner, prints the gain and 
 
 Other targets: `make ratios` runs the dc bench at N = 16 and 32, `make tables` regenerates the gm/ID and inverter delay tables under sizing/tables, and `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run twice on clean clones on 8 cores. The first run, started 2026-12-19 at 23:42, spent 35 minutes on the sign-off benches and 6 minutes on the planted fault, about 42 minutes in all, and ended SIGNOFF FAIL because its pending list did not yet name the runs that ngspice stopped. The second run, started 2026-12-20 at 00:25 with the pending list and otherwise the same benches and circuits, took 3232 s (54 minutes) while other simulations shared the machine for part of it, and ended SIGNOFF OPEN with exit code 0. The 45-minute aim of this first cut is therefore met only on an idle machine, and not with margin. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run twice on clean clones on 8 cores. The first run, started 2026-12-19 at 23:42, spent 35 minutes on the sign-off benches and 6 minutes on the planted fault, about 42 minutes in all, and ended SIGNOFF FAIL because its pending list did not yet name the runs that ngspice stopped. The second run, started 2026-12-20 at 00:25 with the pending list and otherwise the same benches and circuits, took 3232 s (54 minutes) while other simulations shared the machine for part of it, and ended SIGNOFF OPEN with exit code 0. The first run stayed under the 45 minutes that this first cut aims at and the second did not, so the aim is met without margin, if at all. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
 
 ## Tree
 
