@@ -5,7 +5,6 @@ wimshunt psrr: 100 mV peak 20 kHz tone on AVDD, then the gain step
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
-.param vcm=0.1
 
 vavdd avddbase 0 pwl(0 0 1u {vdd})
 vtone avdd avddbase sin(0 0.1 20k)
