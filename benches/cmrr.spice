@@ -9,7 +9,12 @@ vavdd avdd 0 pwl(0 0 1u {vdd})
 vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
 vcommon shn 0 dc {vcm} sin({vcm} 0.1 20k)
-iload 0 shp pwl(0 0 65u 0 66u 4)
+
+* SHUNT CURRENT
+* vshunt is held across the shunt through the tone window. The gain step then moves the
+* shunt voltage by 40 mV, up from zero or down from a held 40 mV.
+.param vshunt=0
+iload 0 shp pwl(0 {vshunt/10m} 65u {vshunt/10m} 66u {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1

@@ -3,14 +3,18 @@
 .subckt wimshunt_core inp inn j1 j2 outp outn inph1 inph1b inph2 inph2b fbph1 fbph1b fbph2 fbph2b avdd vss
 
 * INPUT CHOPPER
-xchin inp inn ina inb inph1 inph1b inph2 inph2b avdd vss wimshunt_chopper wn=28.6u wp=0.3u ; Ron tracks CH_FB within 100 ohm, chopper_ron sweep
+xchin inp inn ina inb inph1 inph1b inph2 inph2b avdd vss wimshunt_chopper wn=28.6u wp=0.3u ngn=3 ; Ron 42 to 149 ohm over 0 to 1.5 V, chopper_ron sweep
 
 * LEG A, RIN
 xria1 ina j1 vss rhigh w=2.5u l=177.83u ; 100 kohm unit, sigma 0.244 %, rhigh unit Monte Carlo
 xria2 ina j1 vss rhigh w=2.5u l=177.83u
 
 * LEG A, RF AS A LINE OF TEN UNITS
-xrfa1 j1 fa1 vss rhigh w=2.5u l=177.83u
+* CH_IN's on-resistance follows the input common mode. A 1/20 copy of its NMOS, gated from AVDD
+* as CH_IN is, sits at the J end of each Rf, where the common mode is 20/21 of the input's, so the
+* ratio of the legs no longer moves with the common mode.
+xrepa j1 ra avdd vss sg13_hv_nmos w=1.43u l=0.45u ; CH_IN NMOS / 20
+xrfa1 ra fa1 vss rhigh w=2.5u l=177.83u
 xrfa2 fa1 fa2 vss rhigh w=2.5u l=177.83u
 xrfa3 fa2 fa3 vss rhigh w=2.5u l=177.83u
 xrfa4 fa3 fa4 vss rhigh w=2.5u l=177.83u
@@ -27,7 +31,8 @@ xrib1 inb j2 vss rhigh w=2.5u l=177.83u
 xrib2 inb j2 vss rhigh w=2.5u l=177.83u
 
 * LEG B, RF AS A LINE OF TEN UNITS
-xrfb1 j2 fb1 vss rhigh w=2.5u l=177.83u
+xrepb j2 rb avdd vss sg13_hv_nmos w=1.43u l=0.45u
+xrfb1 rb fb1 vss rhigh w=2.5u l=177.83u
 xrfb2 fb1 fb2 vss rhigh w=2.5u l=177.83u
 xrfb3 fb2 fb3 vss rhigh w=2.5u l=177.83u
 xrfb4 fb3 fb4 vss rhigh w=2.5u l=177.83u
@@ -40,7 +45,7 @@ xrfb10 fb9 fb vss rhigh w=2.5u l=177.83u
 xcbb j2 fb cap_cmim w=7.3u l=7.3u
 
 * FEEDBACK CHOPPER
-xchfb fa fb outn outp fbph1 fbph1b fbph2 fbph2b avdd vss wimshunt_chopper wn=0.9u wp=4.62u ; PMOS-heavy at mid-rail, chopper_ron sweep
+xchfb fa fb outn outp fbph1 fbph1b fbph2 fbph2b avdd vss wimshunt_chopper wn=5.4u wp=27.7u ngp=3 ; PMOS-heavy at mid-rail, about 400 ohm, 0.04 % of Rf
 
 * WIRE LOADS
 xwina ina vss cparasitic c=10f
