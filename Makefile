@@ -8,7 +8,10 @@ export PDK_ROOT
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv test signoff pending function ratios tables
+comma := ,
+space := $(empty) $(empty)
+
+.PHONY: all check venv clkdiv test signoff pending function ratios crossings tables
 
 all: clkdiv
 
@@ -64,6 +67,28 @@ ratios: clkdiv $(PYTHON)
 	done
 	signoff sim build/ratios/ratios.toml dc_n16 --corner tt --at vcm=0.75
 	signoff sim build/ratios/ratios.toml dc_n32 --corner tt --at vcm=0.75
+
+# CROSSED CORNERS
+# Each block's shortest bench once at the crossings that the specification's ranges allow,
+# outside CI. The figures are recorded in doc/design_notes.md with the date of the run.
+CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_slow_fast_passives cross_fast_slow_passives
+CROSSING_BENCHES := function stability
+
+crossings: clkdiv $(PYTHON)
+	mkdir -p build/crossings
+	printf '%s\n' 'include = "signoff/wimshunt.toml"' \
+	  '[[corner]]' 'name = "cross_slow_cold_high"' 'process = "ss"' 'vdd = 3.6' 'temp = -40' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {dvdd = 1.08}' \
+	  '[[corner]]' 'name = "cross_fast_hot_low"' 'process = "ff"' 'vdd = 3.0' 'temp = 125' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
+	  '[[corner]]' 'name = "cross_slow_fast_passives"' 'process = "ss"' 'vdd = 3.0' 'temp = -40' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
+	  '[[corner]]' 'name = "cross_fast_slow_passives"' 'process = "ff"' 'vdd = 3.6' 'temp = 125' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {dvdd = 1.32}' > build/crossings/crossings.toml
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim build/crossings/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
+	    --out build/crossings/$$bench || status=1; \
+	done; exit $${status:-0}
 
 # SIZING TABLES
 tables: $(PYTHON)

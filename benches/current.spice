@@ -6,9 +6,10 @@ wimshunt current: AVDD, DVDD and IBIAS currents over five chopping periods
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
+* FULL SUPPLIES FROM THE START, RESET RELEASED AT 1 US
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 vcommon shn 0 {vcm}
 iload 0 shp 0
 

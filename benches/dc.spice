@@ -5,9 +5,10 @@ wimshunt dc: offset at zero input, then gain from a +40 mV step
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
+* FULL SUPPLIES FROM THE START, RESET RELEASED AT 1 US
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 vcommon shn 0 {vcm}
 iload 0 shp pwl(0 0 35u 0 36u 4)
 

@@ -19,8 +19,6 @@ iload 0 shp 0
 
 .control
 set num_threads=1
-* Sparse pivoting that favours stability, without which the operating point fails at -40 C.
-option pivrel=0.5 pivtol=1e-20
 alter @vsense[acmag]=1
 noise v(outp,outn) vsense lin 1 50k 50k 1
 setplot noise1

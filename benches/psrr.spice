@@ -6,10 +6,11 @@ wimshunt psrr: 100 mV peak 20 kHz tone on AVDD, then the gain step
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 
-vavdd avddbase 0 pwl(0 0 1u {vdd})
+* FULL SUPPLIES FROM THE START, RESET RELEASED AT 1 US
+vavdd avddbase 0 {vdd}
 vtone avdd avddbase sin(0 0.1 20k)
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-vreset rst_n 0 pwl(0 0 3u 0 3.001u {dvdd})
+vdvdd dvdd 0 {dvdd}
+vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 vcommon shn 0 {vcm}
 iload 0 shp pwl(0 0 65u 0 66u 4)
 

@@ -29,8 +29,6 @@ iload 0 shp 0
 
 .control
 set num_threads=1
-* Sparse pivoting that favours stability, without which the operating point fails at -40 C.
-option pivrel=0.5 pivtol=1e-20
 set wr_singlescale
 set wr_vecnames
 
