@@ -13,7 +13,7 @@ xria2 ina j1 vss rhigh w=2.5u l=177.83u
 * CH_IN's on-resistance follows the input common mode. A 1/20 copy of its NMOS, gated from AVDD
 * as CH_IN is, sits at the J end of each Rf, where the common mode is 20/21 of the input's, so the
 * ratio of the legs no longer moves with the common mode.
-xrepa j1 ra avdd vss sg13_hv_nmos w=1.43u l=0.45u ; CH_IN NMOS / 20
+xrepa j1 avdd ra vss sg13_hv_nmos w=1.43u l=0.45u ; CH_IN NMOS / 20
 xrfa1 ra fa1 vss rhigh w=2.5u l=177.83u
 xrfa2 fa1 fa2 vss rhigh w=2.5u l=177.83u
 xrfa3 fa2 fa3 vss rhigh w=2.5u l=177.83u
@@ -31,7 +31,7 @@ xrib1 inb j2 vss rhigh w=2.5u l=177.83u
 xrib2 inb j2 vss rhigh w=2.5u l=177.83u
 
 * LEG B, RF AS A LINE OF TEN UNITS
-xrepb j2 rb avdd vss sg13_hv_nmos w=1.43u l=0.45u
+xrepb j2 avdd rb vss sg13_hv_nmos w=1.43u l=0.45u
 xrfb1 rb fb1 vss rhigh w=2.5u l=177.83u
 xrfb2 fb1 fb2 vss rhigh w=2.5u l=177.83u
 xrfb3 fb2 fb3 vss rhigh w=2.5u l=177.83u
