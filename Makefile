@@ -8,9 +8,9 @@ export PDK_ROOT
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv test signoff pending function ratios tables
+.PHONY: all check venv clkdiv layout picture test signoff pending function ratios tables
 
-all: clkdiv
+all: clkdiv layout
 
 # PYTHON
 venv: $(PYTHON)
@@ -29,18 +29,30 @@ $(CLKDIV): rtl/wimshunt_clkdiv.sv rtl/wimshunt_clkdiv.ys rtl/clkdiv_spice.py | $
 	TMPDIR=/tmp yosys -q -l build/clkdiv/yosys.log rtl/wimshunt_clkdiv.ys
 	$(PYTHON) rtl/clkdiv_spice.py build/clkdiv/wimshunt_clkdiv.json $@
 
+# LAYOUT
+# The matching core, drawn by one script from the kit's PCells.
+LAYOUT := build/layout/wimshunt_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/wimshunt_core.py | $(PYTHON)
+	$(PYTHON) layout/wimshunt_core.py
+
+picture: $(LAYOUT)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=$(LAYOUT) -rd png=doc/wimshunt_core_layout.png
+
 # CHECKS
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: clkdiv
+signoff: clkdiv layout
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending, open items:"
 	@cat signoff/pending
 
-check: clkdiv test
+check: clkdiv layout test
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # MAIN JOB
