@@ -170,7 +170,7 @@ def chopper(core, flavour, channel, y_nmos, sy, nets):
     channel (sy = +1: below it), the PMOS row on the other. nets: a b ya yb ph1 ph1b ph2 ph2b."""
     a, b, ya, yb, ph1, ph1b, ph2, ph2b = nets
     nmos, pmos = core.cells[f"nmos_{flavour}"], core.cells[f"pmos_{flavour}"]
-    order = [ph1, ph2, yb, ya, b, a, ph1b, ph2b]  # from the NMOS row outward
+    order = [ph1, ph2, a, ya, yb, b, ph1b, ph2b]  # from the NMOS row outward, a and b mirrored
     first = y_nmos + sy * (height(nmos) + 1.5)
     last = first + sy * (len(order) - 1) * 1.0
     core.channel(channel, order if sy == 1 else order[::-1], min(first, last))
@@ -233,7 +233,8 @@ def build():
     taps.append(("vss", y_ptap))
     y_cap = y_ptap + 2.0
     first = y_cap + BRIDGE_SIDE + 2.2 + 1.5
-    nets = ["avdd", "vss", "j1", "j2", "ra", "rb", "fa", "fb"] + [f"f{leg}{k}" for k in (2, 4, 6, 8) for leg in "ab"]
+    # mirrored order about j1 and j2, so that the two legs see the same neighbours
+    nets = ["avdd", "fa", "ra", "j1", "j2", "rb", "fb", "vss"] + [f"f{leg}{k}" for k in (2, 4, 6, 8) for leg in "ab"]
     last = core.channel("bottom", nets, first)
     bridge(core, -30.0, y_cap, 1, "j1", "fa")
     bridge(core, 30.0, y_cap, -1, "j2", "fb")
@@ -243,7 +244,8 @@ def build():
     core.link("fb", "bottom", "fb", -link)
     # resistor array
     y_array = last + 1.5
-    tops = ["fa1", "fb1", "fa3", "fb3", "fa5", "fb5", "fa7", "fb7", "fa9", "fb9", "ina", "inb", "vss"]
+    # ina and inb between the supplies, so that both see the same neighbours
+    tops = ["fa1", "fb1", "fa3", "fb3", "fa5", "fb5", "fa7", "fb7", "fa9", "fb9", "vss", "ina", "inb", "avdd"]
     last = core.channel("top", tops, y_array + UNIT_L + 1.6)
     for n, (top, bottom) in enumerate(leg_nets()):
         centre = (n - (len(ARRAY) - 1) / 2) * PITCH
@@ -265,7 +267,7 @@ def build():
     for net, at in taps:
         for side in (-1, 1):
             core.via(side * rails[net], at, M1, M4)
-    for channel, net in (("bottom", "avdd"), ("bottom", "vss"), ("top", "vss")):
+    for channel, net in (("bottom", "avdd"), ("bottom", "vss"), ("top", "vss"), ("top", "avdd")):
         for side in (-1, 1):
             core.tracks[channel, net]["xs"].append(side * rails[net])
             core.via(side * rails[net], core.y(channel, net), M2, M4)
