@@ -47,12 +47,5 @@ xcbb j2 fb cap_cmim w=7.3u l=7.3u
 * FEEDBACK CHOPPER
 xchfb fa fb outn outp fbph1 fbph1b fbph2 fbph2b avdd vss wimshunt_chopper wn=5.4u wp=27.7u ngp=3 ; PMOS-heavy at mid-rail, about 400 ohm, 0.04 % of Rf
 
-* WIRE LOADS
-xwina ina vss cparasitic c=10f
-xwinb inb vss cparasitic c=10f
-xwj1 j1 vss cparasitic c=15f
-xwj2 j2 vss cparasitic c=15f
-xwfa fa vss cparasitic c=10f
-xwfb fb vss cparasitic c=10f
 
 .ends wimshunt_core
