@@ -52,8 +52,11 @@ pending:
 	@echo "signoff/pending, open items:"
 	@cat signoff/pending
 
+# The drawn core is signed off alone first, then the whole circuit on its extraction.
 check: clkdiv layout test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	signoff run signoff/wimshunt_core.toml; core=$$?; \
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; \
+	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
 # MAIN JOB
 function: clkdiv $(PYTHON)
