@@ -74,7 +74,7 @@ The main job runs the function bench at the typical corner, prints the gain and 
 
     make function
 
-Other targets: `make ratios` runs the dc bench at N = 16 and 32, `make tables` regenerates the gm/ID and inverter delay tables under sizing/tables, and `python -m wimshunt.budget` prints the error budget.
+Other targets: `make layout` draws the matching core into build/layout, `make picture` renders it to doc/wimshunt_core_layout.png, `signoff run signoff/wimshunt_core.toml` signs off the drawn core alone (DRC, LVS, extraction and its ratio row), `make ratios` runs the dc bench at N = 16 and 32, `make tables` regenerates the gm/ID and inverter delay tables under sizing/tables, and `python -m wimshunt.budget` prints the error budget.
 
 The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run twice on clean clones on 8 cores. The first run, started 2026-12-19 at 23:42, spent 35 minutes on the sign-off benches and 6 minutes on the planted fault, about 42 minutes in all, and ended SIGNOFF FAIL because its pending list did not yet name the runs that ngspice stopped. The second run, started 2026-12-20 at 00:25 with the pending list and otherwise the same benches and circuits, took 3232 s (54 minutes) while other simulations shared the machine for part of it, and ended SIGNOFF OPEN with exit code 0. The first run stayed under the 45 minutes that this first cut aims at and the second did not, so the aim is met without margin, if at all. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
 
@@ -87,6 +87,7 @@ The CI check (`.ci/run`, which installs what it uses and calls `make check`) was
 | benches/ | the ngspice decks of the sign-off and their shared fixture |
 | wimshunt/ | the error budget, the measurements that the benches print, the plot |
 | sizing/ | the gm/ID and delay tables and the unit and switch sizing, with their generators |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | the script that draws the matching core, and its picture's renderer |
+| signoff/ | the sign-off configurations (whole circuit, drawn core), the copy of the locked limits and the pending list |
 | doc/ | design notes, the design review, the error budget |
 | tests/ | unit tests, test inputs (cases) and planted faults |
