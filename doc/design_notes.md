@@ -60,3 +60,41 @@ The runs that got through stepped into the edges finely, so the fixture now forc
 ## Planted fault
 
 The fault that drives CH_FB from the other phase could not be judged in the CI check, because the cmrr row is not measured at slow_cold without the fault either, and signoff then refuses to count it. It stands in signoff/pending until the slow_cold runs finish. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure.
+
+## Layout of the matching core
+
+The core is drawn by layout/wimshunt_core.py (`make layout`). The script runs the kit's PCells (nmosHV, pmosHV, rhigh, cmim) in KLayout, one device at a time, and places and wires them with gdstk. The 24 units and two dummies stand in one row at a 4 um pitch in the order D ABBAabBAABBA ABBAABbaABBA D, where A and B are the Rf units of legs a and b, a and b their Rin units and D a dummy with both heads on VSS. Each group is mirror-symmetric about the middle of the row, so each has its centroid there. Leg a's Rf line runs from left to right and leg b's from right to left, so the two replicas and the two bridges lie mirrored below the array. CH_IN sits above the array and CH_FB below it, each mirror-symmetric about the array's axis. Nets run on Metal2 tracks in channels above and below each row of devices, reached by Metal1 stubs from the resistor heads and Metal3 stubs from the transistors. AVDD and VSS run on Metal4 rails on both sides and join the tap strips and the supply tracks. `make picture` renders doc/wimshunt_core_layout.png.
+
+Design failures met while drawing it:
+
+- The replica NMOS stood in the schematic with their pins in the wrong order (drain j1, gate ra, source AVDD), so each Rf line ended on a gate and J was tied to AVDD through the replica. The first LVS of the drawn core found it: AVDD lacked two sources and ra and rb each had a gate. The schematic now reads j1 avdd ra vss, as its comment says (gated from AVDD, Rf line on the source).
+- LVS refuses ideal elements, so the schematic's estimated wire loads had to leave the core before it could run. Every bench of the models configuration now simulates the core's C-only extraction instead.
+- The first DRC run gave 3968 markers of cont_drw_Offgrid: the contacts of the tap strips were spaced by dividing the strip's length, off the 5 nm grid. The script now rounds every shape that it draws to 5 nm.
+- The first ratio deck drove both legs from the same voltages, so a leg joined to the wrong input or output would have read a correct ratio. Leg b's voltages now lie 10 mV above leg a's, and a wrong join reads far from 20.
+- signoff refused the ratio deck with "never uses {vcm}" while a `.param vj = {(20 * vcm + vdd / 2) / 21}` line used it. Its search takes the text after an equals sign up to the first space, so it saw only the opening brace. The line is written without spaces.
+- The first drawing put the tracks of each channel in an order that gave the two legs different neighbours: j1 had 18.9 fF and j2 16.5 fF, and ina and inb 27.9 and 31.2 fF. The dc bench on that extraction (tt, vcm 0.75 V, no mismatch, 2026-12-20) read a gain of 20.076 and 4.99 uV of offset, where the schematic with its equal wire loads read 20.023 and at most 0.003 uV. The tracks now lie in mirrored order about the legs' nets, with the supplies beside ina and inb.
+
+- The dc bench on the final extraction (`signoff sim signoff/wimshunt.toml dc --corner tt --samples 0 --at vcm=0.75`, 2026-12-20) stopped with "timestep too small" at 0.38 us, during the supply ramp, with trouble at node inp, as the whole circuit has done elsewhere (see Standard cells in long transients). Magic extracts the poly body of each rhigh unit as a net of its own, with about 51 fF to VSS and 1.4 fF to each neighbour, which signoff ties to ground through 1e15 Ohm. The deck copied out of that run, with its init file, stops at the same point. With the 26 floating body nets and their capacitors taken out of the copy it ran to its end, and the bench's measurement read a gain of 20.044 and -1.43 uV of offset. That copy is a diagnosis and no sign-off figure: the run of the models configuration on the final extraction is not mended yet.
+
+The core's own configuration, signoff/wimshunt_core.toml, signs it off alone. Its row holds the worst |Rf/Rin/20 - 1| of either leg in either phase, with the switches and replicas in the path, at the input common modes 0, 0.75 and 1.5 V. Its limit of 0.25 % is the sum of the two parts of the gain budget that the core's DC ratio carries: Ron_in against Ron_fb/20 (0.1 %) and the rhigh voltage dependence between Rin and Rf (0.15 %). The random share is not in this row.
+
+Figures of `signoff run signoff/wimshunt_core.toml` on 2026-12-20 with the mirrored tracks, which ended SIGNOFF PASS: DRC clean, 44 devices and 16 ports matched by LVS, extraction done, the ratio row met and the planted fault caught by LVS. Each leg reads the same ratio in both phases to 1e-9. The legs differ by up to 0.022 %, at fast_hot and vcm 0 V, because leg b's voltages lie 10 mV higher.
+
+| Corner | vcm 0 V, leg a / b | vcm 0.75 V, leg a / b | vcm 1.5 V, leg a / b | Worst error |
+|---|---|---|---|---|
+| tt | 20.0073 / 20.0074 | 20.0098 / 20.0098 | 20.0068 / 20.0068 | 0.049 % |
+| slow_cold | 20.0044 / 20.0044 | 20.0069 / 20.0069 | 19.9991 / 19.9987 | 0.035 % |
+| fast_hot | 20.0383 / 20.0339 | 20.0333 / 20.0332 | 20.0255 / 20.0254 | 0.192 % |
+
+| Figure | Value |
+|---|---|
+| Area (bounding box, 122.0 um by 285.3 um) | 34,805 um2 |
+| Wiring capacitance, whole extraction (pex item) | 1709 fF |
+| j1, j2 | 17.1 fF, 16.6 fF |
+| fa, fb (with the bridges' bottom plates) | 36.8 fF, 37.3 fF |
+| ina, inb | 31.7 fF, 31.4 fF |
+| inp, inn | 13.4 fF, 13.5 fF |
+| outp, outn | 17.6 fF, 17.5 fF |
+| CPU time of one run of the configuration, fault included | 31 s (21 s wall, machine shared) |
+
+The estimated wire loads were 15 fF on each J and 10 fF on ina, inb, fa and fb. The extraction carries two to four times that on the legs' inner nets. The bridges' top plates are on J and their bottom plates on the Rf lines' far ends, which CH_FB drives from the outputs.
