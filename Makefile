@@ -11,9 +11,9 @@ export PIP_NO_CACHE_DIR := 1
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all check venv clkdiv test signoff pending function ratios crossings tables
+.PHONY: all check venv clkdiv layout picture test signoff pending function ratios crossings tables
 
-all: clkdiv
+all: clkdiv layout
 
 # PYTHON
 venv: $(PYTHON)
@@ -32,19 +32,34 @@ $(CLKDIV): rtl/wimshunt_clkdiv.sv rtl/wimshunt_clkdiv.ys rtl/clkdiv_spice.py | $
 	TMPDIR=/tmp yosys -q -l build/clkdiv/yosys.log rtl/wimshunt_clkdiv.ys
 	$(PYTHON) rtl/clkdiv_spice.py build/clkdiv/wimshunt_clkdiv.json $@
 
+# LAYOUT
+# The matching core, drawn by one script from the kit's PCells.
+LAYOUT := build/layout/wimshunt_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/wimshunt_core.py | $(PYTHON)
+	$(PYTHON) layout/wimshunt_core.py
+
+picture: $(LAYOUT)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=$(LAYOUT) -rd png=doc/wimshunt_core_layout.png
+
 # CHECKS
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: clkdiv
+signoff: clkdiv layout
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending, open items:"
 	@cat signoff/pending
 
-check: clkdiv test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# The drawn core is signed off alone first, then the whole circuit on its extraction.
+check: clkdiv layout test
+	signoff run signoff/wimshunt_core.toml; core=$$?; \
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; \
+	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
 # MAIN JOB
 function: clkdiv $(PYTHON)
