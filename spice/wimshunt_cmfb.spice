@@ -11,7 +11,7 @@ xrt avdd reference vss rhigh w=1u l=1100u              ; 1.5 Mohm each, 1.1 uA
 xrb reference vss vss rhigh w=1u l=1100u
 
 * ERROR AMPLIFIER
-xtail tail vbn vss vss sg13_hv_nmos w=37.5u l=10u      ; 3 uA, three bias units
+xtail tail vbn vss vss sg13_hv_nmos w=37.5u l=10u ng=4 ; 3 uA, three bias units
 * The pair runs at gm/ID 5 on purpose. Its low gm keeps the common-mode crossover near 0.8 MHz, below the second stage pole.
 xns cmc sense tail vss sg13_hv_nmos w=1u l=4u
 xnr drain reference tail vss sg13_hv_nmos w=1u l=4u
