@@ -75,7 +75,7 @@ ratios: clkdiv $(PYTHON)
 	for n in 16 32; do \
 	  case $$n in 16) code=0; ties="0 0 0 0";; 32) code=8; ties="0 0 0 dvdd";; esac; \
 	  sed -e 's#\.\./spice/#../../spice/#' \
-	      -e 's#^\.include wimshunt_fixture.spice#.include ../../benches/wimshunt_fixture.spice#' \
+	      -e 's#^\.include wimshunt_#.include ../../benches/wimshunt_#' \
 	      -e "s#^\* AMPLIFIER, DIV = 2 FOR N = 20#* AMPLIFIER, DIV = $$code FOR N = $$n#" \
 	      -e "s#rst_n 0 dvdd 0 0 wimshunt#rst_n $$ties wimshunt#" benches/dc.spice > build/ratios/dc_n$$n.spice; \
 	  printf '\n[[bench]]\nname = "dc_n%s"\ndeck = "build/ratios/dc_n%s.spice"\npost = "sh -c '"'"'SIGNOFF_DIVCODE=%s $(PYTHON) -m wimshunt.measure dc'"'"'"\n' $$n $$n $$code >> build/ratios/ratios.toml; \

@@ -1,26 +1,25 @@
 wimshunt cmrr: 100 mV peak 20 kHz common-mode tone, then the gain step
 .include ../spice/wimshunt.spice
 .include wimshunt_fixture.spice
+.include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
-* FULL SUPPLIES FROM THE START, RESET RELEASED AT 1 US
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 vcommon shn 0 dc {vcm} sin({vcm} 0.1 20k)
 
 * SHUNT CURRENT
 * vshunt is held across the shunt through the tone window. The gain step then moves the
 * shunt voltage by 40 mV, up from zero or down from a held 40 mV.
 .param vshunt=0
-iload 0 shp pwl(0 {vshunt/10m} 65u {vshunt/10m} 66u {(0.04-vshunt)/10m})
+iload 0 shp pwl(0 {vshunt/10m} 60u {vshunt/10m} 61u {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 20n 85u
+tran 20n 80u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -1,21 +1,20 @@
 wimshunt dc: offset at zero input, then gain from a +40 mV step
 .include ../spice/wimshunt.spice
 .include wimshunt_fixture.spice
+.include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
-* FULL SUPPLIES FROM THE START, RESET RELEASED AT 1 US
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 vcommon shn 0 {vcm}
-iload 0 shp pwl(0 0 35u 0 36u 4)
+iload 0 shp pwl(0 0 30u 0 31u 4)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 20n 65u
+tran 20n 60u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -1,27 +1,26 @@
 wimshunt function: converter shunt current at two levels, chopping from the 2 MHz clock
 .include ../spice/wimshunt.spice
 .include wimshunt_fixture.spice
+.include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 
-* FULL SUPPLIES FROM THE START, RESET RELEASED AT 1 US
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 vcommon shn 0 {vcm}
 
 * CONVERTER CURRENT
 * 1 A then 4 A, with a 1 A peak-to-peak triangle whose valleys fall on the rising CLK edges
-iload 0 shp pwl(0 1 35u 1 36u 4)
+iload 0 shp pwl(0 1 30u 1 31u 4)
 iripple 0 shp pulse(-0.5 0.5 0 250n 250n 0 500n)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1) v(clk)
 + v(xdut.xloop.inph1) v(xdut.xloop.vgph1) v(xdut.xloop.c1ph1) v(xdut.xloop.c2ph1)
-tran 20n 65u
+tran 20n 60u
 let ph1 = v(xdut.xloop.fbph1)
 let in_ph1 = v(xdut.xloop.inph1)
 let vg_ph1 = v(xdut.xloop.vgph1)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review of the plan followed later. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
+The plan was reviewed before design work, a second review of the plan followed later, and a third review took the first whole circuit. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -59,3 +59,35 @@ The plan was reviewed before design work, and a second review of the plan follow
      - serious
      - Resistances and OTA parameters come from the stopped-clock decks. Charge, skew and dead time come from the same top cell and seed run through one chopping edge in each direction at each common mode and AVDD.
      - pending: ``model``
+   * - With 40 mV held across the shunt, the 100 mV common-mode tone moves CH_IN's on-resistance (87.5 to 108.2 Ohm over 1.3 to 1.5 V at tt), which changes the gain of both legs alike, and chopping cannot remove a common change. CMRR read 85.3 dB at tt, vcm 1.4 V (review of the first whole circuit, case 10).
+     - serious
+     - A 1/20 copy of CH_IN's NMOS, gated from AVDD as CH_IN is, sits at the J end of each Rf, where the common mode is 20/21 of the input's, so the ratio of the legs no longer follows the common mode. CH_FB is six times wider, so that its on-resistance adds only 0.04 % to Rf.
+     - the project's row ``cmrr_loaded`` (cmrr bench with ``vshunt`` = 40 mV at vcm 0.1 and 1.4 V, every corner)
+   * - The schematic is exactly symmetric, so the corner runs without mismatch read the solver's floor, mismatch ran at tt alone, and duty-cycle error, skew and dead time were never measured (case 11).
+     - serious
+     - Two mismatch samples at slow_cold and fast_hot for offset, CMRR and PSRR. The function bench prints the duty-cycle error, the CH_IN to CH_FB skew and the dead time.
+     - the project's rows ``offset_mismatch_corners``, ``cmrr_mismatch_corners``, ``psrr_mismatch_corners``, ``function_duty``, ``function_skew``, ``function_dead_min`` and ``function_dead_max``
+   * - Every transient at slow_cold stopped during the supply ramp, and the operating point failed at full supply (case 12).
+     - serious
+     - The measurement benches start from the operating point at full supply with reset held (shared file benches/wimshunt_start.spice), with a 1 Tohm shunt on every node, and the start-up bench alone ramps the supplies. The forced time points through each CLK edge stay. The tt figures with and without the shunt are in the design notes.
+     - every run of the CI check; the startup row
+   * - A sampling converter sees another gain than the continuous mean, 0.28 % higher at the rising CLK edges at tt (case 13).
+     - moderate
+     - The function bench prints the gain sampled at the rising CLK edges.
+     - the project's row ``function_sampled_gain`` at every corner
+   * - Gain at slow_cold and vcm 1.5 V estimated at 19.88 and never simulated (case 14).
+     - moderate
+     - Measured now that the slow_cold runs complete.
+     - gain row at slow_cold, vcm 1.5 V
+   * - With AVDD up before DVDD both level-shifter nodes can float high and open every chopper (case 15).
+     - moderate
+     - An AVDD-domain detector of DVDD holds the shifter in phase 1 while DVDD is absent.
+     - the phase generator's own deck (``make phasegen``); the recorded start-up run with AVDD before DVDD (``make startup-order``)
+   * - Stability and noise ran at vcm 0.1 V only, while CH_VG and CH1 reach 1.9 kOhm each at 1.6 V (case 16).
+     - minor
+     - The stability and noise benches also run at vcm 1.5 V.
+     - the project's rows ``stability_dm_high_common_mode``, ``stability_cm_high_common_mode`` and ``noise_high_common_mode``
+   * - Single fingers far wider than the drawn devices will be (case 17).
+     - minor
+     - Every schematic device has fingers of 10 um or less, and the drawn core has the schematic's fingers.
+     - LVS of the drawn core (signoff/wimshunt_core.toml)

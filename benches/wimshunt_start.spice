@@ -1,0 +1,24 @@
+* OPERATING POINT AT FULL SUPPLY
+* The measurement benches start with both supplies up and reset held, and release reset
+* at 1 us. While the supplies ramp, the nodes behind the open choppers float and ngspice
+* stops, so the start-up bench alone judges power-up. The guesses put the outputs at
+* AVDD/2 and the level shifter in its reset state.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.xloop.xphasegen.shiftlow)={vdd} v(xdut.xloop.xphasegen.shifthigh)=0
+vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
+
+* TIME POINTS THROUGH EVERY PHASE CHANGE
+* Reset released at 1 us puts the chopping edges on the falling CLK edges at 1.75 us plus
+* multiples of 5 us (N = 20), and the phases change 3 to 17 ns later. Breakpoints every 0.2 ns
+* there, from a source that drives only its own resistor, as at the CLK edges: without them
+* the run stops with "timestep too small" as the phase drivers switch.
+vphases phases 0 pwl(0 0 1.75u 0 1753.0n 0 1753.2n 1 1753.4n 0 1753.6n 1 1753.8n 0 1754.0n 1
++ 1754.2n 0 1754.4n 1 1754.6n 0 1754.8n 1 1755.0n 0 1755.2n 1 1755.4n 0 1755.6n 1 1755.8n 0
++ 1756.0n 1 1756.2n 0 1756.4n 1 1756.6n 0 1756.8n 1 1757.0n 0 1757.2n 1 1757.4n 0 1757.6n 1
++ 1757.8n 0 1758.0n 1 1758.2n 0 1758.4n 1 1758.6n 0 1758.8n 1 1759.0n 0 1759.2n 1 1759.4n 0
++ 1759.6n 1 1759.8n 0 1760.0n 1 1760.2n 0 1760.4n 1 1760.6n 0 1760.8n 1 1761.0n 0 1761.2n 1
++ 1761.4n 0 1761.6n 1 1761.8n 0 1762.0n 1 1762.2n 0 1762.4n 1 1762.6n 0 1762.8n 1 1763.0n 0
++ 1763.2n 1 1763.4n 0 1763.6n 1 1763.8n 0 1764.0n 1 1764.2n 0 1764.4n 1 1764.6n 0 1764.8n 1
++ 1765.0n 0 1765.2n 1 1765.4n 0 1765.6n 1 1765.8n 0 1766.0n 1 1766.2n 0 1766.4n 1 1766.6n 0
++ 1766.8n 1 1767.0n 0 1767.2n 0 6.75u 0 r=1.75u)
+rphases phases 0 1meg
