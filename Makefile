@@ -8,7 +8,7 @@ export PDK_ROOT
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv test signoff pending function ratios tables
+.PHONY: all check venv clkdiv test signoff pending function ratios phasegen startup-order startup-slow tables
 
 all: clkdiv
 
@@ -64,6 +64,54 @@ ratios: clkdiv $(PYTHON)
 	done
 	signoff sim build/ratios/ratios.toml dc_n16 --corner tt --at vcm=0.75
 	signoff sim build/ratios/ratios.toml dc_n32 --corner tt --at vcm=0.75
+
+# PHASE GENERATOR ALONE
+# Edges into the chopper loads, and the phase held with AVDD up and DVDD absent, at
+# three corners. The figures are recorded in doc/design_notes.md with the date of the run.
+phasegen: $(PYTHON)
+	mkdir -p build/phasegen
+	printf 'include = "signoff/wimshunt.toml"\n\n[[bench]]\nname = "phasegen"\ndeck = "benches/phasegen.spice"\n' > build/phasegen/phasegen.toml
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim build/phasegen/phasegen.toml phasegen --corner $$corner --samples 0 || exit 1; \
+	done
+
+# START-UP RECORDS
+# The startup deck with its supply, reset and tran lines replaced. startup-order holds
+# DVDD at 0 V until AVDD has been up for 10 us and releases reset once DVDD is up.
+# startup-slow ramps both supplies over 1 ms with the reset pin rising behind DVDD, and
+# runs its two common modes as two benches at once, each about an hour at typical. The
+# figures are recorded in doc/design_notes.md with the date of the run.
+STARTUP_DECK = sed -e 's\#\.\./spice/\#../../spice/\#' \
+	-e 's\#^\.include wimshunt_fixture.spice\#.include ../../benches/wimshunt_fixture.spice\#'
+
+startup-order: clkdiv $(PYTHON)
+	mkdir -p build/startup
+	$(STARTUP_DECK) -e 's#^vavdd .*#vavdd avdd 0 pwl(0 0 10u {vdd})#' \
+	  -e 's#^vdvdd .*#vdvdd dvdd 0 pwl(0 0 20u 0 30u {dvdd})#' \
+	  -e 's#^vreset .*#vreset rst_n 0 pwl(0 0 40u 0 40.001u {dvdd})#' \
+	  -e 's#^tran .*#tran 20n 80u#' benches/startup.spice > build/startup/startup_order.spice
+	test $$(grep -c -e '20u 0 30u {dvdd}' -e '40u 0 40.001u' -e '^tran 20n 80u' build/startup/startup_order.spice) -eq 4
+	printf 'include = "signoff/wimshunt.toml"\n\n[[bench]]\nname = "startup_order"\ndeck = "build/startup/startup_order.spice"\npost = "$(PYTHON) -m wimshunt.measure startup"\n' > build/startup/order.toml
+	signoff sim build/startup/order.toml startup_order --corner tt --samples 0
+
+startup-slow: clkdiv $(PYTHON)
+	mkdir -p build/startup
+	printf 'include = "signoff/wimshunt.toml"\n' > build/startup/slow.toml
+	for label in low high; do \
+	  $(STARTUP_DECK) -e 's#^vavdd .*#vavdd avdd 0 pwl(0 0 1m {vdd})#' \
+	    -e 's#^vdvdd .*#vdvdd dvdd 0 pwl(0 0 1m {dvdd})#' \
+	    -e 's#^vreset .*#vreset rst_n 0 pwl(0 0 20u 0 1m {dvdd})#' \
+	    -e 's#^tran .*#tran 20n 1040u#' -e '/^alterparam vcmstart/,/^wrdata startup_high/d' \
+	    benches/startup.spice > build/startup/slow_$$label.spice; \
+	  test $$(grep -c -e 'pwl(0 0 1m {' -e '20u 0 1m {dvdd}' -e '^tran 20n 1040u' build/startup/slow_$$label.spice) -eq 4 || exit 1; \
+	  printf '\n[[bench]]\nname = "startup_slow_%s"\ndeck = "build/startup/slow_%s.spice"\nminutes = 150\npost = "sh -c '"'"'SIGNOFF_STARTUP_RUNS=%s $(PYTHON) -m wimshunt.measure startup'"'"'"\n' $$label $$label $$label >> build/startup/slow.toml; \
+	done
+	sed -i -e 's#^\.param vcmstart=0.1#.param vcmstart=1.4#' -e 's#startup_low.data#startup_high.data#' build/startup/slow_high.spice
+	test $$(grep -c -e 'vcmstart=1.4' -e 'startup_high.data' build/startup/slow_high.spice) -eq 2
+	signoff sim build/startup/slow.toml startup_slow_low --corner tt --samples 0 > build/startup/slow_low.log 2>&1 & \
+	signoff sim build/startup/slow.toml startup_slow_high --corner tt --samples 0 > build/startup/slow_high.log 2>&1 & \
+	wait
+	cat build/startup/slow_low.log build/startup/slow_high.log
 
 # SIZING TABLES
 tables: $(PYTHON)

@@ -353,7 +353,11 @@ def main(argv):
     elif bench == "current":
         figures, failures = figures_current(read_wrdata(path, ["i(vavdd)", "i(vdvdd)", "i(vibias)"]), vdd)
     elif bench == "startup":
-        runs = [(label, read_wrdata(os.path.join(folder, f"startup_{label}.data"), TRANSIENT_COLUMNS)) for label in ("low", "high")]
+        # the start-up records may run each common mode as a bench of its own
+        labels = os.environ.get("SIGNOFF_STARTUP_RUNS", "low high").split()
+        if not labels:
+            raise MeasureError("SIGNOFF_STARTUP_RUNS names no run")
+        runs = [(label, read_wrdata(os.path.join(folder, f"startup_{label}.data"), TRANSIENT_COLUMNS)) for label in labels]
         figures, failures = figures_startup(runs, vdd)
     elif bench == "stability":
         data = read_wrdata(path, ["dm_real", "dm_imag", "cm_real", "cm_imag"])
