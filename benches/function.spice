@@ -20,6 +20,7 @@ iripple 0 shp pulse(-0.5 0.5 0 250n 250n 0 500n)
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1) v(clk)
 + v(xdut.xloop.inph1) v(xdut.xloop.vgph1) v(xdut.xloop.c1ph1) v(xdut.xloop.c2ph1)
++ v(xdut.xloop.inph1b) v(xdut.xloop.inph2) v(xdut.xloop.inph2b) v(xdut.xloop.fbph1b) v(xdut.xloop.fbph2) v(xdut.xloop.fbph2b)
 tran 20n 65u
 let ph1 = v(xdut.xloop.fbph1)
 let in_ph1 = v(xdut.xloop.inph1)
@@ -29,5 +30,6 @@ let c2_ph1 = v(xdut.xloop.c2ph1)
 set wr_singlescale
 set wr_vecnames
 wrdata function.data v(outp) v(outn) v(shp) v(shn) ph1 v(clk) in_ph1 vg_ph1 c1_ph1 c2_ph1
++ v(xdut.xloop.inph1b) v(xdut.xloop.inph2) v(xdut.xloop.inph2b) v(xdut.xloop.fbph1b) v(xdut.xloop.fbph2) v(xdut.xloop.fbph2b)
 .endc
 .end
