@@ -170,10 +170,16 @@ def function_run():
     """A function-bench run with a 2 MHz clock and all five choppers switching together."""
     data = amplifier_run(bench="function")
     t = data["time"]
-    data["v(clk)"] = np.where((t % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
+    # rising edges a quarter clock period after the window ends, as in the bench
+    data["v(clk)"] = np.where(((t - measure.CLOCK_PERIOD / 4) % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
     data["dvdd"] = 1.2
     for line in measure.OTHER_CHOPPERS:
         data[line] = data["ph1"]
+    # phb the complement, phase 2 the other half period
+    for lines in measure.PHASE_LINES.values():
+        data[lines[1]] = VDD - data["ph1"]
+        data[lines[2]] = VDD - data["ph1"]
+        data[lines[3]] = data["ph1"]
     return data
 
 
@@ -191,6 +197,156 @@ def test_function_stopped_chopper_fails():
     figures, failures = measure.figures_function(data, VDD)
     assert figures["choppers_switching"] == 4
     assert figures["gain_vv"] == measure.FAILING["gain_vv"]
+    assert figures["sampled_gain_vv"] == measure.FAILING["gain_vv"]
+    assert figures["duty_error"] == 0.5
+
+
+# PHASE TIMING
+SKEW_LINES = ("ph1", "ph1b", "ph2", "ph2b")
+
+
+def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, sampled=0.0, lead=0.2e-9):
+    """A function-bench run on piecewise-linear lines whose mid-level crossings fall exactly
+    on the given times. Phase 1 ends 0.25 us after each chopping-period midpoint. Each
+    chopper's phb lines lead its ph lines by lead, shift delays single lines, as
+    {("fb", "ph2b"): 1e-9}, and stretch moves their rising edges earlier. CH2 follows
+    CH_IN and may be stretched as "c2". The output carries a 2 MHz ripple of sampled times the input
+    step that peaks on the rising CLK edges and averages to zero between them."""
+    shift, stretch = shift or {}, stretch or {}
+    period, clock, ramp = measure.CHOP_PERIOD, measure.CLOCK_PERIOD, 0.4e-9
+    _, stop, _ = measure.STEP_TIMES["function"]
+    step_at = measure.STEP_TIMES["function"][0] + 0.5e-6
+    ends = [(k + 0.5) * period + 0.25e-6 for k in range(int(stop / period) + 1)]
+    starts = [(k + 1) * period + 0.25e-6 for k in range(int(stop / period) + 1)]
+    events = {}
+    for switch, dead in (("in", dead_in), ("fb", dead_fb), ("c2", dead_in)):
+        delay = {name: shift.get((switch, name), 0.0) for name in SKEW_LINES}
+        early = {name: delay[name] - stretch.get((switch, name), 0.0) for name in SKEW_LINES}
+        # (times of falls, times of rises, starting level)
+        events[(switch, "ph1")] = ([e + delay["ph1"] for e in ends], [s + dead + early["ph1"] for s in starts], 1)
+        events[(switch, "ph2")] = ([s + delay["ph2"] for s in starts], [e + dead + early["ph2"] for e in ends], 0)
+        events[(switch, "ph1b")] = ([s + dead - lead + delay["ph1b"] for s in starts], [e - lead + early["ph1b"] for e in ends], 0)
+        events[(switch, "ph2b")] = ([e + dead - lead + delay["ph2b"] for e in ends], [s - lead + early["ph2b"] for s in starts], 1)
+    instants = list(np.arange(1, round(stop / clock)) * clock)
+    events["clk"] = ([i + clock / 2 for i in instants], instants, 0)
+    corners = [np.linspace(0.0, stop, 13001)]
+    for falls, rises, _ in events.values():
+        edges = np.array(falls + rises)
+        corners += [edges - ramp / 2, edges, edges + ramp / 2]
+    t = np.unique(np.round(np.concatenate(corners), 13))
+    t = t[(t >= 0) & (t <= stop)]
+
+    def line(falls, rises, start, high=VDD):
+        points = [(0.0, high * start)]
+        for edge, new in sorted([(f, 0.0) for f in falls] + [(r, high) for r in rises]):
+            points += [(edge - ramp / 2, points[-1][1]), (edge + ramp / 2, new)]
+        times, values = zip(*points)
+        return np.interp(t, times, values)
+
+    vin = np.where(t >= step_at, measure.STEP_VOLTS, 0.0)
+    dm = 20.0 * vin + sampled * vin * np.cos(2 * math.pi * t / clock)
+    data = {"time": t, "v(outp)": 1.65 + dm / 2, "v(outn)": 1.65 - dm / 2, "v(shp)": 0.1 + vin, "v(shn)": np.full_like(t, 0.1)}
+    data["v(clk)"] = line(*events.pop("clk"), high=1.2)
+    data["dvdd"] = 1.2
+    for switch, key in (("in", "in"), ("fb", "fb")):
+        for name, column in zip(SKEW_LINES, measure.PHASE_LINES[key]):
+            data[column] = line(*events[(switch, name)])
+    for column in measure.OTHER_CHOPPERS:
+        data[column] = data["in_ph1"]
+    data["c2_ph1"] = line(*events[("c2", "ph1")])
+    return data
+
+
+def timing(data):
+    return measure.phase_timing(data, VDD, measure.step_windows("function"))
+
+
+def test_timing_known_run():
+    figures = timing(timed_run(dead_in=3e-9, dead_fb=3e-9))
+    assert figures["dead_min_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["dead_max_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["skew_ns"] == pytest.approx(0.0, abs=0.01)
+    # ph is high for half a period less the dead time, phb for half a period more
+    assert figures["duty_error"] == pytest.approx(3e-9 / measure.CHOP_PERIOD, rel=0.01)
+
+
+@pytest.mark.parametrize("dead_in, dead_fb", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_dead_time_worst_either_switch(dead_in, dead_fb):
+    figures = timing(timed_run(dead_in=dead_in, dead_fb=dead_fb))
+    assert figures["dead_min_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["dead_max_ns"] == pytest.approx(4.0, abs=0.01)
+    assert figures["duty_error"] == pytest.approx(4e-9 / measure.CHOP_PERIOD, rel=0.01)
+
+
+def test_overlap_reads_negative_dead_time():
+    figures = timing(timed_run(dead_in=-1.5e-9))
+    assert figures["dead_min_ns"] == pytest.approx(-1.5, abs=0.01)
+    assert figures["dead_max_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("switch", ["in", "fb"])
+@pytest.mark.parametrize("delay", [1.2e-9, -1.2e-9])
+def test_skew_of_one_late_line_either_switch(switch, delay):
+    figures = timing(timed_run(shift={(switch, "ph2b"): delay, ("fb", "ph1"): 0.3e-9}))
+    assert figures["skew_ns"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_skew_of_a_whole_late_switch():
+    shift = {("fb", name): 0.7e-9 for name in SKEW_LINES}
+    figures = timing(timed_run(shift=shift))
+    assert figures["skew_ns"] == pytest.approx(0.7, abs=0.01)
+    # the dead time moves with the switch and stays the same
+    assert figures["dead_min_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_swapped_phases_read_half_a_period_of_skew():
+    data = timed_run()
+    ph1, _, ph2, _ = measure.PHASE_LINES["fb"]
+    data[ph1], data[ph2] = data[ph2].copy(), data[ph1].copy()
+    figures = timing(data)
+    assert figures["skew_ns"] == pytest.approx(measure.CHOP_PERIOD / 2 * 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("line, error", [(("c2", "ph1"), 20e-9 - 3e-9), (("fb", "ph2b"), 20e-9 + 3e-9)])
+def test_duty_error_of_any_line(line, error):
+    figures = timing(timed_run(stretch={line: 20e-9}))
+    assert figures["duty_error"] == pytest.approx(error / measure.CHOP_PERIOD, rel=0.01)
+
+
+def test_stopped_feedback_chopper_cannot_be_timed():
+    data = timed_run()
+    for column in measure.PHASE_LINES["fb"]:
+        data[column] = np.full_like(data["time"], VDD)
+    with pytest.raises(measure.MeasureError):
+        timing(data)
+
+
+def test_garbled_phase_line_fails():
+    data = timed_run()
+    data["v(xdut.xloop.inph2)"][5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        timing(data)
+
+
+@pytest.mark.parametrize("ripple", [0.06, -0.06])
+def test_sampled_gain_sees_the_ripple_at_the_clock_edges(ripple):
+    data = timed_run(sampled=ripple)
+    assert measure.step_gain(data, "function") == pytest.approx(20.0, abs=1e-3)
+    assert measure.sampled_gain(data, "function") == pytest.approx(20.0 + ripple, abs=1e-3)
+
+
+def test_sampled_gain_without_dvdd_fails():
+    data = timed_run()
+    data["dvdd"] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_gain(data, "function")
+
+
+def test_sampled_gain_without_clock_fails():
+    data = timed_run()
+    data["v(clk)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_gain(data, "function")
 
 
 def test_startup_never_settles_prints_failing_figure():
@@ -280,3 +436,37 @@ def test_peak_above_crossover():
     freq = np.logspace(1, 8, 4000)
     loop = two_pole_loop(freq) + 1.5 * np.exp(-((np.log10(freq) - 7) ** 2) / 0.01)
     assert measure.loop_margins(freq, loop)["peak"] > 1.0
+
+
+def write_function_run(folder, data, drop=None):
+    columns = [name for name in data if name not in ("time", "dvdd", drop)]
+    table = np.column_stack([data["time"]] + [data[name] for name in columns])
+    write_table(folder / "function.data", ["time"] + columns, table)
+
+
+def test_function_main_prints_timing(tmp_path, monkeypatch, capsys):
+    write_function_run(tmp_path, timed_run(sampled=0.04))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    measure.main(["function", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["sampled_gain_vv"]) == pytest.approx(20.04, abs=1e-3)
+    assert float(printed["dead_min_ns"]) == pytest.approx(3.0, abs=0.01)
+    assert float(printed["skew_ns"]) == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("drop", ["v(xdut.xloop.fbph2b)", "v(xdut.xloop.inph2)", "v(clk)"])
+def test_function_main_missing_line_fails(tmp_path, monkeypatch, drop):
+    write_function_run(tmp_path, timed_run(), drop=drop)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["function", str(tmp_path)])
+
+
+def test_function_main_without_dvdd_fails(tmp_path, monkeypatch):
+    write_function_run(tmp_path, timed_run())
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.main(["function", str(tmp_path)])

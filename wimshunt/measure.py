@@ -144,16 +144,23 @@ def _shunt(data):
     return data["v(shp)"] - data["v(shn)"]
 
 
+def step_input(data, bench, period=CHOP_PERIOD):
+    """Input step between the bench's two windows, the divisor of every gain."""
+    (a0, a1), (b0, b1) = step_windows(bench, period)
+    t = data["time"]
+    vin = _shunt(data)
+    d_in = mean_over(t, vin, b0, b1) - mean_over(t, vin, a0, a1)
+    if abs(d_in) < 1e-3:
+        raise MeasureError(f"input step of {d_in:g} V is too small to measure a gain")
+    return d_in
+
+
 def step_gain(data, bench, period=CHOP_PERIOD):
     (a0, a1), (b0, b1) = step_windows(bench, period)
     t = data["time"]
     out = _differential(data)
-    vin = _shunt(data)
     d_out = mean_over(t, out, b0, b1) - mean_over(t, out, a0, a1)
-    d_in = mean_over(t, vin, b0, b1) - mean_over(t, vin, a0, a1)
-    if abs(d_in) < 1e-3:
-        raise MeasureError(f"input step of {d_in:g} V is too small to measure a gain")
-    return d_out / d_in
+    return d_out / step_input(data, bench, period)
 
 
 def loop_checks(data, bench, vdd, gain, period=CHOP_PERIOD):
@@ -216,11 +223,119 @@ def figures_function(data, vdd):
     switching = 1 + sum(len(rising_edges(t, data[line], vdd / 2, start)) == len(ph1) for line in OTHER_CHOPPERS)
     if switching < 1 + len(OTHER_CHOPPERS):
         failures.append(f"{switching} of {1 + len(OTHER_CHOPPERS)} choppers switch with CH_FB")
-    figures = {"gain_vv": gain, "ph1_edges": len(ph1), "chop_ratio": min(per_period), "chop_ratio_max": max(per_period),
-               "choppers_switching": switching}
+    figures = {"gain_vv": gain, "sampled_gain_vv": sampled_gain(data, "function"), "ph1_edges": len(ph1),
+               "chop_ratio": min(per_period), "chop_ratio_max": max(per_period), "choppers_switching": switching}
+    figures.update(phase_timing(data, vdd, step_windows("function")))
     if failures:
         figures["gain_vv"] = FAILING["gain_vv"]
+        figures["sampled_gain_vv"] = FAILING["gain_vv"]
     return figures, failures
+
+
+# PHASE TIMING
+def falling_edges(t, y, level, t0=None, t1=None):
+    """Times at which y crosses level downwards, interpolated between time points."""
+    return rising_edges(t, -y, -level, t0, t1)
+
+
+def high_fraction(t, y, level, t0, t1):
+    """Share of [t0, t1] in which y is above level, with linear interpolation between time points."""
+    tw, yw = _window(t, y, t0, t1)
+    d = yw - level
+    a, b, dt = d[:-1], d[1:], np.diff(tw)
+    above = np.where((a >= 0) & (b >= 0), dt, 0.0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        leaving = np.where((a >= 0) & (b < 0), dt * a / (a - b), 0.0)
+        entering = np.where((a < 0) & (b >= 0), dt * b / (b - a), 0.0)
+    return float(np.sum(above + leaving + entering)) / (t1 - t0)
+
+
+def duty_error(data, lines, level, windows):
+    """Worst |high time / period - 0.5| of the lines over windows of whole chopping periods."""
+    worst = 0.0
+    for line in lines:
+        for t0, t1 in windows:
+            # a line that never switches reads 0.5
+            worst = max(worst, abs(high_fraction(data["time"], data[line], level, t0, t1) - 0.5))
+    return worst
+
+
+def _edges(data, line, direction, level, t0=None, t1=None):
+    find = rising_edges if direction == "rise" else falling_edges
+    return find(data["time"], data[line], level, t0, t1)
+
+
+def edge_skew(data, first, second, level, windows):
+    """Largest time between each edge of a first line and the nearest edge of the same
+    direction on its second line, for the edges inside the windows."""
+    worst = 0.0
+    for line_a, line_b in zip(first, second):
+        for direction in ("rise", "fall"):
+            later = _edges(data, line_b, direction, level)
+            for t0, t1 in windows:
+                edges = _edges(data, line_a, direction, level, t0, t1)
+                if len(edges) == 0 or len(later) == 0:
+                    raise MeasureError(f"no {direction} edges of {line_a} or {line_b} from {t0:g} to {t1:g} s")
+                nearest = np.min(np.abs(edges[:, None] - later[None, :]), axis=1)
+                worst = max(worst, float(np.max(nearest)))
+    return worst
+
+
+def dead_times(data, lines, level, windows):
+    """Time from each edge that ends a phase to the nearest edge that starts the other, for
+    the edges inside the windows; negative where the phases overlap. A phase ends where ph
+    falls and phb rises, and starts where ph rises and phb falls."""
+    ph1, ph1b, ph2, ph2b = lines
+    pairs = [(ph1, "fall", ph2, "rise"), (ph2, "fall", ph1, "rise"), (ph1b, "rise", ph2b, "fall"), (ph2b, "rise", ph1b, "fall")]
+    times = []
+    for off_line, off_direction, on_line, on_direction in pairs:
+        starts = _edges(data, on_line, on_direction, level)
+        for t0, t1 in windows:
+            ends = _edges(data, off_line, off_direction, level, t0, t1)
+            if len(ends) == 0 or len(starts) == 0:
+                raise MeasureError(f"no edges of {off_line} or {on_line} from {t0:g} to {t1:g} s")
+            gaps = starts[None, :] - ends[:, None]
+            times.extend(gaps[np.arange(len(ends)), np.argmin(np.abs(gaps), axis=1)])
+    return np.array(times)
+
+
+def phase_timing(data, vdd, windows):
+    """Duty-cycle error of every saved phase line, CH_IN to CH_FB skew and the dead time of
+    both, at AVDD/2 over windows of whole chopping periods."""
+    level = vdd / 2
+    lines = PHASE_LINES["in"] + PHASE_LINES["fb"] + OTHER_CHOPPERS
+    for line in lines:
+        if not np.all(np.isfinite(data[line])):
+            raise MeasureError(f"{line} holds values that are not numbers")
+    dead = np.concatenate([dead_times(data, PHASE_LINES[switch], level, windows) for switch in ("in", "fb")])
+    return {
+        "duty_error": duty_error(data, lines, level, windows),
+        "skew_ns": edge_skew(data, PHASE_LINES["in"], PHASE_LINES["fb"], level, windows) * 1e9,
+        "dead_min_ns": float(np.min(dead)) * 1e9,
+        "dead_max_ns": float(np.max(dead)) * 1e9,
+    }
+
+
+def sampled_gain(data, bench, period=CHOP_PERIOD):
+    """Gain seen by a converter that samples the differential output at each rising CLK edge,
+    its samples averaged over the bench's windows."""
+    t = data["time"]
+    level = data["dvdd"] / 2
+    if not math.isfinite(level) or level <= 0:
+        raise MeasureError(f"DVDD of {data['dvdd']:g} V gives no clock threshold")
+    out = _differential(data)
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(data["v(clk)"]))):
+        raise MeasureError("the outputs or CLK hold values that are not numbers")
+    means = []
+    for t0, t1 in step_windows(bench, period):
+        instants = rising_edges(t, data["v(clk)"], level, t0, t1)
+        # one sample for each clock period of the window
+        instants = instants[instants < t1]
+        due = int(round((t1 - t0) / CLOCK_PERIOD))
+        if len(instants) != due:
+            raise MeasureError(f"{len(instants)} rising CLK edges from {t0:g} to {t1:g} s where {due} were due")
+        means.append(np.mean(np.interp(instants, t, out)))
+    return (means[1] - means[0]) / step_input(data, bench, period)
 
 
 def figures_current(data, vdd):
@@ -328,6 +443,11 @@ def read_noise(path):
 # COMMAND
 TRANSIENT_COLUMNS = ["v(outp)", "v(outn)", "v(shp)", "v(shn)", "ph1"]
 OTHER_CHOPPERS = ["in_ph1", "vg_ph1", "c1_ph1", "c2_ph1"]
+# ph1, ph1b, ph2, ph2b of CH_IN and CH_FB, as the function deck writes them
+PHASE_LINES = {
+    "in": ["in_ph1", "v(xdut.xloop.inph1b)", "v(xdut.xloop.inph2)", "v(xdut.xloop.inph2b)"],
+    "fb": ["ph1", "v(xdut.xloop.fbph1b)", "v(xdut.xloop.fbph2)", "v(xdut.xloop.fbph2b)"],
+}
 
 
 def main(argv):
@@ -347,7 +467,8 @@ def main(argv):
     elif bench in ("cmrr", "psrr"):
         figures, failures = figures_rejection(read_wrdata(path, TRANSIENT_COLUMNS), vdd, bench)
     elif bench == "function":
-        data = read_wrdata(path, TRANSIENT_COLUMNS + ["v(clk)"] + OTHER_CHOPPERS)
+        extra = [line for line in PHASE_LINES["in"] + PHASE_LINES["fb"] if line not in TRANSIENT_COLUMNS + OTHER_CHOPPERS]
+        data = read_wrdata(path, TRANSIENT_COLUMNS + ["v(clk)"] + OTHER_CHOPPERS + extra)
         data["dvdd"] = float(os.environ.get("SIGNOFF_DVDD") or "nan")
         figures, failures = figures_function(data, vdd)
     elif bench == "current":
