@@ -72,7 +72,7 @@ phasegen: $(PYTHON)
 	mkdir -p build/phasegen
 	printf 'include = "signoff/wimshunt.toml"\n\n[[bench]]\nname = "phasegen"\ndeck = "benches/phasegen.spice"\n' > build/phasegen/phasegen.toml
 	for corner in tt slow_cold fast_hot; do \
-	  signoff sim build/phasegen/phasegen.toml phasegen --corner $$corner --samples 0 || exit 1; \
+	  signoff sim build/phasegen/phasegen.toml phasegen --corner $$corner --samples 0 --out build/phasegen/$$corner || exit 1; \
 	done
 
 # START-UP RECORDS

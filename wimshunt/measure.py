@@ -271,12 +271,12 @@ def edge_skew(data, first, second, level, windows):
     worst = 0.0
     for line_a, line_b in zip(first, second):
         for direction in ("rise", "fall"):
-            later = _edges(data, line_b, direction, level)
+            partners = _edges(data, line_b, direction, level)
             for t0, t1 in windows:
                 edges = _edges(data, line_a, direction, level, t0, t1)
-                if len(edges) == 0 or len(later) == 0:
+                if len(edges) == 0 or len(partners) == 0:
                     raise MeasureError(f"no {direction} edges of {line_a} or {line_b} from {t0:g} to {t1:g} s")
-                nearest = np.min(np.abs(edges[:, None] - later[None, :]), axis=1)
+                nearest = np.min(np.abs(edges[:, None] - partners[None, :]), axis=1)
                 worst = max(worst, float(np.max(nearest)))
     return worst
 
