@@ -35,6 +35,31 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 - The operating point failed at ss and -40 C with the divider in the deck. The phase generator decks ramp the supplies from 0 V over 0.2 us.
 - The first level shifter (4 um NMOS against a 0.3 um / 1 um PMOS) did not switch at DVDD 0.9 V at the worst supply pair. It now has 8 um NMOS and 0.3 um / 2 um PMOS, and still switches at DVDD 0.8 V there.
 - The first delay cell (L 2 um) gave 0.8 ns of dead time at tt. It now has L 7 um, which gives 2.7 to 3.5 ns over the corners.
+- CH_FB grew to wn 5.4 um and wp 27.7 um in three fingers, six times the switch that its drivers were sized for. With the old drivers CH_FB lagged CH_IN by 40 to 110 ps. Resized from gate area at the delay table's 2 fF/um, the drivers overshot and CH_FB led CH_IN by 90 to 190 ps, because CH_FB's PMOS sit at mid-rail and conduct only over the lower part of the gate swing. The drivers are now sized from the charge of a full swing of each line with the switch terminals at their operating voltages: at tt CH_IN's ph line takes 116 fF and its phb line 0.5 fF, CH_FB's ph line 15 fF and its phb line 53 fF, each with 25 fF of wire on top. The inverter delay table then gives CH_FB a phb stage of 2.7/5.4 um and a ph stage of 1.6/3.2 um, each with the delay of the matching CH_IN stage, and the skew is 30 ps at most.
+- With AVDD up and DVDD at 0 V, the phase generator deck found shifthigh at AVDD and shiftlow floating at 1.59 V (tt). The NOR behind shiftlow then drew 41 to 71 uA over the corners, and the choppers rested in phase 2, which is only what leakage happened to pick. A detector of DVDD in the AVDD domain now holds shifthigh low while DVDD is absent, as CHOP low does, so the choppers rest in phase 1 as in reset. It is an NMOS with DVDD on its gate against four 0.3/10 um PMOS in series whose gates are also on DVDD, so that with DVDD up they see only AVDD minus DVDD and draw 0.21 to 0.28 uA. A dummy NMOS on shiftlow keeps both shifter nodes equally loaded.
+- The detector first lagged a 0.2 us AVDD ramp, and the phases passed through phase 2 until 0.18 us. A 13 fF MIM capacitor from AVDD to the detector's output makes it follow the ramp, and phase 1 now holds once AVDD passes about 1.1 V.
+
+The phase generator deck (benches/phasegen.spice) drives the phase generator from a kit buffer on DVDD into copies of the five choppers at their operating voltages, with the top cell's wire loads. It measures the dead times and the CH_IN to CH_FB skew of one chopping period, then holds DVDD at 0 V for 20 us with AVDD up and ramps it over 10 us. The figures below come from `make phasegen` on 2026-12-20. Dead times are the shorter of the two edges, for the ph and the phb lines.
+
+| Corner | CH_IN dead time, ph and phb (ns) | CH_FB dead time, ph and phb (ns) | Largest skew (ps) | Phase with DVDD at 0 V | AVDD current with DVDD at 0 V | Detector current with DVDD up (uA) |
+|---|---|---|---|---|---|---|
+| tt | 3.15, 3.13 | 3.14, 3.12 | 15 | phase 1 | 24 pA | 0.25 |
+| slow_cold | 3.16, 3.14 | 3.18, 3.14 | 14 | phase 1 | 7 pA | 0.21 |
+| fast_hot | 3.49, 3.48 | 3.44, 3.44 | 30 | phase 1 | 14 nA | 0.28 |
+
+At every corner ph2 stays low and CH_FB's ph1 high from 0.5 us through the DVDD ramp, and the first ph2 edge is the first CHOP edge. Before the detector the same deck gave phase 2 with DVDD at 0 V at all three corners.
+
+The function bench now also prints the timing of the chopping phases over its two windows of whole chopping periods: the duty-cycle error of the worst saved phase line, the largest CH_IN to CH_FB skew at AVDD/2, the shortest and longest dead time of CH_IN and CH_FB, and the gain seen by a converter sampling at each rising CLK edge. The runs were made on 2026-12-20 with `signoff sim signoff/wimshunt.toml function --corner CORNER --samples 0 --out DIR`; each also runs AVDD at 3.6 V for the level shifter's row.
+
+| Corner | gain_vv | sampled_gain_vv | duty_error | skew_ns | dead_min_ns | dead_max_ns |
+|---|---|---|---|---|---|---|
+| tt | 20.025 | 20.085 | 3.3e-4 | 0.031 | 3.11 | 3.20 |
+| tt, AVDD 3.6 V | 20.025 | 20.082 | 3.0e-4 | 0.027 | 2.87 | 2.94 |
+| fast_hot | 20.050 | 20.116 | 3.7e-4 | 0.041 | 3.43 | 3.51 |
+
+The duty-cycle error is mostly the dead time itself, since each ph line is high for half a period less the dead time and each phb line for half a period more: 3.1 ns in 10 us is 3.1e-4 of the 5e-4 limit, and a dead time much beyond 4.5 ns would break that row at N = 20. The sampled gain lies 0.3 % above the continuous mean at both corners, as the design review of the first whole circuit expected from the dip and overshoot after each chopping edge, and leaves 0.4 % to the limit at fast_hot.
+
+At slow_cold both function runs (AVDD 3.0 V and 3.6 V) stopped with "timestep too small" at the clock buffer's internal node, 0.52 us (AVDD 3.0 V) and 0.46 us (AVDD 3.6 V) into the supply ramp, as every transient at slow_cold has so far, so the five new rows stand in signoff/pending for that corner.
 
 ## Standard cells in long transients
 
