@@ -205,28 +205,29 @@ def test_function_stopped_chopper_fails():
 SKEW_LINES = ("ph1", "ph1b", "ph2", "ph2b")
 
 
-def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, sampled=0.0, lead=0.2e-9):
+def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, math.inf), sampled=0.0, lead=0.2e-9):
     """A function-bench run on piecewise-linear lines whose mid-level crossings fall exactly
     on the given times. Phase 1 ends 0.25 us after each chopping-period midpoint. Each
     chopper's phb lines lead its ph lines by lead, shift delays single lines, as
-    {("fb", "ph2b"): 1e-9}, and stretch moves their rising edges earlier. CH2 follows
-    CH_IN and may be stretched as "c2". The output carries a 2 MHz ripple of sampled times the input
+    {("fb", "ph2b"): 1e-9}, and stretch moves their rising edges earlier, both only for
+    the chopping edges inside span. CH2 follows CH_IN and may be stretched as "c2". The output carries a 2 MHz ripple of sampled times the input
     step that peaks on the rising CLK edges and averages to zero between them."""
     shift, stretch = shift or {}, stretch or {}
     period, clock, ramp = measure.CHOP_PERIOD, measure.CLOCK_PERIOD, 0.4e-9
     _, stop, _ = measure.STEP_TIMES["function"]
     step_at = measure.STEP_TIMES["function"][0] + 0.5e-6
-    ends = [(k + 0.5) * period + 0.25e-6 for k in range(int(stop / period) + 1)]
-    starts = [(k + 1) * period + 0.25e-6 for k in range(int(stop / period) + 1)]
+    ends = np.array([(k + 0.5) * period + 0.25e-6 for k in range(int(stop / period) + 1)])
+    starts = ends + period / 2
+    inside = {"ends": (ends >= span[0]) & (ends < span[1]), "starts": (starts >= span[0]) & (starts < span[1])}
     events = {}
     for switch, dead in (("in", dead_in), ("fb", dead_fb), ("c2", dead_in)):
-        delay = {name: shift.get((switch, name), 0.0) for name in SKEW_LINES}
-        early = {name: delay[name] - stretch.get((switch, name), 0.0) for name in SKEW_LINES}
+        delay = {(name, k): inside[k] * shift.get((switch, name), 0.0) for name in SKEW_LINES for k in inside}
+        early = {(name, k): delay[(name, k)] - inside[k] * stretch.get((switch, name), 0.0) for name in SKEW_LINES for k in inside}
         # (times of falls, times of rises, starting level)
-        events[(switch, "ph1")] = ([e + delay["ph1"] for e in ends], [s + dead + early["ph1"] for s in starts], 1)
-        events[(switch, "ph2")] = ([s + delay["ph2"] for s in starts], [e + dead + early["ph2"] for e in ends], 0)
-        events[(switch, "ph1b")] = ([s + dead - lead + delay["ph1b"] for s in starts], [e - lead + early["ph1b"] for e in ends], 0)
-        events[(switch, "ph2b")] = ([e + dead - lead + delay["ph2b"] for e in ends], [s - lead + early["ph2b"] for s in starts], 1)
+        events[(switch, "ph1")] = (list(ends + delay[("ph1", "ends")]), list(starts + dead + early[("ph1", "starts")]), 1)
+        events[(switch, "ph2")] = (list(starts + delay[("ph2", "starts")]), list(ends + dead + early[("ph2", "ends")]), 0)
+        events[(switch, "ph1b")] = (list(starts + dead - lead + delay[("ph1b", "starts")]), list(ends - lead + early[("ph1b", "ends")]), 0)
+        events[(switch, "ph2b")] = (list(ends + dead - lead + delay[("ph2b", "ends")]), list(starts - lead + early[("ph2b", "starts")]), 1)
     instants = list(np.arange(1, round(stop / clock)) * clock)
     events["clk"] = ([i + clock / 2 for i in instants], instants, 0)
     corners = [np.linspace(0.0, stop, 13001)]
@@ -286,9 +287,19 @@ def test_overlap_reads_negative_dead_time():
 
 @pytest.mark.parametrize("switch", ["in", "fb"])
 @pytest.mark.parametrize("delay", [1.2e-9, -1.2e-9])
-def test_skew_of_one_late_line_either_switch(switch, delay):
-    figures = timing(timed_run(shift={(switch, "ph2b"): delay, ("fb", "ph1"): 0.3e-9}))
+@pytest.mark.parametrize("late, other", [("ph2b", "ph1"), ("ph1", "ph2b")])
+def test_skew_of_one_late_line_either_switch(switch, delay, late, other):
+    figures = timing(timed_run(shift={(switch, late): delay, ("fb", other): 0.3e-9}))
     assert figures["skew_ns"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("before", [True, False])
+def test_timing_worst_of_either_window(before):
+    step = measure.STEP_TIMES["function"][0]
+    span = (0.0, step) if before else (step, math.inf)
+    figures = timing(timed_run(shift={("fb", "ph2"): 0.9e-9}, stretch={("c2", "ph1"): 30e-9}, span=span))
+    assert figures["skew_ns"] == pytest.approx(0.9, abs=0.01)
+    assert figures["duty_error"] == pytest.approx((30e-9 - 3e-9) / measure.CHOP_PERIOD, rel=0.01)
 
 
 def test_skew_of_a_whole_late_switch():
