@@ -61,6 +61,19 @@ The duty-cycle error is mostly the dead time itself, since each ph line is high 
 
 At slow_cold both function runs (AVDD 3.0 V and 3.6 V) stopped with "timestep too small" at the clock buffer's internal node, 0.52 us (AVDD 3.0 V) and 0.46 us (AVDD 3.6 V) into the supply ramp, as every transient at slow_cold has so far, so the five new rows stand in signoff/pending for that corner.
 
+## Start-up records
+
+Two records of power-up are make targets outside the CI check. Each builds its variant of the startup deck under build/startup, with the startup deck's supply, reset and tran lines replaced, and runs it with `signoff sim` at tt. Both keep the startup deck's +40 mV at vcm 0.1 V and 1.4 V and its settle figure, the time from t = 0 until the chopping-period average stays within 1 % of 0.8 V, the output common mode within 50 mV of AVDD/2 and ph1 toggles.
+
+- `make startup-order`: AVDD ramps over 10 us, DVDD stays at 0 V until 20 us and ramps to 30 us, and reset is released at 40 us.
+- `make startup-slow`: both supplies ramp over 1 ms, and the reset pin is released at 20 us but rises behind DVDD, as a pin pulled up to DVDD would. The two common modes run as two benches at once, since each takes over an hour.
+
+| Record | Run | vcm 0.1 V | vcm 1.4 V |
+|---|---|---|---|
+| AVDD before DVDD | `make startup-order`, 2026-12-20 | 51 us | 51 us |
+
+With AVDD up and DVDD absent (10 to 30 us of the order record) the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release.
+
 ## Standard cells in long transients
 
 Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
