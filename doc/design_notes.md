@@ -72,7 +72,7 @@ Two records of power-up are make targets outside the CI check. Each builds its v
 |---|---|---|---|
 | AVDD before DVDD | `make startup-order`, 2026-12-20 | 51 us | 51 us |
 
-With AVDD up and DVDD absent (10 to 30 us of the order record) the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release.
+While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release.
 
 ## Standard cells in long transients
 
