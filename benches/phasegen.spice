@@ -68,7 +68,7 @@ meas tran in_ph2b_fall when v(inph2b)=$&half fall=1 td=3u
 meas tran fb_ph2b_fall when v(fbph2b)=$&half fall=1 td=3u
 meas tran in_ph2b_rise when v(inph2b)=$&half rise=1 td=3u
 meas tran fb_ph2b_rise when v(fbph2b)=$&half rise=1 td=3u
-meas tran avdd_static_ua avg i(vavdd) from=2u to=3.9u
+meas tran avdd_static avg i(vavdd) from=2u to=3.9u
 let dead_in_ns = 1e9 * min(vecmin(dead_in_ph21), vecmin(dead_in_ph12))
 let dead_fb_ns = 1e9 * min(vecmin(dead_fb_ph21), vecmin(dead_fb_ph12))
 let dead_in_b_ns = 1e9 * min(vecmin(dead_in_ph21b), vecmin(dead_in_ph12b))
@@ -81,7 +81,7 @@ let skew_ph2_rise_ps = 1e12 * (fb_ph2_rise - in_ph2_rise)
 let skew_ph2_fall_ps = 1e12 * (fb_ph2_fall - in_ph2_fall)
 let skew_ph2b_fall_ps = 1e12 * (fb_ph2b_fall - in_ph2b_fall)
 let skew_ph2b_rise_ps = 1e12 * (fb_ph2b_rise - in_ph2b_rise)
-let static_ua = -1e6 * avdd_static_ua
+let static_ua = -1e6 * avdd_static
 print dead_in_ns dead_fb_ns dead_in_b_ns dead_fb_b_ns
 print skew_ph1_fall_ps skew_ph1_rise_ps skew_ph1b_rise_ps skew_ph1b_fall_ps
 print skew_ph2_rise_ps skew_ph2_fall_ps skew_ph2b_fall_ps skew_ph2b_rise_ps
@@ -101,13 +101,13 @@ meas tran absent_fb_ph1b find v(fbph1b) at=19u
 meas tran absent_fb_ph2b find v(fbph2b) at=19u
 meas tran absent_c2_ph1 find v(c2ph1) at=19u
 meas tran absent_c2_ph2 find v(c2ph2) at=19u
-meas tran absent_avdd_ua avg i(vavdd) from=10u to=19u
+meas tran absent_avdd avg i(vavdd) from=10u to=19u
 meas tran ramp_in_ph2_max max v(inph2) from=0.5u to=34u
 meas tran ramp_fb_ph1_min min v(fbph1) from=0.5u to=34u
-meas tran present_avdd_ua avg i(vavdd) from=31u to=33.9u
+meas tran present_avdd avg i(vavdd) from=31u to=33.9u
 meas tran order_in_ph2_rise when v(inph2)=$&half rise=1
-let absent_ua = -1e6 * absent_avdd_ua
-let present_ua = -1e6 * present_avdd_ua
+let absent_ua = -1e6 * absent_avdd
+let present_ua = -1e6 * present_avdd
 print absent_ua present_ua
 .endc
 .end
