@@ -79,7 +79,7 @@ phasegen: $(PYTHON)
 # The startup deck with its supply, reset and tran lines replaced. startup-order holds
 # DVDD at 0 V until AVDD has been up for 10 us and releases reset once DVDD is up.
 # startup-slow ramps both supplies over 1 ms with the reset pin rising behind DVDD, and
-# runs its two common modes as two benches at once, each about an hour at typical. The
+# runs its two common modes as two benches at once, each some 95 minutes at typical. The
 # figures are recorded in doc/design_notes.md with the date of the run.
 STARTUP_DECK = sed -e 's\#\.\./spice/\#../../spice/\#' \
 	-e 's\#^\.include wimshunt_fixture.spice\#.include ../../benches/wimshunt_fixture.spice\#'

@@ -56,10 +56,11 @@ The function bench now also prints the timing of the chopping phases over its tw
 | tt | 20.025 | 20.085 | 3.3e-4 | 0.031 | 3.11 | 3.20 |
 | tt, AVDD 3.6 V | 20.025 | 20.082 | 3.0e-4 | 0.027 | 2.87 | 2.94 |
 | fast_hot | 20.050 | 20.116 | 3.7e-4 | 0.041 | 3.43 | 3.51 |
+| slow_cold, full supplies from t = 0 | 19.968 | 19.983 | 3.3e-4 | 0.029 | 3.10 | 3.25 |
 
 The duty-cycle error is mostly the dead time itself, since each ph line is high for half a period less the dead time and each phb line for half a period more: 3.1 ns in 10 us is 3.1e-4 of the 5e-4 limit, and a dead time much beyond 4.5 ns would break that row at N = 20. The sampled gain lies 0.3 % above the continuous mean at both corners, as the design review of the first whole circuit expected from the dip and overshoot after each chopping edge, and leaves 0.4 % to the limit at fast_hot.
 
-At slow_cold both function runs (AVDD 3.0 V and 3.6 V) stopped with "timestep too small" at the clock buffer's internal node, 0.52 us (AVDD 3.0 V) and 0.46 us (AVDD 3.6 V) into the supply ramp, as every transient at slow_cold has so far, so the five new rows stand in signoff/pending for that corner.
+At slow_cold both function runs (AVDD 3.0 V and 3.6 V) stopped with "timestep too small" at the clock buffer's internal node, 0.52 us (AVDD 3.0 V) and 0.46 us (AVDD 3.6 V) into the supply ramp, as every transient at slow_cold has so far, so the five new rows stand in signoff/pending for that corner. The last row of the table comes from a variant of the function deck, built under build/scratch and run with `signoff sim` on 2026-12-20, that holds both supplies at their full value from t = 0 with reset released at 1 us and sets rshunt to 1e12, as the benches will start. It ran through at slow_cold, and every timing figure holds there too.
 
 ## Start-up records
 
@@ -71,8 +72,11 @@ Two records of power-up are make targets outside the CI check. Each builds its v
 | Record | Run | vcm 0.1 V | vcm 1.4 V |
 |---|---|---|---|
 | AVDD before DVDD | `make startup-order`, 2026-12-20 | 51 us | 51 us |
+| Both supplies over 1 ms | `make startup-slow`, 2026-12-20 | stopped at 319 us | stopped at 334 us |
 
 While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release.
+
+The 1 ms record failed. Both runs stopped with "timestep too small" a third of the way up the ramp, with AVDD at 1.05 and 1.10 V and DVDD at 0.38 and 0.40 V, at the clock buffer's internal node (vcm 0.1 V) and at shp (vcm 1.4 V). These are the nodes of the failures at slow_cold described below. Up to that point the choppers were in phase 1 from AVDD near 0.6 V on, and both outputs followed AVDD. The clock source of the bench fixture swings to the full 1.2 V while DVDD is still near 0.4 V, which a host clock on the same DVDD would not do, and is a suspect. The 320 us took 29 minutes on the shared machine, so a full run needs about 95 minutes for each common mode.
 
 ## Standard cells in long transients
 
