@@ -108,10 +108,11 @@ startup-slow: clkdiv $(PYTHON)
 	done
 	sed -i -e 's#^\.param vcmstart=0.1#.param vcmstart=1.4#' -e 's#startup_low.data#startup_high.data#' build/startup/slow_high.spice
 	test $$(grep -c -e 'vcmstart=1.4' -e 'startup_high.data' build/startup/slow_high.spice) -eq 2
-	signoff sim build/startup/slow.toml startup_slow_low --corner tt --samples 0 > build/startup/slow_low.log 2>&1 & \
-	signoff sim build/startup/slow.toml startup_slow_high --corner tt --samples 0 > build/startup/slow_high.log 2>&1 & \
-	wait
-	cat build/startup/slow_low.log build/startup/slow_high.log
+	signoff sim build/startup/slow.toml startup_slow_low --corner tt --samples 0 > build/startup/slow_low.log 2>&1 & low=$$!; \
+	signoff sim build/startup/slow.toml startup_slow_high --corner tt --samples 0 > build/startup/slow_high.log 2>&1 & high=$$!; \
+	wait $$low; low_status=$$?; wait $$high; high_status=$$?; \
+	cat build/startup/slow_low.log build/startup/slow_high.log; \
+	test $$low_status -eq 0 && test $$high_status -eq 0
 
 # SIZING TABLES
 tables: $(PYTHON)
