@@ -43,8 +43,8 @@ xdelay2 late2 first2 avdd vss wimshunt_phasegen_delay
 * charge of a full gate swing with the switch terminals at their operating voltage
 * plus the 25 fF line. CH_FB's PMOS sit at mid-rail and are off for most of the
 * swing, so they hold about 1 fF/um against 2 fF/um for CH_IN's NMOS at 0.1 V.
-xdrivein1 inph1 inph1b first1 avdd vss wimshunt_phasegen_driver wn=6u wp=12u wnb=2u wpb=4u ; 141 fF ph, 65 fF phb
-xdrivein2 inph2 inph2b first2 avdd vss wimshunt_phasegen_driver wn=6u wp=12u wnb=2u wpb=4u
+xdrivein1 inph1 inph1b first1 avdd vss wimshunt_phasegen_driver wn=6u wp=12u ngp=2 wnb=2u wpb=4u ; 141 fF ph, 65 fF phb
+xdrivein2 inph2 inph2b first2 avdd vss wimshunt_phasegen_driver wn=6u wp=12u ngp=2 wnb=2u wpb=4u
 xdrivefb1 fbph1 fbph1b first1 avdd vss wimshunt_phasegen_driver wn=1.6u wp=3.2u wnb=2.7u wpb=5.4u ; 40 fF ph, 88 fF phb; phb 186/158 ps as CH_IN's at 65 fF, ph 159/129 ps as CH_IN's at 141 fF
 xdrivefb2 fbph2 fbph2b first2 avdd vss wimshunt_phasegen_driver wn=1.6u wp=3.2u wnb=2.7u wpb=5.4u
 xdrivevg1 vgph1 vgph1b first1 avdd vss wimshunt_phasegen_driver wn=1u wp=2u wnb=1u wpb=2u ; 18 fF ph, 30 fF phb
@@ -78,9 +78,9 @@ xp2 out middle avdd avdd sg13_hv_pmos w=1u l=0.4u
 .ends wimshunt_phasegen_delay
 
 * phb leads ph by one stage, so each PMOS switches just before its NMOS.
-.subckt wimshunt_phasegen_driver ph phb in avdd vss wn=1u wp=2u wnb=1u wpb=2u
+.subckt wimshunt_phasegen_driver ph phb in avdd vss wn=1u wp=2u ngp=1 wnb=1u wpb=2u
 xnb phb in vss vss sg13_hv_nmos w={wnb} l=0.45u
 xpb phb in avdd avdd sg13_hv_pmos w={wpb} l=0.4u
 xn ph phb vss vss sg13_hv_nmos w={wn} l=0.45u
-xp ph phb avdd avdd sg13_hv_pmos w={wp} l=0.4u
+xp ph phb avdd avdd sg13_hv_pmos w={wp} l=0.4u ng={ngp}
 .ends wimshunt_phasegen_driver
