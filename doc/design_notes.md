@@ -37,7 +37,7 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 - The first delay cell (L 2 um) gave 0.8 ns of dead time at tt. It now has L 7 um, which gives 2.7 to 3.5 ns over the corners.
 - CH_FB grew to wn 5.4 um and wp 27.7 um in three fingers, six times the switch that its drivers were sized for. With the old drivers CH_FB lagged CH_IN by 40 to 110 ps. Resized from gate area at the delay table's 2 fF/um, the drivers overshot and CH_FB led CH_IN by 90 to 190 ps, because CH_FB's PMOS sit at mid-rail and conduct only over the lower part of the gate swing. The drivers are now sized from the charge of a full swing of each line with the switch terminals at their operating voltages: at tt CH_IN's ph line takes 116 fF and its phb line 0.5 fF, CH_FB's ph line 15 fF and its phb line 53 fF, each with 25 fF of wire on top. The inverter delay table then gives CH_FB a phb stage of 2.7/5.4 um and a ph stage of 1.6/3.2 um, each with the delay of the matching CH_IN stage, and the skew is 30 ps at most.
 - With AVDD up and DVDD at 0 V, the phase generator deck found shifthigh at AVDD and shiftlow floating at 1.59 V (tt). The NOR behind shiftlow then drew 41 to 71 uA over the corners, and the choppers rested in phase 2, which is only what leakage happened to pick. A detector of DVDD in the AVDD domain now holds shifthigh low while DVDD is absent, as CHOP low does, so the choppers rest in phase 1 as in reset. It is an NMOS with DVDD on its gate against four 0.3/10 um PMOS in series whose gates are also on DVDD, so that with DVDD up they see only AVDD minus DVDD and draw 0.21 to 0.28 uA. A dummy NMOS on shiftlow keeps both shifter nodes equally loaded.
-- CH_IN's ph stage had a single 12 um PMOS finger. It now has two, so that no device of the phase generator is wider than 10 um a finger, as the layout will draw it. Skew and dead time moved by 4 ps at most in the phase generator deck.
+- CH_IN's ph stage had a single 12 um PMOS finger. It now has two, so that no device of the phase generator is wider than 10 um a finger, as the layout will draw it. Skew and dead time moved by 5 ps at most in the phase generator deck.
 - The detector first lagged a 0.2 us AVDD ramp, and the phases passed through phase 2 until 0.18 us. A 13 fF MIM capacitor from AVDD to the detector's output makes it follow the ramp, and phase 1 now holds once AVDD passes about 1.1 V.
 
 The phase generator deck (benches/phasegen.spice) drives the phase generator from a kit buffer on DVDD into copies of the five choppers at their operating voltages, with the top cell's wire loads. It measures the dead times and the CH_IN to CH_FB skew of one chopping period, then holds DVDD at 0 V for 20 us with AVDD up and ramps it over 10 us. The figures below come from `make phasegen` on 2026-12-20. Dead times are the shorter of the two edges, for the ph and the phb lines.
@@ -75,7 +75,7 @@ Two records of power-up are make targets outside the CI check. Each builds its v
 | AVDD before DVDD | `make startup-order`, 2026-12-20 | 51 us | 51 us |
 | Both supplies over 1 ms | `make startup-slow`, 2026-12-20 | stopped at 319 us | stopped at 334 us |
 
-While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release.
+While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release. Both records ran before CH_IN's ph-stage PMOS was split into two fingers.
 
 The 1 ms record failed. Both runs stopped with "timestep too small" a third of the way up the ramp, with AVDD at 1.05 and 1.10 V and DVDD at 0.38 and 0.40 V, at the clock buffer's internal node (vcm 0.1 V) and at shp (vcm 1.4 V). These are the nodes of the failures at slow_cold described below. Up to that point the choppers were in phase 1 from AVDD near 0.6 V on, and both outputs followed AVDD. The clock source of the bench fixture swings to the full 1.2 V while DVDD is still near 0.4 V, which a host clock on the same DVDD would not do, and is a suspect. The 320 us took 29 minutes on the shared machine, so a full run needs about 95 minutes for each common mode.
 
