@@ -11,7 +11,7 @@ export PIP_NO_CACHE_DIR := 1
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all check venv clkdiv layout picture test signoff pending function ratios crossings phasegen startup-order startup-slow tables
+.PHONY: all check venv clkdiv layout picture test signoff pending function ratios crossings shunt-compare phasegen startup-order startup-slow tables
 
 all: clkdiv layout
 
@@ -87,7 +87,7 @@ ratios: clkdiv $(PYTHON)
 # Each block's shortest bench once at the crossings that the specification's ranges allow,
 # outside CI. The figures are recorded in doc/design_notes.md with the date of the run.
 CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_slow_fast_passives cross_fast_slow_passives
-CROSSING_BENCHES := function stability
+CROSSING_BENCHES := function stability phasegen
 
 crossings: clkdiv $(PYTHON)
 	mkdir -p build/crossings
@@ -99,11 +99,16 @@ crossings: clkdiv $(PYTHON)
 	  '[[corner]]' 'name = "cross_slow_fast_passives"' 'process = "ss"' 'vdd = 3.0' 'temp = -40' \
 	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
 	  '[[corner]]' 'name = "cross_fast_slow_passives"' 'process = "ff"' 'vdd = 3.6' 'temp = 125' \
-	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {dvdd = 1.32}' > build/crossings/crossings.toml
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {dvdd = 1.32}' \
+	  '[[bench]]' 'name = "phasegen"' 'deck = "benches/phasegen.spice"' \
+	  '[[bench]]' 'name = "core_ratio"' 'deck = "benches/core_ratio.spice"' > build/crossings/crossings.toml
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim build/crossings/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
 	    --out build/crossings/$$bench || status=1; \
-	done; exit $${status:-0}
+	done; \
+	signoff sim build/crossings/crossings.toml core_ratio --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --at vcm=0,1.5 --out build/crossings/core_ratio || status=1; \
+	exit $${status:-0}
 
 # PHASE GENERATOR ALONE
 # Edges into the chopper loads, and the phase held with AVDD up and DVDD absent, at
@@ -153,6 +158,19 @@ startup-slow: clkdiv $(PYTHON)
 	wait $$low; low_status=$$?; wait $$high; high_status=$$?; \
 	cat build/startup/slow_low.log build/startup/slow_high.log; \
 	test $$low_status -eq 0 && test $$high_status -eq 0
+
+# SHUNT ON EVERY NODE
+# The sign-off options put 1 Tohm from every node to ground for the operating point. The
+# tt figures of function, dc, cmrr and psrr with and without it; recorded in doc/design_notes.md.
+shunt-compare: clkdiv layout $(PYTHON)
+	mkdir -p build/shunt
+	sed -e 's# rshunt=1e12##' $(CONFIG) > build/shunt/without.toml
+	test $$(grep -c rshunt build/shunt/without.toml) -eq 0
+	for config in $(CONFIG) build/shunt/without.toml; do \
+	  name=$$(basename $$config .toml); \
+	  signoff sim $$config function dc cmrr psrr --corner tt --samples 0 --at vcm=0.75 \
+	    --out build/shunt/$$name || status=1; \
+	done; exit $${status:-0}
 
 # SIZING TABLES
 tables: $(PYTHON)

@@ -20,7 +20,7 @@ STEP_VOLTS = 0.04
 RAIL_MARGIN = 0.3
 
 # step time, end of run, length of each window
-STEP_TIMES = {"dc": (30e-6, 60e-6, 20e-6), "function": (30e-6, 60e-6, 20e-6), "cmrr": (60e-6, 80e-6, 10e-6), "psrr": (60e-6, 80e-6, 10e-6)}
+STEP_TIMES = {"dc": (20e-6, 40e-6, 10e-6), "function": (20e-6, 40e-6, 10e-6), "cmrr": (60e-6, 80e-6, 10e-6), "psrr": (60e-6, 80e-6, 10e-6)}
 TONE_WINDOW = (10e-6, 60e-6)
 CURRENT_WINDOW = (10e-6, 60e-6)
 STARTUP_RELEASE = 20e-6

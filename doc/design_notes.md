@@ -28,6 +28,12 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 - The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20.
 - The bridge capacitor misses its 0.25 % gain allocation at slow_cold (0.48 %), because the kit's rhigh capacitance has no corner while cap_cmim moves by 10 % with its own.
 
+## CMRR with current in the shunt
+
+CH_IN's on-resistance follows the input common mode (42 to 149 Ohm from 0 to 1.5 V over the corners, chopper_ron sweep), and with current in the shunt the common-mode tone then moves the gain of both legs together, which chopping cannot remove. The design review of the first whole circuit measured 85.3 dB at tt and vcm 1.4 V with 40 mV across the shunt. We placed a copy of CH_IN's NMOS at 1/20 of its width (1.43 um) at the J end of each Rf, gated from AVDD as CH_IN is while it conducts. J sits at (20 vcm + AVDD/2)/21, so the copy sees 20/21 of the input's common mode, and its on-resistance, twenty times CH_IN's, keeps the ratio of each leg at 20 as the common mode moves. CH_FB now adds its whole on-resistance to Rf without a partner, so it grew six times (wn 5.4 um, wp 27.7 um, about 400 Ohm, 0.04 % of Rf). The first netlist had the copies' pins out of order, and the loop read a gain of 0.13 at tt until the gate went to AVDD.
+
+The cmrr bench takes the shunt voltage held through its tone window as the parameter vshunt (default 0); the gain step then moves the shunt voltage by 40 mV, up from zero or down from 40 mV. The project's row cmrr_loaded runs it with 40 mV at vcm 0.1 and 1.4 V at every corner. On the drawn core (`signoff sim signoff/wimshunt.toml cmrr`, 2026-12-20, no mismatch) it read 109.98 dB at tt and vcm 1.4 V and 106.34 dB at slow_cold and vcm 0.1 V, against 85.3 dB before.
+
 ## Clock logic and phase generator
 
 - The kit's Liberty lists the pins of a cell in another order than its SPICE subcircuit (sg13g2_dfrbpq_1 has CLK D Q RESET_B against Q CLK D RESET_B), and `write_spice` puts a 0 V source on aliased nets. The netlist is written from Yosys's JSON by rtl/clkdiv_spice.py, which maps every pin by name onto the kit's SPICE order.
@@ -91,6 +97,28 @@ The runs that got through stepped into the edges finely, so the fixture now forc
 - The noise and stability benches need a real operating point. Their search ended in NaN until they were given starting guesses: both outputs (and the probe's nodes) at AVDD/2, and the level shifter in its reset state. With these the operating point converges at -40 C and 125 C.
 - At -40 C the search still failed at slow_cold and fast_hot. KLU found the point at once but cannot run .noise, and the operating point converges with Sparse when its pivoting favours stability (pivrel 0.5), which the noise and stability benches now set before their analysis. With that setting the search fails instead at tt and -40 C, which is pending.
 - The noise bench first stopped because its input source had no AC magnitude. It is now set to 1 before the analysis.
+
+## Starting point of the measurement benches
+
+The first CI checks lost every transient at slow_cold in the supply ramp. While the supplies are low every switch is open, so the nodes between the choppers (the gates of the OTA pair, the nodes between CH_VG and CH1, the second stage's gates behind CH2) hang on leakage alone, and ngspice ends with NaN on every node. The start-up bench, whose supplies ramp over 10 us, finished because its steps stay small through that region. The measurement benches now start from the operating point with both supplies at their full value and reset held, and release reset at 1 us (benches/wimshunt_start.spice). The start-up bench alone judges power-up.
+
+The operating point at full supply did not converge alone either. We cut the decks to the operating point (about 20 s a try) and looked for a floating node by putting 1 Tohm from every node of one block to ground at a time. At slow_cold any one of the phase generator, the divider, the delay cells or the drivers made it converge, and with the drawn core any one of the core or the divider, so no single node is to blame. Other settings behaved as follows (2026-12-20, slow_cold dc at vcm 0 V, tt function at AVDD 3.3 and 3.6 V):
+
+| Setting | slow_cold dc | tt function | tt function, AVDD 3.6 V |
+|---|---|---|---|
+| none | not run | fails | not run |
+| pivrel 0.5 (the noise bench's former setting) | fails | fails | converges |
+| rshunt 1e12 | converges | converges | fails |
+| rshunt 1e12 with pivrel 0.5 | converges | fails | converges |
+| starting guesses on the outputs and the level shifter | fails | converges | not run |
+| rshunt 1e12 with the starting guesses | converges | converges | converges |
+| rshunt 1e12 with KLU | converges | converges | converges |
+
+We keep rshunt 1e12 in the sign-off options and the starting guesses in the start file, and dropped pivrel. KLU also converges but cannot run .noise. The shunt draws at most 3.6 pA from a node. The tt figures with and without it are below.
+
+Without the forced time points at each CLK edge the runs still stopped, now mid-run, at the clock buffer's internal node 0.1 to 0.8 ns into a CLK edge. In a 29 us cut of the tt function deck at AVDD 3.6 V that stops at 28.5 us, none of these ran through: trtol 20, trap, trap with xmu 0.45, rshunt 1e12, KLU, and the 10 mOhm shunt written as a current-controlled source. Each moved the stop to another edge. Clock and reset levels 1 mV inside the rails let four failing cuts through and then failed in the next deck, so they are not in the fixture. The forced time points stay. With the drawn core a cmrr run at tt, vcm 0.1 V stopped twice at 8.4 ns after a falling CLK edge, with the phase drivers switching, and stopped at the same point with KLU, with gmin 1e-15 and with the 26 floating rhigh body nets of the extraction taken out, so a device model returns NaN there. The start file therefore also forces time points every 0.2 ns from 3 to 17 ns after each chopping edge (at 1.75 us plus multiples of 5 us once reset is released at 1 us), and with them the same cut ran through.
+
+The windows now start at 10 us instead of 15 us, since the operating point is settled at t = 0 and chopping starts at 6.75 us. dc, function and current take 60 us (65 before), cmrr and psrr 80 us (85 before).
 
 ## OTA, CMFB and bias
 
