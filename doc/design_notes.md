@@ -50,14 +50,14 @@ The phase generator deck (benches/phasegen.spice) drives the phase generator fro
 
 At every corner ph2 stays low and CH_FB's ph1 high from 0.5 us through the DVDD ramp, and the first ph2 edge is the first CHOP edge. Before the detector the same deck gave phase 2 with DVDD at 0 V at all three corners.
 
-The function bench now also prints the timing of the chopping phases over its two windows of whole chopping periods: the duty-cycle error of the worst saved phase line, the largest CH_IN to CH_FB skew at AVDD/2, the shortest and longest dead time of CH_IN and CH_FB, and the gain seen by a converter sampling at each rising CLK edge. The runs were made on 2026-12-20 with `signoff sim signoff/wimshunt.toml function --corner CORNER --samples 0 --out DIR`; each also runs AVDD at 3.6 V for the level shifter's row.
+The function bench now also prints the timing of the chopping phases over its two windows of whole chopping periods: the duty-cycle error of the worst saved phase line, the largest CH_IN to CH_FB skew at AVDD/2, the shortest and longest dead time of CH_IN and CH_FB, and the gain seen by a converter sampling at each rising CLK edge. The runs were made on 2026-12-20, after the finger split above, with `signoff sim signoff/wimshunt.toml function --corner CORNER --samples 0 --out DIR`; each also runs AVDD at 3.6 V for the level shifter's row. Runs before the split gave the same figures within 0.06 ns and 0.001 V/V.
 
 | Corner | gain_vv | sampled_gain_vv | duty_error | skew_ns | dead_min_ns | dead_max_ns |
 |---|---|---|---|---|---|---|
-| tt | 20.025 | 20.085 | 3.3e-4 | 0.031 | 3.11 | 3.20 |
-| tt, AVDD 3.6 V | 20.025 | 20.082 | 3.0e-4 | 0.027 | 2.87 | 2.94 |
-| fast_hot | 20.050 | 20.116 | 3.7e-4 | 0.041 | 3.43 | 3.51 |
-| slow_cold, full supplies from t = 0 | 19.968 | 19.983 | 3.3e-4 | 0.029 | 3.10 | 3.25 |
+| tt | 20.024 | 20.085 | 3.3e-4 | 0.030 | 3.12 | 3.19 |
+| tt, AVDD 3.6 V | 20.025 | 20.082 | 3.0e-4 | 0.026 | 2.87 | 2.94 |
+| fast_hot | 20.051 | 20.116 | 3.7e-4 | 0.040 | 3.43 | 3.51 |
+| slow_cold, full supplies from t = 0 | 19.969 | 19.983 | 3.2e-4 | 0.028 | 3.10 | 3.19 |
 
 The duty-cycle error is mostly the dead time itself, since each ph line is high for half a period less the dead time and each phb line for half a period more: 3.1 ns in 10 us is 3.1e-4 of the 5e-4 limit, and a dead time much beyond 4.5 ns would break that row at N = 20. The sampled gain lies 0.3 % above the continuous mean at both corners, as the design review of the first whole circuit expected from the dip and overshoot after each chopping edge, and leaves 0.4 % to the limit at fast_hot.
 
@@ -77,7 +77,7 @@ Two records of power-up are make targets outside the CI check. Each builds its v
 
 While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release. Both records ran before CH_IN's ph-stage PMOS was split into two fingers.
 
-The 1 ms record failed. Both runs stopped with "timestep too small" a third of the way up the ramp, with AVDD at 1.05 and 1.10 V and DVDD at 0.38 and 0.40 V, at the clock buffer's internal node (vcm 0.1 V) and at shp (vcm 1.4 V). These are the nodes of the failures at slow_cold described below. Up to that point the choppers were in phase 1 from AVDD near 0.6 V on, and both outputs followed AVDD. The clock source of the bench fixture swings to the full 1.2 V while DVDD is still near 0.4 V, which a host clock on the same DVDD would not do, and is a suspect. The 320 us took 29 minutes on the shared machine, so a full run needs about 95 minutes for each common mode.
+The 1 ms record failed. Both runs stopped with "timestep too small" a third of the way up the ramp, with AVDD at 1.05 and 1.10 V and DVDD at 0.38 and 0.40 V, at the clock buffer's internal node (vcm 0.1 V) and at shp (vcm 1.4 V). These are the nodes of the failures at slow_cold described below. Up to that point the choppers were in phase 1 from AVDD near 0.6 V on, and both outputs followed AVDD. A second run of the same target stopped at the same instants, 318.6 and 333.6 us, so the failure is repeatable. Scratch variants of the vcm 0.1 V deck with a 100 us ramp (`signoff sim` at tt, 2026-12-20) ran through the same supply levels, both with the fixture's clock, which swings to the full 1.2 V while DVDD is still low, and with a clock that follows DVDD, so neither the supply levels nor the clock's amplitude alone cause it. The 320 us took 27 minutes of one core, so a full run needs about 90 minutes for each common mode.
 
 ## Standard cells in long transients
 
