@@ -75,7 +75,7 @@ Two records of power-up are make targets outside the CI check. Each builds its v
 | AVDD before DVDD | `make startup-order`, 2026-12-20 | 51 us | 51 us |
 | Both supplies over 1 ms | `make startup-slow`, 2026-12-20 | stopped at 319 us | stopped at 334 us |
 
-While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release. Both records ran before CH_IN's ph-stage PMOS was split into two fingers.
+While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release. A second order run after CH_IN's ph-stage PMOS was split into two fingers gave the same figures. The 1 ms runs were made before the split.
 
 The 1 ms record failed. Both runs stopped with "timestep too small" a third of the way up the ramp, with AVDD at 1.05 and 1.10 V and DVDD at 0.38 and 0.40 V, at the clock buffer's internal node (vcm 0.1 V) and at shp (vcm 1.4 V). These are the nodes of the failures at slow_cold described below. Up to that point the choppers were in phase 1 from AVDD near 0.6 V on, and both outputs followed AVDD. A second run of the same target stopped at the same instants, 318.6 and 333.6 us, so the failure is repeatable. Scratch variants of the vcm 0.1 V deck with a 100 us ramp (`signoff sim` at tt, 2026-12-20) ran through the same supply levels, both with the fixture's clock, which swings to the full 1.2 V while DVDD is still low, and with a clock that follows DVDD, so neither the supply levels nor the clock's amplitude alone cause it. The 320 us took 27 minutes of one core, so a full run needs about 90 minutes for each common mode.
 
