@@ -384,18 +384,49 @@ def test_current_sign():
     assert figures["supply_ua"] == pytest.approx(52.0)
 
 
+EXTRACTED_CORE = """.subckt wimshunt_core inp inn j1 j2 outp outn avdd vss
+X0 net_a net_b vss rhigh l=0.17783m w=2.5u b=0
+X11 inb j2 vss rhigh l=0.17783m w=2.5u b=0
+X17 j2 inb vss rhigh l=0.17783m w=2.5u b=0
+X22 ina j1 vss rhigh l=0.17783m w=2.5u b=0
+X25 j2 avdd rb vss sg13_hv_nmos w=1.43u l=0.45u
+X32 ina j1 vss rhigh l=0.17783m w=2.5u b=0
+X40 j1 fa1 vss rhigh l=0.17783m w=2.5u b=0
+.ends
+.subckt wimshunt_ota j1 j2
+X22 ina j1 vss rhigh l=1u w=1u
+.ends
+"""
+
+
+def test_input_units_from_extraction(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_CORE)
+    assert measure.input_units(str(path)) == ["x11", "x17", "x22", "x32"]
+
+
+def test_input_units_missing_unit_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_CORE.replace("X17 j2 inb", "X17 j2 inc"))
+    with pytest.raises(measure.MeasureError):
+        measure.input_units(str(path))
+
+
 def test_noise_rin_contribution():
     values = {"inoise_spectrum": 70e-9, "onoise_spectrum": 1.4e-6}
-    for name in ("xria1", "xria2", "xrib1", "xrib2"):
-        values[f"onoise_n.xdut.xcore.{name}.nr1"] = 0.5e-6
-    figures, _ = measure.figures_noise(values)
+    for name in ("x11", "x17", "x22", "x32"):
+        values[f"onoise_n.xdut.xloop.xcore.{name}.nr1"] = 0.5e-6
+    # a unit of another block with the same name, and an Rf unit of the core
+    values["onoise_n.xdut.xloop.xota.x22.nr1"] = 5e-6
+    values["onoise_n.xdut.xloop.xcore.x40.nr1"] = 5e-6
+    figures, _ = measure.figures_noise(values, ["x11", "x17", "x22", "x32"])
     assert figures["noise_nv"] == pytest.approx(70.0)
     assert figures["rin_nv"] == pytest.approx(50.0)
 
 
 def test_noise_missing_resistors_fails():
     with pytest.raises(measure.MeasureError):
-        measure.figures_noise({"inoise_spectrum": 70e-9, "onoise_spectrum": 1.4e-6})
+        measure.figures_noise({"inoise_spectrum": 70e-9, "onoise_spectrum": 1.4e-6}, ["x11", "x17", "x22", "x32"])
 
 
 def test_chop_period_codes():

@@ -412,16 +412,39 @@ def figures_stability(data):
 
 
 # NOISE
-def figures_noise(values):
-    """values: name to density at 50 kHz from the noise plot (V/rtHz)."""
+def figures_noise(values, rin_units):
+    """values: name to density at 50 kHz from the noise plot (V/rtHz); rin_units: the core's
+    instance names of the four Rin units."""
     if "inoise_spectrum" not in values or "onoise_spectrum" not in values:
         raise MeasureError("noise output lacks inoise_spectrum or onoise_spectrum")
     gain = values["onoise_spectrum"] / values["inoise_spectrum"]
-    rin = [value for name, value in values.items() if ".xcore.xri" in name and name.endswith(".nr1")]
+    rin = [value for name, value in values.items()
+           if name.endswith(".nr1") and name.split(".")[-3:-1] in [["xcore", unit] for unit in rin_units]]
     if len(rin) != 4:
         raise MeasureError(f"found {len(rin)} input resistor units in the noise output, not 4")
     rin_input = math.sqrt(sum(value**2 for value in rin)) / gain
     return {"noise_nv": values["inoise_spectrum"] * 1e9, "rin_nv": rin_input * 1e9}, []
+
+
+def input_units(path):
+    """Instance names of the rhigh units between ina and j1 or inb and j2 in the core that the
+    run simulated, schematic or extraction, from the cells file of the run folder."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing cells file {path}")
+    units = []
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.lower().split()
+            if fields[:2] == [".subckt", "wimshunt_core"]:
+                inside = True
+            elif inside and fields[:1] == [".ends"]:
+                break
+            elif inside and len(fields) >= 5 and fields[4] == "rhigh" and set(fields[1:3]) in ({"ina", "j1"}, {"inb", "j2"}):
+                units.append(fields[0])
+    if len(units) != 4:
+        raise MeasureError(f"{path}: found {len(units)} input resistor units in wimshunt_core, not 4")
+    return units
 
 
 def read_noise(path):
@@ -485,7 +508,8 @@ def main(argv):
         data["frequency"] = data["time"]
         figures, failures = figures_stability(data)
     elif bench == "noise":
-        figures, failures = figures_noise(read_noise(os.path.join(folder, "noise.data")))
+        units = input_units(os.path.join(folder, "cells.spice"))
+        figures, failures = figures_noise(read_noise(os.path.join(folder, "noise.data")), units)
     else:
         raise MeasureError(f"unknown bench {bench}")
     for failure in failures:

@@ -20,7 +20,9 @@ wimshunt is a chopped current-sense amplifier IP for a power-management chip on 
  IBIAS --> bias (mirror tree) --> every block                                 2 pF sampling load per output
 ```
 
-Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series, with a bridge capacitor of a sixth of the line's capacitance across it. All five choppers switch on the same two phases, with 2.5 to 3.5 ns of dead time.
+Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series, with a bridge capacitor of a sixth of the line's capacitance across it. A 1/20 copy of CH_IN's NMOS at the J end of each Rf keeps the legs' ratio from following the input common mode. All five choppers switch on the same two phases, with 2.9 to 3.5 ns of dead time. While DVDD is absent the phase generator holds phase 1. The core (resistor array, bridges, CH_IN, CH_FB and the copies) is drawn in common centroid, and every bench simulates its extraction.
+
+![Layout of the matching core](doc/wimshunt_core_layout.png)
 
 ## Ports
 
@@ -38,29 +40,41 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-All figures below come from the sign-off runs of the CI check on 2026-12-19 and 2026-12-20 (`make check` in clean clones; the two runs gave the same figures), on schematics with estimated wire loads; nothing is drawn yet. Mismatch rows use six fixed seeds at tt. "Not measured" means that ngspice stopped with "timestep too small" in the kit's standard cells, which doc/design_notes.md describes; such rows stand in signoff/pending with the figures of the runs that finished.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone with the locked files beside it), started on 2026-12-20 at 13:45 on the commit before this table was written. The circuits and benches have not changed since. Only the noise measurement has: it now finds the Rin units in the drawn core's extraction, and the noise figures come from it, rerun on that check's noise output. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V | 20.025 | tt | met |
-| function | 19.8 to 20.2 V/V | 20.015 to 20.025 | tt, fast_hot; slow_cold not measured | pending |
-| gain | 19.8 to 20.2 V/V | 19.974 to 20.033 | 7 of 9 runs; slow_cold at vcm 0 and 1.5 V not measured | pending |
-| offset | +/-30 uV | 0.003 uV at most | 7 of 9 runs, no mismatch | pending |
-| offset_mismatch | +/-30 uV | -5.1 to 4.0 uV | 11 of 12 samples | pending |
-| cmrr | 90 dB min | 155.2 dB worst | tt, fast_hot; slow_cold not measured | pending |
-| cmrr_mismatch | 90 dB min | 108.2 dB worst | 11 of 12 samples | pending |
-| psrr | 80 dB min | 161.2 dB worst | tt, fast_hot; slow_cold not measured | pending |
-| psrr_mismatch | 80 dB min | 109.6 dB worst | 6 samples | met |
-| noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | 5 of 6 runs; tt at -40 C not measured | pending |
-| supply_current | 80 uA max | 50.2 uA | tt | met |
-| stability_dm | 60 deg min | 76.6 deg worst, loop gain above 1.5 times crossover at most 0.63 | all corners | met |
-| stability_cm | 50 deg min | 58.2 deg worst | all corners | met |
-| startup | 100 us max | 31 us | all corners | met |
+| function_tt | 19.8 to 20.2 V/V | 20.049 | tt | met |
+| function | 19.8 to 20.2 V/V | 20.013 to 20.058 | three corners | met |
+| function_shifter_worst (own) | 19.8 to 20.2 V/V | 20.009 | slow_cold, AVDD 3.6 V | met |
+| function_sampled_gain (own) | 19.8 to 20.2 V/V | 20.019 to 20.135 | three corners | met |
+| function_duty (own) | 5e-4 max | 3.3e-4 to 3.7e-4 | three corners | met |
+| function_skew (own) | 2 ns max | 0.047 to 0.059 ns | three corners | met |
+| function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.16 to 3.54 ns | three corners | met |
+| gain | 19.8 to 20.2 V/V | 19.978 to 20.070 | three corners, vcm 0, 0.75, 1.5 V | met |
+| offset | +/-30 uV | -2.18 to -0.43 uV | three corners, three vcm | met |
+| offset_mismatch | +/-30 uV | -4.86 to 0.90 uV | 10 of 12 runs at tt; sample 5 fails its operating point | pending |
+| offset_mismatch_corners (own) | +/-30 uV | -2.90 to -0.65 uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | met |
+| cmrr | 90 dB min | 120.9 to 126.8 dB | three corners, vcm 0.1 and 1.4 V | met |
+| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | 121.6 dB | tt, vcm 0.1 V | met |
+| cmrr_loaded (own) | 90 dB min | 82.1 dB worst (slow_cold, vcm 1.4 V), 96.8 to 109.0 dB elsewhere | three corners, 40 mV across the shunt | pending |
+| cmrr_mismatch | 90 dB min | 108.8 to 129.9 dB | 11 of 12 runs at tt; sample 5 fails its operating point | pending |
+| cmrr_mismatch_corners (own) | 90 dB min | 107.2 to 112.2 dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | met |
+| psrr | 80 dB min | 123.3 to 139.0 dB | three corners | met |
+| psrr_mismatch | 80 dB min | 105.4 to 123.1 dB | 6 samples at tt | met |
+| psrr_mismatch_corners (own) | 80 dB min | 104.8 to 125.6 dB | 2 samples at slow_cold and fast_hot | met |
+| noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | met |
+| noise_high_common_mode (own) | 90 nV/rtHz max | 60.8 worst | 5 of 6 runs at vcm 1.5 V; slow_cold at 125 C fails its operating point | pending |
+| supply_current | 80 uA max | 50.7 uA | tt | met |
+| stability_dm | 60 deg min | 76.0 deg worst | three corners | met |
+| stability_cm | 50 deg min | 57.7 deg worst | three corners | met |
+| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 75.9 and 59.1 deg worst | three corners, vcm 1.5 V | met |
+| startup | 100 us max | 31 us | three corners, vcm 0.1 and 1.4 V | met |
+| ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | met |
 | model_agreement | 3 dB max | no model yet | | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | pending |
-| function_shifter_worst (own row) | 19.8 to 20.2 V/V | not measured at slow_cold; 20.018 at tt with AVDD 3.6 V in a `signoff sim` run of 2026-12-19 | slow_cold, AVDD 3.6 V | pending |
 
-The stretch rows are printed and gate nothing: cmrr_stretch (100 dB) reads 108.2 dB worst and offset_stretch (10 uV) 5.1 uV worst, each over the samples that finished. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it (41.8 nV/rtHz at tt, 125 C).
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.8 dB worst and offset_stretch (10 uV) 4.86 uV worst, over the runs that finished. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it (41.8 nV/rtHz at tt, 125 C). The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
 ## Building and checking
 
@@ -74,7 +88,20 @@ The main job runs the function bench at the typical corner, prints the gain and 
 
     make function
 
-Other targets: `make layout` draws the matching core into build/layout, `make picture` renders it to doc/wimshunt_core_layout.png, `signoff run signoff/wimshunt_core.toml` signs off the drawn core alone (DRC, LVS, extraction and its ratio row), `make ratios` runs the dc bench at N = 16 and 32, `make tables` regenerates the gm/ID and inverter delay tables under sizing/tables, and `python -m wimshunt.budget` prints the error budget.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the matching core into build/layout |
+| `make picture` | renders the core to doc/wimshunt_core_layout.png |
+| `make ratios` | the dc bench at N = 16 and 32 |
+| `make phasegen` | the phase generator's own deck at the three corners |
+| `make startup-order`, `make startup-slow` | start-up with AVDD before DVDD, and with both supplies over 1 ms |
+| `make crossings` | each block's shortest bench at the crossed corners |
+| `make shunt-compare` | tt figures with and without the 1 Tohm node shunt of the sign-off options |
+| `make tables` | regenerates the gm/ID and inverter delay tables under sizing/tables |
+
+`make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget. The make targets outside the check record their figures in doc/design_notes.md.
 
 The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run twice on clean clones on 8 cores. The first run, started 2026-12-19 at 23:42, spent 35 minutes on the sign-off benches and 6 minutes on the planted fault, about 42 minutes in all, and ended SIGNOFF FAIL because its pending list did not yet name the runs that ngspice stopped. The second run, started 2026-12-20 at 00:25 with the pending list and otherwise the same benches and circuits, took 3232 s (54 minutes) while other simulations shared the machine for part of it, and ended SIGNOFF OPEN with exit code 0. The first run stayed under the 45 minutes that this first cut aims at and the second did not, so the aim is met without margin, if at all. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
 

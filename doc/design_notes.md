@@ -32,7 +32,7 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 
 CH_IN's on-resistance follows the input common mode (42 to 149 Ohm from 0 to 1.5 V over the corners, chopper_ron sweep), and with current in the shunt the common-mode tone then moves the gain of both legs together, which chopping cannot remove. The design review of the first whole circuit measured 85.3 dB at tt and vcm 1.4 V with 40 mV across the shunt. We placed a copy of CH_IN's NMOS at 1/20 of its width (1.43 um) at the J end of each Rf, gated from AVDD as CH_IN is while it conducts. J sits at (20 vcm + AVDD/2)/21, so the copy sees 20/21 of the input's common mode, and its on-resistance, twenty times CH_IN's, keeps the ratio of each leg at 20 as the common mode moves. CH_FB now adds its whole on-resistance to Rf without a partner, so it grew six times (wn 5.4 um, wp 27.7 um, about 400 Ohm, 0.04 % of Rf). The first netlist had the copies' pins out of order, and the loop read a gain of 0.13 at tt until the gate went to AVDD.
 
-The cmrr bench takes the shunt voltage held through its tone window as the parameter vshunt (default 0); the gain step then moves the shunt voltage by 40 mV, up from zero or down from 40 mV. The project's row cmrr_loaded runs it with 40 mV at vcm 0.1 and 1.4 V at every corner. On the drawn core (`signoff sim signoff/wimshunt.toml cmrr`, 2026-12-20, no mismatch) it read 109.98 dB at tt and vcm 1.4 V and 106.34 dB at slow_cold and vcm 0.1 V, against 85.3 dB before.
+The cmrr bench takes the shunt voltage held through its tone window as the parameter vshunt (default 0), and the gain step then moves the shunt voltage by 40 mV, up from zero or down from 40 mV. The project's row cmrr_loaded runs it with 40 mV at vcm 0.1 and 1.4 V at every corner. On the drawn core (`signoff sim signoff/wimshunt.toml cmrr`, 2026-12-20, no mismatch) it read 109.98 dB at tt and vcm 1.4 V and 106.34 dB at slow_cold and vcm 0.1 V, against 85.3 dB before.
 
 ## Clock logic and phase generator
 
@@ -56,7 +56,7 @@ The phase generator deck (benches/phasegen.spice) drives the phase generator fro
 
 At every corner ph2 stays low and CH_FB's ph1 high from 0.5 us through the DVDD ramp, and the first ph2 edge is the first CHOP edge. Before the detector the same deck gave phase 2 with DVDD at 0 V at all three corners.
 
-The function bench now also prints the timing of the chopping phases over its two windows of whole chopping periods: the duty-cycle error of the worst saved phase line, the largest CH_IN to CH_FB skew at AVDD/2, the shortest and longest dead time of CH_IN and CH_FB, and the gain seen by a converter sampling at each rising CLK edge. The runs were made on 2026-12-20, after the finger split above, with `signoff sim signoff/wimshunt.toml function --corner CORNER --samples 0 --out DIR`; each also runs AVDD at 3.6 V for the level shifter's row. Runs before the split gave the same figures within 0.06 ns and 0.001 V/V.
+The function bench now also prints the timing of the chopping phases over its two windows of whole chopping periods: the duty-cycle error of the worst saved phase line, the largest CH_IN to CH_FB skew at AVDD/2, the shortest and longest dead time of CH_IN and CH_FB, and the gain seen by a converter sampling at each rising CLK edge. The runs were made on 2026-12-20, after the finger split above, with `signoff sim signoff/wimshunt.toml function --corner CORNER --samples 0 --out DIR`. Each also runs AVDD at 3.6 V for the level shifter's row. Runs before the split gave the same figures within 0.06 ns and 0.001 V/V.
 
 | Corner | gain_vv | sampled_gain_vv | duty_error | skew_ns | dead_min_ns | dead_max_ns |
 |---|---|---|---|---|---|---|
@@ -89,13 +89,13 @@ The 1 ms record failed. Both runs stopped with "timestep too small" a third of t
 
 Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
 
-The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer alone ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (runs of 2026-12-19). A sparser set, every 0.2 ns over 1.2 ns, saved 13 % of the time but failed in the first sign-off run, at 18.5 us in one mismatch sample and during the supply ramp in five more runs, so the 0.1 ns set stayed. With it the same cases ran through. The failure is not understood. In the CI check of 2026-12-19 it came back in 10 of the 80 runs: every transient at slow_cold but the start-up bench and the dc bench at vcm 0.75 V stopped 0.43 to 0.54 us into the 1 us supply ramp, and two mismatch samples at tt stopped at 0.30 and 0.35 us. The start-up bench, whose supplies ramp over 10 us, finished at every corner. The trouble node is mostly shp, the top of the shunt, or the clock buffer's internal node, and the last node voltages are NaN, so some model returns NaN on a Newton iterate and every later attempt fails. Replacing every rhigh by an ideal resistor did not help. Holding the clock until both supplies are up (first edge at 2 us) let four of six failing runs through in a 6 us test, and a 5 us ramp three of six; neither is in the benches yet. The rows concerned stand in signoff/pending with the figures of the runs that finished.
+The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer alone ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (runs of 2026-12-19). A sparser set, every 0.2 ns over 1.2 ns, saved 13 % of the time but failed in the first sign-off run, at 18.5 us in one mismatch sample and during the supply ramp in five more runs, so the 0.1 ns set stayed. With it the same cases ran through. The failure is not understood. In the CI check of 2026-12-19 it came back in 10 of the 80 runs: every transient at slow_cold but the start-up bench and the dc bench at vcm 0.75 V stopped 0.43 to 0.54 us into the 1 us supply ramp, and two mismatch samples at tt stopped at 0.30 and 0.35 us. The start-up bench, whose supplies ramp over 10 us, finished at every corner. The trouble node is mostly shp, the top of the shunt, or the clock buffer's internal node, and the last node voltages are NaN, so some model returns NaN on a Newton iterate and every later attempt fails. Replacing every rhigh by an ideal resistor did not help. Holding the clock until both supplies are up (first edge at 2 us) let four of six failing runs through in a 6 us test, and a 5 us ramp three of six; neither is in the benches yet. The rows concerned stood in signoff/pending with the figures of the runs that finished, until the benches started from the operating point at full supply (see the starting point of the measurement benches below). The forced time points are now every 0.2 ns over the same 1.8 ns (see the cost of the CI check).
 
 ## Operating point
 
-- With the phase generator's latch and the divider's flops in the deck, the DC operating point failed at tt (gmin and source stepping and the transient fallback). Every transient bench now ramps AVDD and DVDD from 0 V over 1 us and releases reset at 3 us, so its operating point is the trivial one at zero supply.
-- The noise and stability benches need a real operating point. Their search ended in NaN until they were given starting guesses: both outputs (and the probe's nodes) at AVDD/2, and the level shifter in its reset state. With these the operating point converges at -40 C and 125 C.
-- At -40 C the search still failed at slow_cold and fast_hot. KLU found the point at once but cannot run .noise, and the operating point converges with Sparse when its pivoting favours stability (pivrel 0.5), which the noise and stability benches now set before their analysis. With that setting the search fails instead at tt and -40 C, which is pending.
+- With the phase generator's latch and the divider's flops in the deck, the DC operating point failed at tt (gmin and source stepping and the transient fallback). The transient benches first ramped AVDD and DVDD from 0 V over 1 us, which later failed at slow_cold. The benches now start from the operating point at full supply (see the starting point of the measurement benches below).
+- The noise and stability benches need a real operating point. Their search ended in NaN until they were given starting guesses: both outputs (and the probe's nodes) at AVDD/2, and the level shifter in its reset state.
+- At -40 C the search still failed at slow_cold and fast_hot. KLU found the point at once but cannot run .noise. Sparse pivoting that favours stability (pivrel 0.5) then found it at those corners and lost it at tt and -40 C. The sign-off options now carry rshunt 1e12 instead, and the noise bench converged with it at tt at both temperatures (`signoff sim` of the noise bench, 2026-12-20: 46.4 and 60.2 nV/rtHz at -40 and 125 C).
 - The noise bench first stopped because its input source had no AC magnitude. It is now set to 1 before the analysis.
 
 ## Starting point of the measurement benches
@@ -118,7 +118,40 @@ We keep rshunt 1e12 in the sign-off options and the starting guesses in the star
 
 Without the forced time points at each CLK edge the runs still stopped, now mid-run, at the clock buffer's internal node 0.1 to 0.8 ns into a CLK edge. In a 29 us cut of the tt function deck at AVDD 3.6 V that stops at 28.5 us, none of these ran through: trtol 20, trap, trap with xmu 0.45, rshunt 1e12, KLU, and the 10 mOhm shunt written as a current-controlled source. Each moved the stop to another edge. Clock and reset levels 1 mV inside the rails let four failing cuts through and then failed in the next deck, so they are not in the fixture. The forced time points stay. With the drawn core a cmrr run at tt, vcm 0.1 V stopped twice at 8.4 ns after a falling CLK edge, with the phase drivers switching, and stopped at the same point with KLU, with gmin 1e-15 and with the 26 floating rhigh body nets of the extraction taken out, so a device model returns NaN there. The start file therefore also forces time points every 0.2 ns from 3 to 17 ns after each chopping edge (at 1.75 us plus multiples of 5 us once reset is released at 1 us), and with them the same cut ran through.
 
-The windows now start at 10 us instead of 15 us, since the operating point is settled at t = 0 and chopping starts at 6.75 us. dc, function and current take 60 us (65 before), cmrr and psrr 80 us (85 before).
+The windows now start at 10 us instead of 15 us, since the operating point is settled at t = 0 and chopping starts at 6.75 us. cmrr and psrr take 80 us (85 before), and current 60 us.
+
+## Cost of the CI check
+
+With the drawn core, the mismatch rows at the extreme corners and the loaded CMRR row, the check holds about 80 transients. A first whole run on 2026-12-20 (clone of the tree, 8 runs at a time) took 10 to 13 minutes for each cmrr transient and 13 to 15 minutes for each function transient at the settings of the first cut, which put the check near two hours. In the function run at tt, 68 % of the 29,000 time points lay in the first 2 ns of a CLK edge, about 83 for each edge, because ngspice restarts with a short step after every forced time point. We measured 12 us slices of the tt function deck with the drawn core under the same load (CPU seconds):
+
+| Variant | Time points | CPU s |
+|---|---|---|
+| as in the first whole run | 5994 | 124 |
+| forced CLK points every 0.2 ns instead of 0.1 ns | 4806 | 104 |
+| forced CLK points every 0.15 ns | 5347 | 111 |
+| schematic core instead of the extraction | 5995 | 85 (other load) |
+| no forced points at the phase changes | 5111 | 81 (other load) |
+| reltol 1e-3, abstol 1e-10 or trtol 20 | 5937 to 5993 | 102 to 104 (other load) |
+
+The extraction and the loose tolerances cost or save little, since the forced points set the steps at the edges. We took three cuts that keep every row and condition:
+
+- The forced CLK points are every 0.2 ns over the same 1.8 ns. The earlier sparser set (0.2 ns over 1.2 ns) lost one mismatch run in the first CI check, so this is the setting to watch.
+- dc and function take one chopping period for each window instead of two, with the gain step at 20 us, so they run 40 us. Offset and gain are taken over whole chopping periods in both, and the outputs have 3.25 us of chopping before the first window and 9 us after the step.
+- The planted CH_FB phase fault is judged by the project's row cmrr_typical, one cmrr run at tt and vcm 0.1 V that the cmrr row makes too, because a fault reruns its row at every corner and common mode. With the fault the loop latches and that run reads 0 dB.
+
+
+## Crossed corners
+
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges that the locked corners do not cover: ss at -40 C with AVDD 3.6 V and DVDD 1.08 V (cross_slow_cold_high), ff at 125 C with AVDD 3.0 V and DVDD 1.08 V (cross_fast_hot_low), ss transistors with res and cap at bcs at -40 C and 3.0 V (cross_slow_fast_passives), and ff transistors with res and cap at wcs at 125 C and 3.6 V (cross_fast_slow_passives). The benches are the stability bench (OTA, CMFB and bias), the phase generator's own deck, the core's ratio deck on its extraction, and the function bench for the whole circuit with the divider. The figures below come from `make crossings` on 2026-12-20.
+
+| Crossing | pm_dm_deg (vcm 0.1, 1.5 V) | pm_cm_deg (vcm 0.1, 1.5 V) | Dead time CH_IN / CH_FB (ns) | Largest skew (ps) | Phase with DVDD at 0 V | Core ratio error (%) vcm 0, 1.5 V |
+|---|---|---|---|---|---|---|
+| cross_slow_cold_high | 75.9, 76.0 | 71.0, 71.5 | 2.68 / 2.67 | 8 | phase 1 | 0.017, 0.006 |
+| cross_fast_hot_low | 79.3, 79.7 | 58.1, 59.4 | 4.15 / 4.12 | 32 | phase 1 | 0.186, 0.122 |
+| cross_slow_fast_passives | 73.4, 73.5 | 62.6, 63.5 | 3.17 / 3.19 | 12 | phase 1 | 0.035, 0.017 |
+| cross_fast_slow_passives | 80.0, 80.3 | 64.2, 64.9 | 3.54 / 3.50 | 27 | phase 1 | 0.238, 0.128 |
+
+Every figure holds its row there. Two have less margin than at the locked corners. The core's ratio error reaches 0.238 % against its 0.25 % row with ff transistors and wcs resistors, where CH_FB's on-resistance is highest against Rf. The dead time reaches 4.15 ns at ff, 125 C and AVDD 3.0 V, which would put the duty-cycle error near 4.2e-4 of its 5e-4 row.
 
 ## OTA, CMFB and bias
 
@@ -130,7 +163,7 @@ The windows now start at 10 us instead of 15 us, since the operating point is se
 
 ## Planted fault
 
-The fault that drives CH_FB from the other phase could not be judged in the CI check, because the cmrr row is not measured at slow_cold without the fault either, and signoff then refuses to count it. It stands in signoff/pending until the slow_cold runs finish. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure.
+The fault that drives CH_FB from the other phase could not be judged in the first CI checks, because the cmrr row was not measured at slow_cold without the fault either, and signoff then refuses to count it. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure. The fault is now judged by the project's row cmrr_typical (see the cost of the CI check).
 
 ## Layout of the matching core
 
