@@ -103,7 +103,7 @@ Other targets:
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget. The make targets outside the check record their figures in doc/design_notes.md.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run twice on clean clones on 8 cores. The first run, started 2026-12-19 at 23:42, spent 35 minutes on the sign-off benches and 6 minutes on the planted fault, about 42 minutes in all, and ended SIGNOFF FAIL because its pending list did not yet name the runs that ngspice stopped. The second run, started 2026-12-20 at 00:25 with the pending list and otherwise the same benches and circuits, took 3232 s (54 minutes) while other simulations shared the machine for part of it, and ended SIGNOFF OPEN with exit code 0. The first run stayed under the 45 minutes that this first cut aims at and the second did not, so the aim is met without margin, if at all. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run on a clean clone with the locked files beside it on 2026-12-20 from 13:45 to 15:05, on 8 cores, with other simulations at low priority beside it for part of the time. It took 79 minutes: 68 for the 80 transients of the spec check and 11 for the planted fault's run. That is over the 45 minutes aimed at. It ended SIGNOFF FAIL for two reasons that are mended since: the pending list of the time still named the planted fault, which the check now caught, and the noise measurement did not yet find the Rin units in the drawn core's extraction. The pending list and the noise measurement were corrected after it, and the full check was not repeated on them. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
 
 ## Tree
 

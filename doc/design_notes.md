@@ -139,6 +139,8 @@ The extraction and the loose tolerances cost or save little, since the forced po
 - dc and function take one chopping period for each window instead of two, with the gain step at 20 us, so they run 40 us. Offset and gain are taken over whole chopping periods in both, and the outputs have 3.25 us of chopping before the first window and 9 us after the step.
 - The planted CH_FB phase fault is judged by the project's row cmrr_typical, one cmrr run at tt and vcm 0.1 V that the cmrr row makes too, because a fault reruns its row at every corner and common mode. With the fault the loop latches and that run reads 0 dB.
 
+The CI check of 2026-12-20 (`.ci/run` in a clean clone, 13:45 to 15:05, with the crossings running at low priority beside it for part of the time) took 79 minutes: about 1 minute to build and test, 1 minute for the drawn core's configuration, 68 minutes for the spec check (80 transients) and 11 minutes for the planted fault's single cmrr run. That is within CI's limit and well over the 45 minutes aimed at. The next cuts to measure are KLU, which converged every operating point that we tried, and dropping the forced CLK points once the cause of the failures at the edges is found.
+
 
 ## Crossed corners
 
@@ -151,7 +153,14 @@ The extraction and the loose tolerances cost or save little, since the forced po
 | cross_slow_fast_passives | 73.4, 73.5 | 62.6, 63.5 | 3.17 / 3.19 | 12 | phase 1 | 0.035, 0.017 |
 | cross_fast_slow_passives | 80.0, 80.3 | 64.2, 64.9 | 3.54 / 3.50 | 27 | phase 1 | 0.238, 0.128 |
 
-Every figure holds its row there. Two have less margin than at the locked corners. The core's ratio error reaches 0.238 % against its 0.25 % row with ff transistors and wcs resistors, where CH_FB's on-resistance is highest against Rf. The dead time reaches 4.15 ns at ff, 125 C and AVDD 3.0 V, which would put the duty-cycle error near 4.2e-4 of its 5e-4 row.
+| Crossing | gain_vv | sampled_gain_vv | duty_error | skew_ns | dead_min_ns, dead_max_ns |
+|---|---|---|---|---|---|
+| cross_slow_cold_high | 20.009 | 20.019 | 2.8e-4 | 0.045 | 2.68, 2.74 |
+| cross_fast_hot_low | 20.064 | 20.136 | 4.4e-4 | 0.060 | 4.17, 4.23 |
+| cross_slow_fast_passives | 20.099 | 20.214 | 3.2e-4 | 0.056 | 3.15, 3.22 |
+| cross_fast_slow_passives | 19.977 | 20.010 | 3.7e-4 | 0.060 | 3.53, 3.57 |
+
+The function bench misses one row at one crossing: with ss transistors and res and cap at bcs, the gain sampled at the rising CLK edges reads 20.214 V/V against 20.2, while the continuous gain reads 20.099. Low rhigh resistance with a low-corner bridge capacitor and slow switches raises the continuous gain by 0.5 %, and the dip and overshoot after each chopping edge add another 0.6 % at the converter's instant. It is listed in signoff/pending (crossing_sampled_gain) and not mended yet. The function runs at AVDD 3.6 V read the same within 0.01 V/V. Every other figure holds its row at the crossings, and two have less margin than at the locked corners. The core's ratio error reaches 0.238 % against its 0.25 % row with ff transistors and wcs resistors, where CH_FB's on-resistance is highest against Rf. The dead time reaches 4.15 ns at ff, 125 C and AVDD 3.0 V, which would put the duty-cycle error near 4.2e-4 of its 5e-4 row.
 
 ## OTA, CMFB and bias
 
