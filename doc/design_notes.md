@@ -114,7 +114,7 @@ The operating point at full supply did not converge alone either. We cut the dec
 | rshunt 1e12 with the starting guesses | converges | converges | converges |
 | rshunt 1e12 with KLU | converges | converges | converges |
 
-We keep rshunt 1e12 in the sign-off options and the starting guesses in the start file, and dropped pivrel. KLU also converges but cannot run .noise. The shunt draws at most 3.6 pA from a node. The tt figures with and without it are below.
+We keep rshunt 1e12 in the sign-off options and the starting guesses in the start file, and dropped pivrel. KLU also converges but cannot run .noise. The shunt draws at most 3.6 pA from a node. `make shunt-compare` runs the function, dc, cmrr and psrr benches at tt with and without it, to show it harmless by figures. It has not been run yet, so that comparison is still open.
 
 Without the forced time points at each CLK edge the runs still stopped, now mid-run, at the clock buffer's internal node 0.1 to 0.8 ns into a CLK edge. In a 29 us cut of the tt function deck at AVDD 3.6 V that stops at 28.5 us, none of these ran through: trtol 20, trap, trap with xmu 0.45, rshunt 1e12, KLU, and the 10 mOhm shunt written as a current-controlled source. Each moved the stop to another edge. Clock and reset levels 1 mV inside the rails let four failing cuts through and then failed in the next deck, so they are not in the fixture. The forced time points stay. With the drawn core a cmrr run at tt, vcm 0.1 V stopped twice at 8.4 ns after a falling CLK edge, with the phase drivers switching, and stopped at the same point with KLU, with gmin 1e-15 and with the 26 floating rhigh body nets of the extraction taken out, so a device model returns NaN there. The start file therefore also forces time points every 0.2 ns from 3 to 17 ns after each chopping edge (at 1.75 us plus multiples of 5 us once reset is released at 1 us), and with them the same cut ran through.
 
