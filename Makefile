@@ -62,14 +62,14 @@ check: clkdiv layout test
 	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
 # MAIN JOB
-function: clkdiv $(PYTHON)
+function: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) -m wimshunt.plot build/signoff/wimshunt.sim.function/spec/function/tt/function.data doc/function_tt.png
 
 # GAIN AT N = 16 AND 32
 # The dc deck again with DIV = 0 and DIV = 8, at typical and vcm 0.75 V. The figures are
 # recorded in doc/design_notes.md with the date of the run.
-ratios: clkdiv $(PYTHON)
+ratios: clkdiv layout $(PYTHON)
 	mkdir -p build/ratios
 	echo 'include = "signoff/wimshunt.toml"' > build/ratios/ratios.toml
 	for n in 16 32; do \
@@ -89,7 +89,7 @@ ratios: clkdiv $(PYTHON)
 CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_slow_fast_passives cross_fast_slow_passives
 CROSSING_BENCHES := function stability phasegen
 
-crossings: clkdiv $(PYTHON)
+crossings: clkdiv layout $(PYTHON)
 	mkdir -p build/crossings
 	printf '%s\n' 'include = "signoff/wimshunt.toml"' \
 	  '[[corner]]' 'name = "cross_slow_cold_high"' 'process = "ss"' 'vdd = 3.6' 'temp = -40' \
@@ -113,7 +113,7 @@ crossings: clkdiv $(PYTHON)
 # PHASE GENERATOR ALONE
 # Edges into the chopper loads, and the phase held with AVDD up and DVDD absent, at
 # three corners. The figures are recorded in doc/design_notes.md with the date of the run.
-phasegen: $(PYTHON)
+phasegen: layout $(PYTHON)
 	mkdir -p build/phasegen
 	printf 'include = "signoff/wimshunt.toml"\n\n[[bench]]\nname = "phasegen"\ndeck = "benches/phasegen.spice"\n' > build/phasegen/phasegen.toml
 	for corner in tt slow_cold fast_hot; do \
@@ -129,7 +129,7 @@ phasegen: $(PYTHON)
 STARTUP_DECK = sed -e 's\#\.\./spice/\#../../spice/\#' \
 	-e 's\#^\.include wimshunt_fixture.spice\#.include ../../benches/wimshunt_fixture.spice\#'
 
-startup-order: clkdiv $(PYTHON)
+startup-order: clkdiv layout $(PYTHON)
 	mkdir -p build/startup
 	$(STARTUP_DECK) -e 's#^vavdd .*#vavdd avdd 0 pwl(0 0 10u {vdd})#' \
 	  -e 's#^vdvdd .*#vdvdd dvdd 0 pwl(0 0 20u 0 30u {dvdd})#' \
@@ -139,7 +139,7 @@ startup-order: clkdiv $(PYTHON)
 	printf 'include = "signoff/wimshunt.toml"\n\n[[bench]]\nname = "startup_order"\ndeck = "build/startup/startup_order.spice"\npost = "$(PYTHON) -m wimshunt.measure startup"\n' > build/startup/order.toml
 	signoff sim build/startup/order.toml startup_order --corner tt --samples 0
 
-startup-slow: clkdiv $(PYTHON)
+startup-slow: clkdiv layout $(PYTHON)
 	mkdir -p build/startup
 	printf 'include = "signoff/wimshunt.toml"\n' > build/startup/slow.toml
 	for label in low high; do \
