@@ -67,14 +67,16 @@ function: clkdiv layout $(PYTHON)
 	$(PYTHON) -m wimshunt.plot build/signoff/wimshunt.sim.function/spec/function/tt/function.data doc/function_tt.png
 
 # GAIN AT N = 16 AND 32
-# The dc deck again with DIV = 0 and DIV = 8, at typical and vcm 0.75 V. The figures are
-# recorded in doc/design_notes.md with the date of the run.
+# The dc deck again with DIV = 0 and DIV = 8, at typical and vcm 0.75 V, its step and end
+# moved with the chopping period as wimshunt.measure expects. The figures are recorded in
+# doc/design_notes.md with the date of the run.
 ratios: clkdiv layout $(PYTHON)
 	mkdir -p build/ratios
 	echo 'include = "signoff/wimshunt.toml"' > build/ratios/ratios.toml
 	for n in 16 32; do \
-	  case $$n in 16) code=0; ties="0 0 0 0";; 32) code=8; ties="0 0 0 dvdd";; esac; \
+	  case $$n in 16) code=0; ties="0 0 0 0"; step=12; stop=24;; 32) code=8; ties="0 0 0 dvdd"; step=20; stop=40;; esac; \
 	  sed -e 's#\.\./spice/#../../spice/#' \
+	      -e "s#pwl(0 0 14u 0 15u 4)#pwl(0 0 $${step}u 0 $$((step + 1))u 4)#" -e "s#^tran 20n 28u#tran 20n $${stop}u#" \
 	      -e 's#^\.include wimshunt_#.include ../../benches/wimshunt_#' \
 	      -e "s#^\* AMPLIFIER, DIV = 2 FOR N = 20#* AMPLIFIER, DIV = $$code FOR N = $$n#" \
 	      -e "s#rst_n 0 dvdd 0 0 wimshunt#rst_n $$ties wimshunt#" benches/dc.spice > build/ratios/dc_n$$n.spice; \

@@ -14,12 +14,12 @@ vcommon shn 0 dc {vcm} sin({vcm} 0.1 20k)
 * vshunt is held across the shunt through the tone window. The gain step then moves the
 * shunt voltage by 40 mV, up from zero or down from a held 40 mV.
 .param vshunt=0
-iload 0 shp pwl(0 {vshunt/10m} 60u {vshunt/10m} 61u {(0.04-vshunt)/10m})
+iload 0 shp pwl(0 {vshunt/10m} 54u {vshunt/10m} 55u {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 20n 80u
+tran 20n 68u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

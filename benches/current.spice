@@ -1,4 +1,4 @@
-wimshunt current: AVDD, DVDD and IBIAS currents over five chopping periods
+wimshunt current: AVDD, DVDD and IBIAS currents over two chopping periods
 .include ../spice/wimshunt.spice
 .include wimshunt_fixture.spice
 .include wimshunt_start.spice
@@ -15,7 +15,7 @@ iload 0 shp 0
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vibias)
-tran 20n 60u
+tran 20n 24u
 set wr_singlescale
 set wr_vecnames
 wrdata current.data i(vavdd) i(vdvdd) i(vibias)

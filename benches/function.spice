@@ -13,7 +13,7 @@ vcommon shn 0 {vcm}
 
 * CONVERTER CURRENT
 * 1 A then 4 A, with a 1 A peak-to-peak triangle whose valleys fall on the rising CLK edges
-iload 0 shp pwl(0 1 20u 1 21u 4)
+iload 0 shp pwl(0 1 14u 1 15u 4)
 iripple 0 shp pulse(-0.5 0.5 0 250n 250n 0 500n)
 
 .control
@@ -21,7 +21,7 @@ set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1) v(clk)
 + v(xdut.xloop.inph1) v(xdut.xloop.vgph1) v(xdut.xloop.c1ph1) v(xdut.xloop.c2ph1)
 + v(xdut.xloop.inph1b) v(xdut.xloop.inph2) v(xdut.xloop.inph2b) v(xdut.xloop.fbph1b) v(xdut.xloop.fbph2) v(xdut.xloop.fbph2b)
-tran 20n 40u
+tran 20n 28u
 let ph1 = v(xdut.xloop.fbph1)
 let in_ph1 = v(xdut.xloop.inph1)
 let vg_ph1 = v(xdut.xloop.vgph1)

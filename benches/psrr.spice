@@ -11,12 +11,12 @@ vavdd avddbase 0 {vdd}
 vtone avdd avddbase sin(0 0.1 20k)
 vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
-iload 0 shp pwl(0 0 60u 0 61u 4)
+iload 0 shp pwl(0 0 54u 0 55u 4)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 20n 80u
+tran 20n 68u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -17,12 +17,12 @@ set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames
-tran 20n 60u
+tran 20n 50u
 let ph1 = v(xdut.xloop.fbph1)
 wrdata startup_low.data v(outp) v(outn) v(shp) v(shn) ph1
 alterparam vcmstart=1.4
 reset
-tran 20n 60u
+tran 20n 50u
 let ph1 = v(xdut.xloop.fbph1)
 wrdata startup_high.data v(outp) v(outn) v(shp) v(shn) ph1
 .endc

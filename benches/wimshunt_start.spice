@@ -7,6 +7,11 @@
 .nodeset v(xdut.xloop.xphasegen.shiftlow)={vdd} v(xdut.xloop.xphasegen.shifthigh)=0
 vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 
+* SOLVER
+* KLU finds the operating point of mismatch samples where Sparse fails, with the same time
+* points after it.
+.option klu
+
 * TIME POINTS THROUGH EVERY PHASE CHANGE
 * Reset released at 1 us puts the chopping edges on the falling CLK edges at 1.75 us plus
 * multiples of 5 us (N = 20), and the phases change 3 to 17 ns later. Breakpoints every 0.2 ns

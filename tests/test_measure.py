@@ -24,7 +24,7 @@ def chopping(t, vdd=VDD):
 def amplifier_run(gain=20.0, offset=0.0, line=0.0, bench="cmrr", step_at=None, swap=False):
     """Outputs of an ideal amplifier with a 20 kHz line, chopping ripple and a gain step just
     after the bench's step time."""
-    step, stop, _ = measure.STEP_TIMES[bench]
+    step, stop = measure.step_times(bench)
     step_at = step + 0.5e-6 if step_at is None else step_at
     t = time_axis(stop)
     vin = np.where(t >= step_at, measure.STEP_VOLTS, 0.0)
@@ -214,8 +214,8 @@ def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, m
     step that peaks on the rising CLK edges and averages to zero between them."""
     shift, stretch = shift or {}, stretch or {}
     period, clock, ramp = measure.CHOP_PERIOD, measure.CLOCK_PERIOD, 0.4e-9
-    _, stop, _ = measure.STEP_TIMES["function"]
-    step_at = measure.STEP_TIMES["function"][0] + 0.5e-6
+    step, stop = measure.step_times("function")
+    step_at = step + 0.5e-6
     ends = np.array([(k + 0.5) * period + 0.25e-6 for k in range(int(stop / period) + 1)])
     starts = ends + period / 2
     inside = {"ends": (ends >= span[0]) & (ends < span[1]), "starts": (starts >= span[0]) & (starts < span[1])}
@@ -235,8 +235,7 @@ def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, m
     for falls, rises, _ in events.values():
         edges = np.array(falls + rises)
         corners += [edges - ramp / 2, edges, edges + ramp / 2]
-    t = np.unique(np.round(np.concatenate(corners), 13))
-    t = t[(t >= 0) & (t <= stop)]
+    t = np.unique(np.clip(np.round(np.concatenate(corners), 13), 0.0, stop))
 
     def line(falls, rises, start, high=VDD):
         points = [(0.0, high * start)]
@@ -296,7 +295,7 @@ def test_skew_of_one_late_line_either_switch(switch, delay, late, other):
 
 @pytest.mark.parametrize("before", [True, False])
 def test_timing_worst_of_either_window(before):
-    step = measure.STEP_TIMES["function"][0]
+    step = measure.step_times("function")[0]
     span = (0.0, step) if before else (step, math.inf)
     figures = timing(timed_run(shift={("fb", "ph2"): 0.9e-9}, stretch={("c2", "ph1"): 30e-9}, span=span))
     assert figures["skew_ns"] == pytest.approx(0.9, abs=0.01)

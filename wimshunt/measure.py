@@ -9,9 +9,10 @@ class MeasureError(Exception):
 
 
 # TIMELINES
-# The decks in benches/ step their input at these times. Windows are whole chopping
-# periods ending at the step and at the end of the run, and the rejection window is also
-# a whole number of tone periods (one period of 20 kHz is five chopping periods at N = 20).
+# The decks in benches/ release reset at 1 us and step their input over 1 us at the step
+# time. Windows are one chopping period, the first ending at the step and the second at the
+# end of the run. The rejection window is one tone period (five chopping periods at N = 20),
+# and the gain's first window is its last chopping period.
 CLOCK_PERIOD = 500e-9
 CHOP_PERIOD = 20 * CLOCK_PERIOD
 TONE_HZ = 20e3
@@ -19,11 +20,18 @@ TONE_PEAK = 0.1
 STEP_VOLTS = 0.04
 RAIL_MARGIN = 0.3
 
-# step time, end of run, length of each window
-STEP_TIMES = {"dc": (20e-6, 40e-6, 10e-6), "function": (20e-6, 40e-6, 10e-6), "cmrr": (60e-6, 80e-6, 10e-6), "psrr": (60e-6, 80e-6, 10e-6)}
-TONE_WINDOW = (10e-6, 60e-6)
-CURRENT_WINDOW = (10e-6, 60e-6)
+SETTLED = 4e-6  # first window after reset
+STEP_RAMP = 1e-6
+STEP_SETTLED = 3e-6  # after the ramp, gain within 1e-5
+TONE_WINDOW = (SETTLED, SETTLED + 1 / TONE_HZ)
+CURRENT_WINDOW = (SETTLED, SETTLED + 2 * CHOP_PERIOD)
 STARTUP_RELEASE = 20e-6
+
+
+def step_times(bench, period=CHOP_PERIOD):
+    """Step time and end of run of a bench at a chopping period."""
+    step = TONE_WINDOW[1] if bench in ("cmrr", "psrr") else SETTLED + period
+    return step, step + STEP_RAMP + STEP_SETTLED + period
 
 
 def chop_period(code):
@@ -34,9 +42,8 @@ def chop_period(code):
 
 
 def step_windows(bench, period=CHOP_PERIOD):
-    step, stop, span = STEP_TIMES[bench]
-    length = max(1, int(span / period + 1e-9)) * period
-    return (step - length, step), (stop - length, stop)
+    step, stop = step_times(bench, period)
+    return (step - period, step), (stop - period, stop)
 
 
 # Printed where a check fails, so that a dead or latched circuit never passes a row.
