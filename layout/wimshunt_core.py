@@ -10,7 +10,9 @@ BRIDGE_SIDE = 7.3
 CH_IN = {"wn": 28.6, "ngn": 3, "wp": 0.3, "ngp": 1}
 CH_FB = {"wn": 5.4, "ngn": 1, "wp": 27.7, "ngp": 3}
 NMOS_L, PMOS_L = 0.45, 0.4
-REPLICA_W = 1.43
+REPLICA_W = round(CH_IN["wn"] / CH_IN["ngn"], 3)  # one CH_IN finger
+REPLICA_COUNT = 7  # in series, 21 x CH_IN
+REPLICA_PITCH = 2.0
 
 # ARRAY ORDER
 # A and B are Rf units of legs a and b, a and b their Rin units, D a dummy tied to vss.
@@ -147,6 +149,37 @@ class Core:
             self.via(end, Y(-depth), M2, M3)
             self.stub(channel, net, M3, end, Y(-depth))
 
+    def string(self, name, x, y, sx, channel, gate_net, first, last):
+        """REPLICA_COUNT copies of a one-finger MOS in series along x, facing their channel above.
+        Each drain meets the next source in a Metal1 link below the string, the gates share one
+        Metal1 bar above it, and the two ends reach the channel on Metal3 (first at x)."""
+        cell = self.cells[name]
+        strips = sorted((p.bounding_box() for p in cell.get_polygons(layer=8, datatype=0, depth=0)), key=lambda b: b[0][0])
+        finger = [p.bounding_box() for p in cell.get_polygons(layer=5, datatype=0, depth=0)][0]
+        width = strips[0][1][1]
+        left, right = [(b[0][0] + b[1][0]) / 2 for b in strips]
+        gate = (finger[0][0] + finger[1][0]) / 2
+        X, Y = (lambda v: x + sx * v), (lambda v: y + v)
+        count, pitch = REPLICA_COUNT, REPLICA_PITCH
+        for k in range(count):
+            at = k * pitch
+            self.place(name, X(at), y, sx, 1)
+            # gate bar and its contact
+            self.box(GATPOLY, X(at + finger[0][0]), Y(width + 0.1), X(at + finger[1][0]), Y(width + 0.9))
+            self.box(CONT, X(at + gate - 0.08), Y(width + 0.42), X(at + gate + 0.08), Y(width + 0.58))
+            # link to the next device
+            if k < count - 1:
+                for v in (at + right, at + pitch + left):
+                    self.metal(M1, X(v - 0.08), Y(0), X(v + 0.08), Y(-1.15))
+                self.metal(M1, X(at + right - 0.08), Y(-1.15), X(at + pitch + left + 0.08), Y(-0.85))
+        self.box(TGO, X(-0.27), Y(-0.52), X((count - 1) * pitch + strips[-1][1][0] + 0.34), Y(width + 1.3))
+        self.metal(M1, X(gate - 0.18), Y(width + 0.32), X((count - 1) * pitch + gate + 0.18), Y(width + 0.68))
+        self.stub(channel, gate_net, M1, X((count // 2) * pitch + gate), Y(width + 0.5))
+        for net, v in ((first, left), (last, (count - 1) * pitch + right)):
+            self.metal(M1, X(v - 0.08), Y(0), X(v + 0.08), Y(-2.0))
+            self.via(X(v), Y(-2.0), M1, M3)
+            self.stub(channel, net, M3, X(v), Y(-2.0))
+
     def tap(self, well, x0, x1, y):
         """A tap strip 1 um wide from x0 to x1 on y, of the substrate (p) or of an NWell (n)."""
         self.box(ACTIV, x0, y - 0.5, x1, y + 0.5)
@@ -232,14 +265,15 @@ def build():
     core.metal(M1, -rail_vss, y_ptap - 0.45, rail_vss, y_ptap + 0.45)
     taps.append(("vss", y_ptap))
     y_cap = y_ptap + 2.0
-    first = y_cap + BRIDGE_SIDE + 2.2 + 1.5
+    y_replica = y_ptap + 3.5
+    first = max(y_cap + BRIDGE_SIDE + 2.2, y_replica + height(core.cells["nmos_replica"]) + 1.3) + 1.5
     # mirrored order about j1 and j2, so that the two legs see the same neighbours
     nets = ["avdd", "fa", "ra", "j1", "j2", "rb", "fb", "vss"] + [f"f{leg}{k}" for k in (2, 4, 6, 8) for leg in "ab"]
     last = core.channel("bottom", nets, first)
     bridge(core, -30.0, y_cap, 1, "j1", "fa")
     bridge(core, 30.0, y_cap, -1, "j2", "fb")
-    core.mos("nmos_replica", -10.0, y_ptap + 3.5, 1, 1, "bottom", "avdd", "j1", "ra")
-    core.mos("nmos_replica", 10.0, y_ptap + 3.5, -1, 1, "bottom", "avdd", "j2", "rb")
+    core.string("nmos_replica", -20.0, y_replica, 1, "bottom", "avdd", "j1", "ra")
+    core.string("nmos_replica", 20.0, y_replica, -1, "bottom", "avdd", "j2", "rb")
     core.link("fb", "bottom", "fa", link)
     core.link("fb", "bottom", "fb", -link)
     # resistor array

@@ -10,10 +10,16 @@ xria1 ina j1 vss rhigh w=2.5u l=177.83u ; 100 kohm unit, sigma 0.244 %, rhigh un
 xria2 ina j1 vss rhigh w=2.5u l=177.83u
 
 * LEG A, RF AS A LINE OF TEN UNITS
-* CH_IN's on-resistance follows the input common mode. A 1/20 copy of its NMOS, gated from AVDD
-* as CH_IN is, sits at the J end of each Rf, where the common mode is 20/21 of the input's, so the
-* ratio of the legs no longer moves with the common mode.
-xrepa j1 avdd ra vss sg13_hv_nmos w=1.43u l=0.45u ; CH_IN NMOS / 20
+* CH_IN's on-resistance follows the input common mode. Seven of its NMOS fingers in series, gated
+* from AVDD as CH_IN is, sit at the J end of each Rf. They make 21 times CH_IN's on-resistance,
+* because J moves by only 20/21 of the input's common mode.
+xrepa1 j1 avdd sa1 vss sg13_hv_nmos w=9.533u l=0.45u ; one CH_IN finger
+xrepa2 sa1 avdd sa2 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepa3 sa2 avdd sa3 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepa4 sa3 avdd sa4 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepa5 sa4 avdd sa5 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepa6 sa5 avdd sa6 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepa7 sa6 avdd ra vss sg13_hv_nmos w=9.533u l=0.45u ; 7 in series, 21 x CH_IN
 xrfa1 ra fa1 vss rhigh w=2.5u l=177.83u
 xrfa2 fa1 fa2 vss rhigh w=2.5u l=177.83u
 xrfa3 fa2 fa3 vss rhigh w=2.5u l=177.83u
@@ -31,7 +37,13 @@ xrib1 inb j2 vss rhigh w=2.5u l=177.83u
 xrib2 inb j2 vss rhigh w=2.5u l=177.83u
 
 * LEG B, RF AS A LINE OF TEN UNITS
-xrepb j2 avdd rb vss sg13_hv_nmos w=1.43u l=0.45u
+xrepb1 j2 avdd sb1 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepb2 sb1 avdd sb2 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepb3 sb2 avdd sb3 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepb4 sb3 avdd sb4 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepb5 sb4 avdd sb5 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepb6 sb5 avdd sb6 vss sg13_hv_nmos w=9.533u l=0.45u
+xrepb7 sb6 avdd rb vss sg13_hv_nmos w=9.533u l=0.45u
 xrfb1 rb fb1 vss rhigh w=2.5u l=177.83u
 xrfb2 fb1 fb2 vss rhigh w=2.5u l=177.83u
 xrfb3 fb2 fb3 vss rhigh w=2.5u l=177.83u

@@ -34,6 +34,37 @@ CH_IN's on-resistance follows the input common mode (42 to 149 Ohm from 0 to 1.5
 
 The cmrr bench takes the shunt voltage held through its tone window as the parameter vshunt (default 0), and the gain step then moves the shunt voltage by 40 mV, up from zero or down from 40 mV. The project's row cmrr_loaded runs it with 40 mV at vcm 0.1 and 1.4 V at every corner. On the drawn core (`signoff sim signoff/wimshunt.toml cmrr`, 2026-12-20, no mismatch) it read 109.98 dB at tt and vcm 1.4 V and 106.34 dB at slow_cold and vcm 0.1 V, against 85.3 dB before.
 
+The single copy did not hold at slow_cold. There the loaded cmrr bench read 82.06 dB at vcm 1.4 V, and the dc bench gave 19.9965, 19.9942 and 19.978 at vcm 0, 0.75 and 1.5 V, so the gain still fell with the common mode and the copy made up for too little of CH_IN's slope. At fast_hot the gain rose slightly instead. Two causes add up.
+
+- The copy's one 1.43 um finger has another threshold and slope than CH_IN's 9.53 um fingers. This weighs most at slow_cold, where CH_IN's NMOS runs short of overdrive at the top of the input range and its on-resistance climbs steeply.
+- J moves by only 20/21 of the input's common mode, so a copy of twenty times CH_IN's on-resistance makes up for only 95 % of the slope even where the two devices agree.
+
+In the second attempt each copy is a string of seven NMOS in series, each exactly one finger of CH_IN (w 9.533 um, l 0.45 um, gate at AVDD, body at VSS), still at the J end of each Rf. Seven fingers in series are 21 times CH_IN's three in parallel, and the 21st share makes up for the 20/21. A string of six or eight would shift the slope by a seventh of CH_IN's own, more than the single copy missed by at slow_cold, so we did not try either.
+
+The figures below come from `signoff sim signoff/wimshunt.toml cmrr --corner CORNER --samples 0 --at vcm=VCM --at vshunt=VSHUNT` on the drawn core, 2026-12-20, without mismatch. The single copy's figures are those quoted above. The slow_cold run at vcm 1.4 V with 40 mV read the same 104.18 dB before and after the starting guess described below.
+
+| Corner | vcm (V) | Shunt voltage (mV) | Single copy (dB) | String of seven (dB) | Gain (V/V) |
+|---|---|---|---|---|---|
+| slow_cold | 1.4 | 40 | 82.06 | 104.18 | 19.982 |
+| slow_cold | 0.1 | 40 | 106.34 | 101.55 | 19.982 |
+| tt | 1.4 | 40 | 109.98 | 102.14 | 20.045 |
+| tt | 0.1 | 40 | not run | 105.90 | 20.041 |
+| fast_hot | 1.4 | 40 | not run | 97.69 | 20.072 |
+| fast_hot | 0.1 | 40 | not run | 96.31 | 20.064 |
+| slow_cold | 1.4 | 0 | not run | 125.14 | 19.981 |
+| fast_hot | 1.4 | 0 | not run | 124.84 | 20.071 |
+
+The dc bench (`signoff sim signoff/wimshunt.toml dc --corner CORNER --samples 0 --at vcm=VCM`, same day) shows what is left of the slope. At slow_cold the gain now stays within 0.0012 over the input range, where it fell by 0.0185 before. At fast_hot it still rises a little, by 0.010 over the input range, which gives the lowest figures of the table. The offset stays between -1.8 and -0.25 uV in these runs.
+
+| Corner | vcm 0 V | vcm 0.75 V | vcm 1.5 V |
+|---|---|---|---|
+| slow_cold, single copy | 19.9965 | 19.9942 | 19.978 |
+| slow_cold, string of seven | 19.9822 | 19.9830 | 19.9818 |
+| tt, string of seven | 20.041 | not run | not run |
+| fast_hot, string of seven | 20.062 | 20.067 | 20.072 |
+
+The string's six inner nodes touch nothing but the string's own channels. The first dc run at fast_hot and vcm 0 V stopped in the operating point with NaN on every node, where the single copy's deck converged. A cut of that deck to its first 0.2 us converged with a starting guess at J on the twelve inner nodes, and not with the same guess on ra and rb. The start file of the measurement benches now holds that guess, and the fast_hot figure at vcm 0 V above comes from the run with it.
+
 ## Clock logic and phase generator
 
 - The kit's Liberty lists the pins of a cell in another order than its SPICE subcircuit (sg13g2_dfrbpq_1 has CLK D Q RESET_B against Q CLK D RESET_B), and `write_spice` puts a 0 V source on aliased nets. The netlist is written from Yosys's JSON by rtl/clkdiv_spice.py, which maps every pin by name onto the kit's SPICE order.
@@ -176,7 +207,7 @@ The fault that drives CH_FB from the other phase could not be judged in the firs
 
 ## Layout of the matching core
 
-The core is drawn by layout/wimshunt_core.py (`make layout`). The script runs the kit's PCells (nmosHV, pmosHV, rhigh, cmim) in KLayout, one device at a time, and places and wires them with gdstk. The 24 units and two dummies stand in one row at a 4 um pitch in the order D ABBAabBAABBA ABBAABbaABBA D, where A and B are the Rf units of legs a and b, a and b their Rin units and D a dummy with both heads on VSS. Each group is mirror-symmetric about the middle of the row, so each has its centroid there. Leg a's Rf line runs from left to right and leg b's from right to left, so the two replicas and the two bridges lie mirrored below the array. CH_IN sits above the array and CH_FB below it, each mirror-symmetric about the array's axis. Nets run on Metal2 tracks in channels above and below each row of devices, reached by Metal1 stubs from the resistor heads and Metal3 stubs from the transistors. AVDD and VSS run on Metal4 rails on both sides and join the tap strips and the supply tracks. `make picture` renders doc/wimshunt_core_layout.png.
+The core is drawn by layout/wimshunt_core.py (`make layout`). The script runs the kit's PCells (nmosHV, pmosHV, rhigh, cmim) in KLayout, one device at a time, and places and wires them with gdstk. The 24 units and two dummies stand in one row at a 4 um pitch in the order D ABBAabBAABBA ABBAABbaABBA D, where A and B are the Rf units of legs a and b, a and b their Rin units and D a dummy with both heads on VSS. Each group is mirror-symmetric about the middle of the row, so each has its centroid there. Leg a's Rf line runs from left to right and leg b's from right to left, so the two replicas and the two bridges lie mirrored below the array. Each replica is a string of seven one-finger NMOS at a 2 um pitch. Each drain meets the next source in a short Metal1 link below the string, and the seven gates share one Metal1 bar above it, which reaches the AVDD track by a single stub. CH_IN sits above the array and CH_FB below it, each mirror-symmetric about the array's axis. Nets run on Metal2 tracks in channels above and below each row of devices, reached by Metal1 stubs from the resistor heads and Metal3 stubs from the transistors. AVDD and VSS run on Metal4 rails on both sides and join the tap strips and the supply tracks. `make picture` renders doc/wimshunt_core_layout.png.
 
 Design failures met while drawing it:
 
@@ -211,3 +242,11 @@ Figures of `signoff run signoff/wimshunt_core.toml` on 2026-12-20 with the mirro
 | CPU time of one run of the configuration, fault included | 31 s (21 s wall, machine shared) |
 
 The estimated wire loads were 15 fF on each J and 10 fF on ina, inb, fa and fb. The extraction carries two to four times that on the legs' inner nets. The bridges' top plates are on J and their bottom plates on the Rf lines' far ends, which CH_FB drives from the outputs.
+
+With the strings of seven in place of the single replicas, `signoff run signoff/wimshunt_core.toml` (2026-12-20) again ended SIGNOFF PASS: DRC clean, 56 devices and 16 ports matched by LVS, extraction done, the ratio row met and the planted fault caught by LVS. The strings are 9.53 um tall, so the lower channel and everything above it moved up by 2.8 um, and the cell now measures 122.0 um by 288.1 um (35,151 um2). The whole extraction holds 1737 fF of wiring, j1 and j2 carry 17.7 and 17.1 fF and ra and rb 9.6 and 9.2 fF. The ratio row now reads as follows.
+
+| Corner | vcm 0 V, leg a / b | vcm 0.75 V, leg a / b | vcm 1.5 V, leg a / b | Worst error |
+|---|---|---|---|---|
+| tt | 20.0073 / 20.0073 | 20.0101 / 20.0101 | 20.0098 / 20.0098 | 0.050 % |
+| slow_cold | 20.0045 / 20.0045 | 20.0078 / 20.0078 | 20.0101 / 20.0102 | 0.051 % |
+| fast_hot | 20.0380 / 20.0336 | 20.0330 / 20.0329 | 20.0261 / 20.0260 | 0.190 % |
