@@ -61,7 +61,7 @@ The plan was reviewed before design work, a second review of the plan followed l
      - pending: ``model``
    * - With 40 mV held across the shunt, the 100 mV common-mode tone moves CH_IN's on-resistance (87.5 to 108.2 Ohm over 1.3 to 1.5 V at tt), which changes the gain of both legs alike, and chopping cannot remove a common change. CMRR read 85.3 dB at tt, vcm 1.4 V (review of the first whole circuit, case 10).
      - serious
-     - A 1/20 copy of CH_IN's NMOS, gated from AVDD as CH_IN is, sits at the J end of each Rf, where the common mode is 20/21 of the input's, so the ratio of the legs no longer follows the common mode. CH_FB is six times wider, so that its on-resistance adds only 0.04 % to Rf.
+     - A string of seven NMOS in series, each one finger of CH_IN and gated from AVDD as CH_IN is, sits at the J end of each Rf. Its on-resistance is 21 times CH_IN's, because the common mode at J is 20/21 of the input's, so the ratio of the legs no longer follows the common mode. (A single 1/20 copy held tt but read 82.1 dB at slow_cold.) CH_FB is six times wider, so that its on-resistance adds only 0.04 % to Rf.
      - the project's row ``cmrr_loaded`` (cmrr bench with ``vshunt`` = 40 mV at vcm 0.1 and 1.4 V, every corner)
    * - The schematic is exactly symmetric, so the corner runs without mismatch read the solver's floor, mismatch ran at tt alone, and duty-cycle error, skew and dead time were never measured (case 11).
      - serious

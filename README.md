@@ -20,7 +20,7 @@ wimshunt is a chopped current-sense amplifier IP for a power-management chip on 
  IBIAS --> bias (mirror tree) --> every block                                 2 pF sampling load per output
 ```
 
-Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series, with a bridge capacitor of a sixth of the line's capacitance across it. A 1/20 copy of CH_IN's NMOS at the J end of each Rf keeps the legs' ratio from following the input common mode. All five choppers switch on the same two phases, with 3.2 to 3.5 ns of dead time at the three corners. While DVDD is absent the phase generator holds phase 1. The core (resistor array, bridges, CH_IN, CH_FB and the copies) is drawn in common centroid, and every bench simulates its extraction.
+Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series, with a bridge capacitor of a sixth of the line's capacitance across it. A string of seven CH_IN fingers in series (21 times CH_IN's on-resistance) at the J end of each Rf keeps the legs' ratio from following the input common mode. All five choppers switch on the same two phases, with 3.2 to 3.5 ns of dead time at the three corners. While DVDD is absent the phase generator holds phase 1. The core (resistor array, bridges, CH_IN, CH_FB and the strings) is drawn in common centroid, and every bench simulates its extraction.
 
 ![Layout of the matching core](doc/wimshunt_core_layout.png)
 
