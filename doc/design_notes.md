@@ -25,7 +25,7 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 - CH_IN sized for |Ron_in - Ron_fb/20| of at most 50 Ohm over every pair of input and output voltage came out as a 71 um NMOS, six times the width that the offset budget assumed for its charge injection. The limit binds at slow_cold, where the NMOS has little overdrive at the top of the input range and the PMOS helps little. We took the 100 Ohm point over the real input range (0 to 1.55 V): CH_IN wn 28.6 um, wp 0.3 um. The cost is up to 0.2 % of systematic gain error, which the gain rows judge.
 - CH_FB could not be CH_IN scaled to 1/20, because a mid-rail gate at 3.0 V and -40 C is weak in both devices. It is sized on its own and PMOS-heavy (wn 0.9 um, wp 4.62 um).
 - Switch mismatch does not cancel under DEM, because the two phases route each leg through different transmission gates. The budget gives 5.3 uV/V of CMRR for it at 3 sigma with the switch sizes now in the core, against a 1 uV/V line. The total still closes near 92 dB.
-- The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20.
+- The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20. With the drawn core, its replica strings and the shorter dc bench, `make ratios` on 2026-12-20 gave 20.051 at N = 16 and 20.029 at N = 32, against N20_GAIN at N = 20 in the CI check of the same day.
 - The bridge capacitor misses its 0.25 % gain allocation at slow_cold (0.48 %), because the kit's rhigh capacitance has no corner while cap_cmim moves by 10 % with its own.
 
 ## CMRR with current in the shunt
@@ -146,16 +146,16 @@ The operating point at full supply did not converge alone either. We cut the dec
 | rshunt 1e12 with the starting guesses | converges | converges | converges |
 | rshunt 1e12 with KLU | converges | converges | converges |
 
-We keep rshunt 1e12 in the sign-off options and the starting guesses in the start file, and dropped pivrel. The start file also selects KLU (see the operating point above). The shunt draws at most 3.6 pA from a node. `make shunt-compare` ran the function, dc, cmrr and psrr benches at tt and vcm 0.75 V on 2026-12-20 as signed off, without the shunt, with a ten times weaker one, and with Sparse in place of KLU:
+We keep rshunt 1e12 in the sign-off options and the starting guesses in the start file, and dropped pivrel. The start file also selects KLU (see the operating point above). The shunt draws at most 3.6 pA from a node. `make shunt-compare` ran the function, dc, cmrr and psrr benches at tt and vcm 0.75 V on 2026-12-20, on the core with its single replica copy, as signed off, without the shunt, with a ten times weaker one, and with Sparse in place of KLU:
 
 | Setting | function gain | function, AVDD 3.6 V | dc gain | dc offset | cmrr | cmrr, 40 mV held | psrr |
 |---|---|---|---|---|---|---|---|
 | rshunt 1e12 and KLU (signed off) | 20.0477 | 20.0483 | 20.0458 | -1.3799 uV | 124.40 dB | 94.31 dB | 132.84 dB |
-| no shunt | 20.0476 | 20.0480 | 20.0457 | -1.3824 uV | 124.28 dB | 94.77 dB | PSRR_WITHOUT |
+| no shunt | 20.0476 | 20.0480 | 20.0457 | -1.3824 uV | 124.28 dB | 94.77 dB | not finished |
 | rshunt 1e13 | 20.0477 | 20.0478 | 20.0457 | -1.3822 uV | 124.35 dB | 94.67 dB | 132.06 dB |
 | rshunt 1e12 and Sparse | 20.0477 | 20.0483 | 20.0458 | -1.3799 uV | 124.40 dB | 94.28 dB | 132.85 dB |
 
-Gains agree within 0.0005 V/V (25 ppm), offsets within 3 nV and sampled gains within 0.0001 V/V. The solver does not move a figure. The shunt moves the loaded CMRR by 0.4 dB at 94 dB, where the 20 kHz line is 40 uV, and the other rejections by less than 0.8 dB at 124 and 132 dB, where the line is a few microvolts. None of these changes a verdict.
+The psrr run without the shunt did not finish: it stopped at signoff's 30 minute limit on the loaded machine, and a rerun alone had used 25 CPU minutes, three times a whole psrr run, when we ended it. Gains agree within 0.0005 V/V (25 ppm), offsets within 3 nV and sampled gains within 0.0001 V/V. The solver does not move a figure. The shunt moves the loaded CMRR by 0.4 dB at 94 dB, where the 20 kHz line is 40 uV, and the other rejections by less than 0.8 dB at 124 and 132 dB, where the line is a few microvolts. None of these changes a verdict.
 
 Without the forced time points at each CLK edge the runs still stopped, now mid-run, at the clock buffer's internal node 0.1 to 0.8 ns into a CLK edge. In a 29 us cut of the tt function deck at AVDD 3.6 V that stops at 28.5 us, none of these ran through: trtol 20, trap, trap with xmu 0.45, rshunt 1e12, KLU, and the 10 mOhm shunt written as a current-controlled source. Each moved the stop to another edge. Clock and reset levels 1 mV inside the rails let four failing cuts through and then failed in the next deck, so they are not in the fixture. The forced time points stay. With the drawn core a cmrr run at tt, vcm 0.1 V stopped twice at 8.4 ns after a falling CLK edge, with the phase drivers switching, and stopped at the same point with KLU, with gmin 1e-15 and with the 26 floating rhigh body nets of the extraction taken out, so a device model returns NaN there. The start file therefore also forces time points every 0.2 ns from 3 to 17 ns after each chopping edge (at 1.75 us plus multiples of 5 us once reset is released at 1 us), and with them the same cut ran through.
 
@@ -187,23 +187,23 @@ The CI check of 2026-12-20 (`.ci/run` in a clean clone, 13:45 to 15:05, with the
 
 ## Crossed corners
 
-`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges that the locked corners do not cover: ss at -40 C with AVDD 3.6 V and DVDD 1.08 V (cross_slow_cold_high), ff at 125 C with AVDD 3.0 V and DVDD 1.08 V (cross_fast_hot_low), ss transistors with res and cap at bcs at -40 C and 3.0 V (cross_slow_fast_passives), and ff transistors with res and cap at wcs at 125 C and 3.6 V (cross_fast_slow_passives). The benches are the stability bench (OTA, CMFB and bias), the phase generator's own deck, the core's ratio deck on its extraction, and the function bench for the whole circuit with the divider. The figures below come from `make crossings` on 2026-12-20.
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges that the locked corners do not cover: ss at -40 C with AVDD 3.6 V and DVDD 1.08 V (cross_slow_cold_high), ff at 125 C with AVDD 3.0 V and DVDD 1.08 V (cross_fast_hot_low), ss transistors with res and cap at bcs at -40 C and 3.0 V (cross_slow_fast_passives), and ff transistors with res and cap at wcs at 125 C and 3.6 V (cross_fast_slow_passives). The benches are the stability bench (OTA, CMFB and bias), the phase generator's own deck, the core's ratio deck on its extraction, and the function bench for the whole circuit with the divider. It ran twice on 2026-12-20, the second time with the replica strings in the core and the shorter function bench. The figures below come from the second run. The phase generator's deck does not contain the core, and its figures were the same in both runs.
 
 | Crossing | pm_dm_deg (vcm 0.1, 1.5 V) | pm_cm_deg (vcm 0.1, 1.5 V) | Dead time CH_IN / CH_FB (ns) | Largest skew (ps) | Phase with DVDD at 0 V | Core ratio error (%) vcm 0, 1.5 V |
 |---|---|---|---|---|---|---|
-| cross_slow_cold_high | 75.9, 76.0 | 71.0, 71.5 | 2.68 / 2.67 | 8 | phase 1 | 0.017, 0.006 |
-| cross_fast_hot_low | 79.3, 79.7 | 58.1, 59.4 | 4.15 / 4.12 | 32 | phase 1 | 0.186, 0.122 |
-| cross_slow_fast_passives | 73.4, 73.5 | 62.6, 63.5 | 3.17 / 3.19 | 12 | phase 1 | 0.035, 0.017 |
-| cross_fast_slow_passives | 80.0, 80.3 | 64.2, 64.9 | 3.54 / 3.50 | 27 | phase 1 | 0.238, 0.128 |
+| cross_slow_cold_high | 74.0, 74.2 | 71.0, 71.5 | 2.68 / 2.67 | 8 | phase 1 | 0.017, 0.016 |
+| cross_fast_hot_low | 78.6, 79.0 | 58.1, 59.4 | 4.15 / 4.12 | 32 | phase 1 | 0.184, 0.150 |
+| cross_slow_fast_passives | 71.9, 72.2 | 62.6, 63.5 | 3.17 / 3.19 | 12 | phase 1 | 0.036, 0.079 |
+| cross_fast_slow_passives | 79.0, 79.3 | 64.2, 64.9 | 3.54 / 3.50 | 27 | phase 1 | 0.238, 0.130 |
 
 | Crossing | gain_vv | sampled_gain_vv | duty_error | skew_ns | dead_min_ns, dead_max_ns |
 |---|---|---|---|---|---|
-| cross_slow_cold_high | 20.009 | 20.019 | 2.8e-4 | 0.045 | 2.68, 2.74 |
-| cross_fast_hot_low | 20.064 | 20.136 | 4.4e-4 | 0.060 | 4.17, 4.23 |
-| cross_slow_fast_passives | 20.099 | 20.214 | 3.2e-4 | 0.056 | 3.15, 3.22 |
-| cross_fast_slow_passives | 19.977 | 20.010 | 3.7e-4 | 0.060 | 3.53, 3.57 |
+| cross_slow_cold_high | 19.987 | 19.992 | 2.8e-4 | 0.045 | 2.68, 2.74 |
+| cross_fast_hot_low | 20.064 | 20.143 | 4.4e-4 | 0.060 | 4.17, 4.23 |
+| cross_slow_fast_passives | 20.096 | 20.202 | 3.2e-4 | 0.056 | 3.15, 3.22 |
+| cross_fast_slow_passives | 19.972 | 20.005 | 3.7e-4 | 0.060 | 3.53, 3.58 |
 
-The function bench misses one row at one crossing: with ss transistors and res and cap at bcs, the gain sampled at the rising CLK edges reads 20.214 V/V against 20.2, while the continuous gain reads 20.099. Low rhigh resistance with a low-corner bridge capacitor and slow switches raises the continuous gain by 0.5 %, and the dip and overshoot after each chopping edge add another 0.6 % at the converter's instant. It is listed in signoff/pending (crossing_sampled_gain) and not mended yet. The function runs at AVDD 3.6 V read the same within 0.01 V/V. Every other figure holds its row at the crossings, and two have less margin than at the locked corners. The core's ratio error reaches 0.238 % against its 0.25 % row with ff transistors and wcs resistors, where CH_FB's on-resistance is highest against Rf. The dead time reaches 4.15 ns at ff, 125 C and AVDD 3.0 V, which would put the duty-cycle error near 4.2e-4 of its 5e-4 row.
+The function bench misses one row at one crossing: with ss transistors and res and cap at bcs, the gain sampled at the rising CLK edges reads 20.202 V/V against 20.2 (20.214 in the first run, with the single replica copy), while the continuous gain reads 20.096. Low rhigh resistance with a low-corner bridge capacitor and slow switches raises the continuous gain by 0.5 %, and the dip and overshoot after each chopping edge add another 0.5 % at the converter's instant. It is listed in signoff/pending (crossing_sampled_gain) and not mended yet. The function runs at AVDD 3.6 V read within 0.007 V/V of these. Every other figure holds its row at the crossings, and two have less margin than at the locked corners. The core's ratio error reaches 0.238 % against its 0.25 % row with ff transistors and wcs resistors, where CH_FB's on-resistance is highest against Rf. The dead time reaches 4.15 ns at ff, 125 C and AVDD 3.0 V, and the duty-cycle error 4.4e-4 of its 5e-4 row there.
 
 ## OTA, CMFB and bias
 
