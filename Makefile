@@ -161,26 +161,19 @@ startup-slow: clkdiv layout $(PYTHON)
 	cat build/startup/slow_low.log build/startup/slow_high.log; \
 	test $$low_status -eq 0 && test $$high_status -eq 0
 
-# SOLVER SETTINGS
-# The sign-off options put 1 Tohm from every node to ground, and the measurement benches'
-# start file selects KLU. The tt figures of function, dc, cmrr and psrr as signed off, with
-# no shunt, with a ten times weaker shunt, and with Sparse in place of KLU (the decks copied
-# with the start file's .option klu line taken out); recorded in doc/design_notes.md.
+# SHUNT ON EVERY NODE
+# The sign-off options put 1 Tohm from every node to ground. The tt figures of function,
+# dc, cmrr and psrr as signed off, with no shunt and with a ten times weaker one; recorded
+# in doc/design_notes.md.
 SHUNT_BENCHES := function dc cmrr psrr
 
 shunt-compare: clkdiv layout $(PYTHON)
-	mkdir -p build/shunt/benches
+	mkdir -p build/shunt
 	sed -e 's# rshunt=1e12##' $(CONFIG) > build/shunt/without.toml
 	test $$(grep -c rshunt build/shunt/without.toml) -eq 0
 	sed -e 's# rshunt=1e12# rshunt=1e13#' $(CONFIG) > build/shunt/weaker.toml
 	test $$(grep -c 'rshunt=1e13' build/shunt/weaker.toml) -eq 1
-	for deck in benches/*.spice; do \
-	  sed -e 's#\.\./spice/#../../../spice/#' -e '/^\.option klu$$/d' $$deck > build/shunt/$$deck; \
-	done
-	grep -q '^\.option klu$$' benches/wimshunt_start.spice
-	test $$(grep -c '^\.option klu' build/shunt/benches/wimshunt_start.spice) -eq 0
-	sed -e 's#deck = "benches/#deck = "build/shunt/benches/#' $(CONFIG) > build/shunt/sparse.toml
-	for config in $(CONFIG) build/shunt/without.toml build/shunt/weaker.toml build/shunt/sparse.toml; do \
+	for config in $(CONFIG) build/shunt/without.toml build/shunt/weaker.toml; do \
 	  name=$$(basename $$config .toml); \
 	  signoff sim $$config $(SHUNT_BENCHES) --corner tt --samples 0 --at vcm=0.75 \
 	    --out build/shunt/$$name > build/shunt/$$name.log 2>&1 & pids="$$pids $$!"; \

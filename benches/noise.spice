@@ -11,8 +11,8 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 .nodeset v(xdut.xloop.xphasegen.shiftlow)={vdd} v(xdut.xloop.xphasegen.shifthigh)=0
 
-* KLU cannot run .noise. Sparse with stronger pivoting finds the operating point at slow_cold,
-* 125 C and vcm 1.5 V, where it fails at the default.
+* Stronger pivoting finds the operating point at slow_cold, 125 C and vcm 1.5 V, where it
+* fails at the default.
 .option pivrel=0.1
 
 vavdd avdd 0 {vdd}

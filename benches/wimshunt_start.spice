@@ -15,11 +15,6 @@
 .nodeset v(xdut.xloop.xcore.sb5)={(20*vcm+vdd/2)/21} v(xdut.xloop.xcore.sb6)={(20*vcm+vdd/2)/21}
 vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 
-* SOLVER
-* KLU finds the operating point of mismatch samples where Sparse fails, with the same time
-* points after it.
-.option klu
-
 * TIME POINTS THROUGH EVERY PHASE CHANGE
 * Reset released at 1 us puts the chopping edges on the falling CLK edges at 1.75 us plus
 * multiples of 5 us (N = 20), and the phases change 3 to 17 ns later. Breakpoints every 0.2 ns

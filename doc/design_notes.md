@@ -230,7 +230,7 @@ Design failures met while drawing it:
 - signoff refused the ratio deck with "never uses {vcm}" while a `.param vj = {(20 * vcm + vdd / 2) / 21}` line used it. Its search takes the text after an equals sign up to the first space, so it saw only the opening brace. The line is written without spaces.
 - The first drawing put the tracks of each channel in an order that gave the two legs different neighbours: j1 had 18.9 fF and j2 16.5 fF, and ina and inb 27.9 and 31.2 fF. The dc bench on that extraction (tt, vcm 0.75 V, no mismatch, 2026-12-20) read a gain of 20.076 and 4.99 uV of offset, where the schematic with its equal wire loads read 20.023 and at most 0.003 uV. The tracks now lie in mirrored order about the legs' nets, with the supplies beside ina and inb.
 
-- The dc bench on the final extraction (`signoff sim signoff/wimshunt.toml dc --corner tt --samples 0 --at vcm=0.75`, 2026-12-20) stopped with "timestep too small" at 0.38 us, during the supply ramp, with trouble at node inp, as the whole circuit has done elsewhere (see Standard cells in long transients). Magic extracts the poly body of each rhigh unit as a net of its own, with about 51 fF to VSS and 1.4 fF to each neighbour, which signoff ties to ground through 1e15 Ohm. The deck copied out of that run, with its init file, stops at the same point. With the 26 floating body nets and their capacitors taken out of the copy it ran to its end, and the bench's measurement read a gain of 20.044 and -1.43 uV of offset. That copy is a diagnosis and no sign-off figure: the run of the models configuration on the final extraction is not mended yet.
+- The dc bench on the final extraction (`signoff sim signoff/wimshunt.toml dc --corner tt --samples 0 --at vcm=0.75`, 2026-12-20) stopped with "timestep too small" at 0.38 us, during the supply ramp, with trouble at node inp, as the whole circuit has done elsewhere (see Standard cells in long transients). Magic extracts the poly body of each rhigh unit as a net of its own, with about 51 fF to VSS and 1.4 fF to each neighbour, which signoff ties to ground through 1e15 Ohm. The deck copied out of that run, with its init file, stops at the same point. With the 26 floating body nets and their capacitors taken out of the copy it ran to its end, and the bench's measurement read a gain of 20.044 and -1.43 uV of offset. That copy is a diagnosis and no sign-off figure. The runs on the extraction went through once the benches started from the operating point at full supply (see the starting point of the measurement benches).
 
 The core's own configuration, signoff/wimshunt_core.toml, signs it off alone. Its row holds the worst |Rf/Rin/20 - 1| of either leg in either phase, with the switches and replicas in the path, at the input common modes 0, 0.75 and 1.5 V. Its limit of 0.25 % is the sum of the two parts of the gain budget that the core's DC ratio carries: Ron_in against Ron_fb/20 (0.1 %) and the rhigh voltage dependence between Rin and Rf (0.15 %). The random share is not in this row.
 
