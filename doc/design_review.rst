@@ -69,7 +69,7 @@ The plan was reviewed before design work, a second review of the plan followed l
      - the project's rows ``offset_mismatch_corners``, ``cmrr_mismatch_corners``, ``psrr_mismatch_corners``, ``function_duty``, ``function_skew``, ``function_dead_min`` and ``function_dead_max``
    * - Every transient at slow_cold stopped during the supply ramp, and the operating point failed at full supply (case 12).
      - serious
-     - The measurement benches start from the operating point at full supply with reset held (shared file benches/wimshunt_start.spice), with a 1 Tohm shunt on every node and KLU, and the start-up bench alone ramps the supplies. The noise bench finds its point with Sparse and stronger pivoting. The forced time points through each CLK edge and each phase change stay. The tt figures with and without the shunt and with Sparse in place of KLU are in the design notes.
+     - The measurement benches start from the operating point at full supply with reset held (shared file benches/wimshunt_start.spice), with a 1 Tohm shunt on every node, and the start-up bench alone ramps the supplies. Where gmin and source stepping fail, ngspice's transient to the operating point runs at 10 ns steps, and the noise bench uses stronger pivoting. The forced time points through each CLK edge (every 0.1 ns) and each phase change stay. The tt figures with and without the shunt are in the design notes.
      - every run of the CI check; the startup row; ``make shunt-compare``
    * - A sampling converter sees another gain than the continuous mean, 0.28 % higher at the rising CLK edges at tt (case 13).
      - moderate

@@ -40,41 +40,41 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone with the locked files beside it), started on 2026-12-20 at 13:45 on the commit before this table was written. The circuits and benches have not changed since. Only the noise measurement has: it now finds the Rin units in the drawn core's extraction, and the noise figures come from it, rerun on that check's noise output. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of d135378 with the locked files beside it), started on 2026-12-20 at 20:48. Later commits change documents only. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V | 20.049 | tt | met |
-| function | 19.8 to 20.2 V/V | 20.013 to 20.058 | three corners | met |
-| function_shifter_worst (own) | 19.8 to 20.2 V/V | 20.009 | slow_cold, AVDD 3.6 V | met |
-| function_sampled_gain (own) | 19.8 to 20.2 V/V | 20.019 to 20.135 | three corners | met |
+| function_tt | 19.8 to 20.2 V/V | 20.043 | tt | met |
+| function | 19.8 to 20.2 V/V | 20.008 to 20.067 | three corners | met |
+| function_shifter_worst (own) | 19.8 to 20.2 V/V | 20.002 | slow_cold, AVDD 3.6 V | met |
+| function_sampled_gain (own) | 19.8 to 20.2 V/V | 19.997 to 20.139 | three corners | met |
 | function_duty (own) | 5e-4 max | 3.3e-4 to 3.7e-4 | three corners | met |
-| function_skew (own) | 2 ns max | 0.047 to 0.059 ns | three corners | met |
-| function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.16 to 3.54 ns | three corners | met |
-| gain | 19.8 to 20.2 V/V | 19.978 to 20.070 | three corners, vcm 0, 0.75, 1.5 V | met |
-| offset | +/-30 uV | -2.18 to -0.43 uV | three corners, three vcm | met |
-| offset_mismatch | +/-30 uV | -4.86 to 0.90 uV | 10 of 12 runs at tt; sample 5 fails its operating point | pending |
-| offset_mismatch_corners (own) | +/-30 uV | -2.90 to -0.65 uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | met |
-| cmrr | 90 dB min | 120.9 to 126.8 dB | three corners, vcm 0.1 and 1.4 V | met |
-| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | 121.6 dB | tt, vcm 0.1 V | met |
-| cmrr_loaded (own) | 90 dB min | 82.1 dB worst (slow_cold, vcm 1.4 V), 96.8 to 109.0 dB elsewhere | three corners, 40 mV across the shunt | pending |
-| cmrr_mismatch | 90 dB min | 108.8 to 129.9 dB | 11 of 12 runs at tt; sample 5 fails its operating point | pending |
-| cmrr_mismatch_corners (own) | 90 dB min | 107.2 to 112.2 dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | met |
-| psrr | 80 dB min | 123.3 to 139.0 dB | three corners | met |
-| psrr_mismatch | 80 dB min | 105.4 to 123.1 dB | 6 samples at tt | met |
-| psrr_mismatch_corners (own) | 80 dB min | 104.8 to 125.6 dB | 2 samples at slow_cold and fast_hot | met |
+| function_skew (own) | 2 ns max | 0.046 to 0.062 ns | three corners | met |
+| function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.17 to 3.54 ns | three corners | met |
+| gain | 19.8 to 20.2 V/V | 19.980 to 20.072 | three corners, vcm 0, 0.75, 1.5 V | met |
+| offset | +/-30 uV | -1.80 to -0.25 uV | three corners, three vcm | met |
+| offset_mismatch | +/-30 uV | -4.15 to 0.56 uV | 6 samples at tt, vcm 0 and 1.5 V | met |
+| offset_mismatch_corners (own) | +/-30 uV | -3.01 to 0.27 uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | met |
+| cmrr | 90 dB min | 122.9 to 126.6 dB | three corners, vcm 0.1 and 1.4 V | met |
+| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | 123.0 dB | tt, vcm 0.1 V | met |
+| cmrr_loaded (own) | 90 dB min | 94.4 to 116.3 dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | met |
+| cmrr_mismatch | 90 dB min | 112.9 to 126.1 dB | 6 samples at tt, vcm 0.1 and 1.4 V | met |
+| cmrr_mismatch_corners (own) | 90 dB min | 111.2 to 116.1 dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | met |
+| psrr | 80 dB min | 126.3 to 148.9 dB | three corners | met |
+| psrr_mismatch | 80 dB min | 113.2 to 137.1 dB | 6 samples at tt | met |
+| psrr_mismatch_corners (own) | 80 dB min | 106.1 to 136.5 dB | 2 samples at slow_cold and fast_hot | met |
 | noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | met |
-| noise_high_common_mode (own) | 90 nV/rtHz max | 60.8 worst | 5 of 6 runs at vcm 1.5 V; slow_cold at 125 C fails its operating point | pending |
+| noise_high_common_mode (own) | 90 nV/rtHz max | 65.5 worst (slow_cold, 125 C) | three corners, -40 and 125 C, vcm 1.5 V | met |
 | supply_current | 80 uA max | 50.7 uA | tt | met |
-| stability_dm | 60 deg min | 76.0 deg worst | three corners | met |
+| stability_dm | 60 deg min | 74.1 deg worst | three corners | met |
 | stability_cm | 50 deg min | 57.7 deg worst | three corners | met |
-| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 75.9 and 59.1 deg worst | three corners, vcm 1.5 V | met |
+| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 74.2 and 59.1 deg worst | three corners, vcm 1.5 V | met |
 | startup | 100 us max | 31 us | three corners, vcm 0.1 and 1.4 V | met |
 | ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | met |
 | model_agreement | 3 dB max | no model yet | | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | pending |
 
-The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.8 dB worst and offset_stretch (10 uV) 4.86 uV worst, over the runs that finished. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it (41.8 nV/rtHz at tt, 125 C). The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 112.9 dB worst and offset_stretch (10 uV) 4.15 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
 ## Building and checking
 
@@ -103,7 +103,7 @@ Other targets:
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget. The make targets outside the check record their figures in doc/design_notes.md.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run on a clean clone with the locked files beside it on 2026-12-20 from 13:45 to 15:05, on 8 cores, with other simulations at low priority beside it for part of the time. It took 79 minutes: 68 for the 80 transients of the spec check and 11 for the planted fault's run. That is over the 45 minutes aimed at. It ended SIGNOFF FAIL for two reasons that are mended since: the pending list of the time still named the planted fault, which the check now caught, and the noise measurement did not yet find the Rin units in the drawn core's extraction. The pending list and the noise measurement were corrected after it, and the full check was not repeated on them. Its verdict is SIGNOFF OPEN while the items of signoff/pending stand.
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run on a clean clone of d135378 with the locked files beside it on 2026-12-20 from 20:48, on 8 cores with nothing else running. It took 92 minutes (exit 0): 82 for the spec check's 80 runs and 9 for the planted fault's run, which the check caught. That is over the 45 minutes aimed at. Most of the cost is the divider's standard cells at each CLK edge, where the benches force time points every 0.1 ns so that ngspice does not stop (see the design notes, cost of the CI check). The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (28 of 34 spec items passed, every failure on the pending list).
 
 ## Tree
 

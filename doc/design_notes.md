@@ -25,7 +25,7 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 - CH_IN sized for |Ron_in - Ron_fb/20| of at most 50 Ohm over every pair of input and output voltage came out as a 71 um NMOS, six times the width that the offset budget assumed for its charge injection. The limit binds at slow_cold, where the NMOS has little overdrive at the top of the input range and the PMOS helps little. We took the 100 Ohm point over the real input range (0 to 1.55 V): CH_IN wn 28.6 um, wp 0.3 um. The cost is up to 0.2 % of systematic gain error, which the gain rows judge.
 - CH_FB could not be CH_IN scaled to 1/20, because a mid-rail gate at 3.0 V and -40 C is weak in both devices. It is sized on its own and PMOS-heavy (wn 0.9 um, wp 4.62 um).
 - Switch mismatch does not cancel under DEM, because the two phases route each leg through different transmission gates. The budget gives 5.3 uV/V of CMRR for it at 3 sigma with the switch sizes now in the core, against a 1 uV/V line. The total still closes near 92 dB.
-- The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20. With the drawn core, its replica strings and the shorter dc bench, `make ratios` on 2026-12-20 gave 20.051 at N = 16 and 20.029 at N = 32, against N20_GAIN at N = 20 in the CI check of the same day.
+- The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20. With the drawn core, its replica strings and the shorter dc bench, `make ratios` on 2026-12-20 gave 20.051 at N = 16 and 20.029 at N = 32, against 20.042 at N = 20 in the CI check of the same day (20:48).
 - The bridge capacitor misses its 0.25 % gain allocation at slow_cold (0.48 %), because the kit's rhigh capacitance has no corner while cap_cmim moves by 10 % with its own.
 
 ## CMRR with current in the shunt
@@ -120,7 +120,7 @@ The 1 ms record failed. Both runs stopped with "timestep too small" a third of t
 
 Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
 
-The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer alone ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (runs of 2026-12-19). A sparser set, every 0.2 ns over 1.2 ns, saved 13 % of the time but failed in the first sign-off run, at 18.5 us in one mismatch sample and during the supply ramp in five more runs, so the 0.1 ns set stayed. With it the same cases ran through. The failure is not understood. In the CI check of 2026-12-19 it came back in 10 of the 80 runs: every transient at slow_cold but the start-up bench and the dc bench at vcm 0.75 V stopped 0.43 to 0.54 us into the 1 us supply ramp, and two mismatch samples at tt stopped at 0.30 and 0.35 us. The start-up bench, whose supplies ramp over 10 us, finished at every corner. The trouble node is mostly shp, the top of the shunt, or the clock buffer's internal node, and the last node voltages are NaN, so some model returns NaN on a Newton iterate and every later attempt fails. Replacing every rhigh by an ideal resistor did not help. Holding the clock until both supplies are up (first edge at 2 us) let four of six failing runs through in a 6 us test, and a 5 us ramp three of six; neither is in the benches yet. The rows concerned stood in signoff/pending with the figures of the runs that finished, until the benches started from the operating point at full supply (see the starting point of the measurement benches below). The forced time points are now every 0.2 ns over the same 1.8 ns (see the cost of the CI check).
+The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer alone ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (runs of 2026-12-19). A sparser set, every 0.2 ns over 1.2 ns, saved 13 % of the time but failed in the first sign-off run, at 18.5 us in one mismatch sample and during the supply ramp in five more runs, so the 0.1 ns set stayed. With it the same cases ran through. The failure is not understood. In the CI check of 2026-12-19 it came back in 10 of the 80 runs: every transient at slow_cold but the start-up bench and the dc bench at vcm 0.75 V stopped 0.43 to 0.54 us into the 1 us supply ramp, and two mismatch samples at tt stopped at 0.30 and 0.35 us. The start-up bench, whose supplies ramp over 10 us, finished at every corner. The trouble node is mostly shp, the top of the shunt, or the clock buffer's internal node, and the last node voltages are NaN, so some model returns NaN on a Newton iterate and every later attempt fails. Replacing every rhigh by an ideal resistor did not help. Holding the clock until both supplies are up (first edge at 2 us) let four of six failing runs through in a 6 us test, and a 5 us ramp three of six; neither is in the benches yet. The rows concerned stood in signoff/pending with the figures of the runs that finished, until the benches started from the operating point at full supply (see the starting point of the measurement benches below). The forced time points were every 0.2 ns over the same 1.8 ns for a while (see the cost of the CI check) and are every 0.1 ns over 2 ns again since the replica strings (see the starting point of the measurement benches).
 
 ## Operating point
 
@@ -128,7 +128,7 @@ The runs that got through stepped into the edges finely, so the fixture now forc
 - The noise and stability benches need a real operating point. Their search ended in NaN until they were given starting guesses: both outputs (and the probe's nodes) at AVDD/2, and the level shifter in its reset state.
 - At -40 C the search still failed at slow_cold and fast_hot. KLU found the point at once but cannot run .noise. Sparse pivoting that favours stability (pivrel 0.5) then found it at those corners and lost it at tt and -40 C. The sign-off options now carry rshunt 1e12 instead, and the noise bench converged with it at tt at both temperatures (`signoff sim` of the noise bench, 2026-12-20: 46.4 and 60.2 nV/rtHz at -40 and 125 C).
 - The noise bench first stopped because its input source had no AC magnitude. It is now set to 1 before the analysis.
-- In the CI check of 2026-12-20 mismatch sample 5 at tt failed its operating point in every transient, and the noise bench failed its own at slow_cold, 125 C and vcm 1.5 V. The measurement benches' start file now selects KLU, with which all six samples of the dc bench at tt and vcm 0 V ran (`signoff sim` of 2026-12-20, offsets -4.86 to 0.91 uV). KLU cannot run .noise, so the noise bench keeps Sparse with stronger pivoting (pivrel 0.1), with which all 12 noise runs of the three corners found their point (`signoff sim` of the noise bench, 2026-12-20, 41.7 to 65.5 nV/rtHz).
+- In the CI check of 2026-12-20 mismatch sample 5 at tt failed its operating point in every transient, and the noise bench failed its own at slow_cold, 125 C and vcm 1.5 V. In cuts of every transient of that check to their first 1.2 us, KLU found sample 5's point at vcm 0 V but lost samples 4 and 5 at vcm 1.5 V, and Sparse with pivrel 0.1 lost three cmrr runs. What found every point, in all 71 cuts with the replica strings in the core, was ngspice's last resort made finer: where gmin and source stepping fail, it runs a transient to the operating point, and at 10 ns steps instead of its default 100 ns (`optran 1 1 1 10n 10u 0` in the sign-off's init lines) that transient converges. The transients stay on Sparse (see the starting point of the measurement benches for why not KLU). In the CI check of 2026-12-20 at 20:48 six operating points came from that transient: four transients (cmrr at fast_hot, vcm 1.4 V, sample 1 and at tt, vcm 1.4 V, sample 5, psrr at fast_hot and at tt, sample 5) and the two noise runs at slow_cold and 125 C. signoff notes that such a point may leave a node unsettled. The transients run 3 us from the release of reset before their first window, and each of those runs read a figure within the spread of its row. The noise bench, whose .noise needs Sparse anyway, finds its point with stronger pivoting (pivrel 0.1), with which all 12 noise runs of the three corners converged (`signoff sim` of the noise bench, 2026-12-20, 41.7 to 65.5 nV/rtHz).
 
 ## Starting point of the measurement benches
 
@@ -146,20 +146,22 @@ The operating point at full supply did not converge alone either. We cut the dec
 | rshunt 1e12 with the starting guesses | converges | converges | converges |
 | rshunt 1e12 with KLU | converges | converges | converges |
 
-We keep rshunt 1e12 in the sign-off options and the starting guesses in the start file, and dropped pivrel. The start file also selects KLU (see the operating point above). The shunt draws at most 3.6 pA from a node. `make shunt-compare` ran the function, dc, cmrr and psrr benches at tt and vcm 0.75 V on 2026-12-20, on the core with its single replica copy, as signed off, without the shunt, with a ten times weaker one, and with Sparse in place of KLU:
+We keep rshunt 1e12 in the sign-off options and the starting guesses in the start file, and dropped pivrel. The shunt draws at most 3.6 pA from a node. `make shunt-compare` ran the function, dc, cmrr and psrr benches at tt and vcm 0.75 V on 2026-12-20, on the core with its single replica copy and while the start file still selected KLU, as then signed off, without the shunt, with a ten times weaker one, and with Sparse in place of KLU:
 
 | Setting | function gain | function, AVDD 3.6 V | dc gain | dc offset | cmrr | cmrr, 40 mV held | psrr |
 |---|---|---|---|---|---|---|---|
-| rshunt 1e12 and KLU (signed off) | 20.0477 | 20.0483 | 20.0458 | -1.3799 uV | 124.40 dB | 94.31 dB | 132.84 dB |
-| no shunt | 20.0476 | 20.0480 | 20.0457 | -1.3824 uV | 124.28 dB | 94.77 dB | not finished |
-| rshunt 1e13 | 20.0477 | 20.0478 | 20.0457 | -1.3822 uV | 124.35 dB | 94.67 dB | 132.06 dB |
-| rshunt 1e12 and Sparse | 20.0477 | 20.0483 | 20.0458 | -1.3799 uV | 124.40 dB | 94.28 dB | 132.85 dB |
+| rshunt 1e12 and KLU | 20.0477 | 20.0483 | 20.0458 | -1.3799 uV | 124.40 dB | 94.31 dB | 132.84 dB |
+| no shunt, KLU | 20.0476 | 20.0480 | 20.0457 | -1.3824 uV | 124.28 dB | 94.77 dB | not finished |
+| rshunt 1e13, KLU | 20.0477 | 20.0478 | 20.0457 | -1.3822 uV | 124.35 dB | 94.67 dB | 132.06 dB |
+| rshunt 1e12 and Sparse (as signed off now) | 20.0477 | 20.0483 | 20.0458 | -1.3799 uV | 124.40 dB | 94.28 dB | 132.85 dB |
 
-The psrr run without the shunt did not finish: it stopped at signoff's 30 minute limit on the loaded machine, and a rerun alone had used 25 CPU minutes, three times a whole psrr run, when we ended it. Gains agree within 0.0005 V/V (25 ppm), offsets within 3 nV and sampled gains within 0.0001 V/V. The solver does not move a figure. The shunt moves the loaded CMRR by 0.4 dB at 94 dB, where the 20 kHz line is 40 uV, and the other rejections by less than 0.8 dB at 124 and 132 dB, where the line is a few microvolts. None of these changes a verdict.
+The psrr run without the shunt did not finish: it stopped at signoff's 30 minute limit on the loaded machine, and a rerun alone had used 25 CPU minutes, three times a whole psrr run, when we ended it. Gains agree within 0.0005 V/V (25 ppm), offsets within 3 nV and sampled gains within 0.0001 V/V. The solver does not move a figure. The shunt moves the loaded CMRR by 0.4 dB at 94 dB, where the 20 kHz line is 40 uV, and the other rejections by less than 0.8 dB at 124 and 132 dB, where the line is a few microvolts. None of these changes a verdict. The comparison was not repeated with the replica strings and the finer CLK breakpoints.
 
 Without the forced time points at each CLK edge the runs still stopped, now mid-run, at the clock buffer's internal node 0.1 to 0.8 ns into a CLK edge. In a 29 us cut of the tt function deck at AVDD 3.6 V that stops at 28.5 us, none of these ran through: trtol 20, trap, trap with xmu 0.45, rshunt 1e12, KLU, and the 10 mOhm shunt written as a current-controlled source. Each moved the stop to another edge. Clock and reset levels 1 mV inside the rails let four failing cuts through and then failed in the next deck, so they are not in the fixture. The forced time points stay. With the drawn core a cmrr run at tt, vcm 0.1 V stopped twice at 8.4 ns after a falling CLK edge, with the phase drivers switching, and stopped at the same point with KLU, with gmin 1e-15 and with the 26 floating rhigh body nets of the extraction taken out, so a device model returns NaN there. The start file therefore also forces time points every 0.2 ns from 3 to 17 ns after each chopping edge (at 1.75 us plus multiples of 5 us once reset is released at 1 us), and with them the same cut ran through.
 
 Reading ngspice's source gives a likely reason why a run never recovers once it stops converging. After a rejected step its built-in devices restart from the last accepted solution, while the loader of the Verilog-A devices (PSP103 transistors and the r3_cmc resistors of rhigh) evaluates them at the last Newton iterate. One diverged iterate therefore poisons every retry, down to steps of 2.5e-20 s. A failing cut printed vmax warnings from rhigh units all over the core just before it stopped, so the iterate had left the circuit's range everywhere at once. The forced time points keep the Newton steps at the edges short enough that no iterate diverges. Four 40 us cuts of the tt cmrr deck without them (vcm 0.4 and 1.0 V, with and without abstol 1e-10) all stopped within 4 to 10.5 us, and five of six more, with clock and reset 1 mV inside the rails, with gmin 1e-10 or with maxord 1, stopped within 10 to 21.5 us (2026-12-20). The sixth, with maxord 1, was ended unfinished to free the machine, and its twin at the other common mode had stopped at 10 us. The forced points stay.
+
+Every 0.2 ns over 1.8 ns was not enough once the replica strings were in the core. In the CI check of 2026-12-20 at 19:41 (strings, KLU, CLK points every 0.2 ns) three slow_cold transients stopped at CLK edges at the clock buffer: psrr at 36.0 us, and cmrr at vcm 1.4 V and psrr in mismatch sample 1, both at 51.75 us. Cuts of the first two with Sparse stopped as well, at 36.0 and 31.75 us. The same cuts ran through with the single-copy core, with points every 0.1 ns over 2 ns, and with points every 0.2 ns over 2.4 ns. The fixture now forces them every 0.1 ns over 2 ns, the densest of these. KLU left the start file: it did not cause the stops, the finer transient to the operating point finds every point with Sparse, and Sparse ran the earlier checks without a stop at an edge.
 
 The operating point is settled at t = 0 and chopping starts at 1.75 us. The first window now starts at 4 us, and the window after the gain step 3 us after the step's 1 us ramp. In the dc runs of the CI check of 2026-12-20 the offset over 4 to 14 us agrees with the offset over 10 to 20 us within 0.15 uV, and the gain over a window from 3 us after the ramp agrees with later windows within 1e-5. dc and function take 28 us, cmrr and psrr 68 us (one tone period from 4 to 54 us, the step, then one chopping period), current 24 us, and startup twice 50 us.
 
@@ -184,6 +186,21 @@ The extraction and the loose tolerances cost or save little, since the forced po
 
 The CI check of 2026-12-20 (`.ci/run` in a clean clone, 13:45 to 15:05, with the crossings running at low priority beside it for part of the time) took 79 minutes: about 1 minute to build and test, 1 minute for the drawn core's configuration, 68 minutes for the spec check (80 transients) and 11 minutes for the planted fault's single cmrr run. That is within CI's limit and well over the 45 minutes aimed at. The next cuts to measure are KLU, which converged every operating point that we tried, and dropping the forced CLK points once the cause of the failures at the edges is found.
 
+
+On 2026-12-20 we cut the check further, keeping every row and condition:
+
+- The windows start at 4 us and the window after the gain step 3 us after its ramp (see the starting point of the measurement benches). dc and function run 28 us instead of 40, cmrr and psrr 68 us instead of 80, current 24 us instead of 60, and startup twice 50 us instead of twice 60. That is 3,600 us of transient where there were 4,500.
+- Other settings were measured on a 12 us slice of the tt cmrr deck and not taken. Forced CLK points every 0.3 ns cut the time points by 19 % (3,893 of 4,823), and dropping the forced points at the phase changes by 18 % (3,971), but each widens the steps where runs stopped before. A maximum step of 50 or 100 ns saved only 6 to 7 % of the time points. A smooth step limit at each CLK edge (a capacitor on a Gaussian source, without breakpoints) cut them by 70 % and stopped at 4.5 us at the clock buffer. KLU left the time points unchanged.
+
+The divider's standard cells take most of each Newton iteration (some 450 PSP transistors against about 150 in the analog path), and the forced points take most of the time points, so the cost of the check follows the number of CLK edges simulated.
+
+| CI check of 2026-12-20 | Settings | Spec check | Planted fault | Whole check | Verdict of the models configuration |
+|---|---|---|---|---|---|
+| 15:09, clone of 9ee5f90 | single replica copy, 80 us rejection runs, CLK points every 0.2 ns | 67 min | 8 min | 76 min | SIGNOFF OPEN |
+| 19:41, clone of 1787663 | replica strings, shorter benches, KLU, CLK points every 0.2 ns | 50.7 min | 7.2 min | 58.6 min | SIGNOFF FAIL (three runs stopped at CLK edges) |
+| 20:48, clone of d135378 | replica strings, shorter benches, Sparse, CLK points every 0.1 ns | 81.8 min | 9.0 min | 91.6 min | SIGNOFF OPEN |
+
+The CLK points every 0.1 ns cost 61 % of the spec check against every 0.2 ns. Points every 0.2 ns over 2.4 ns also ran the two cuts that had stopped, with 12 points an edge instead of 20, and are the next setting to measure in a whole check. The check stays over the 45 minutes aimed at, and within the 120 minutes that CI allows. What would bring it under 45 is a run that needs no forced points at the CLK edges, which needs the cause of the stops found or worked round (see the starting point of the measurement benches).
 
 ## Crossed corners
 
