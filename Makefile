@@ -74,12 +74,17 @@ ratios: clkdiv layout $(PYTHON)
 	mkdir -p build/ratios
 	echo 'include = "signoff/wimshunt.toml"' > build/ratios/ratios.toml
 	for n in 16 32; do \
-	  case $$n in 16) code=0; ties="0 0 0 0"; step=12; stop=24;; 32) code=8; ties="0 0 0 dvdd"; step=20; stop=40;; esac; \
+	  case $$n in 16) code=0; ties="0 0 0 0";; 32) code=8; ties="0 0 0 dvdd";; esac; \
+	  set -- $$($(PYTHON) -c "from wimshunt.measure import step_times, chop_period; print(*(round(x * 1e6) for x in step_times('dc', chop_period($$code))))"); \
+	  step=$$1; stop=$$2; \
 	  sed -e 's#\.\./spice/#../../spice/#' \
 	      -e "s#pwl(0 0 14u 0 15u 4)#pwl(0 0 $${step}u 0 $$((step + 1))u 4)#" -e "s#^tran 20n 28u#tran 20n $${stop}u#" \
 	      -e 's#^\.include wimshunt_#.include ../../benches/wimshunt_#' \
 	      -e "s#^\* AMPLIFIER, DIV = 2 FOR N = 20#* AMPLIFIER, DIV = $$code FOR N = $$n#" \
 	      -e "s#rst_n 0 dvdd 0 0 wimshunt#rst_n $$ties wimshunt#" benches/dc.spice > build/ratios/dc_n$$n.spice; \
+	  for edit in "pwl(0 0 $${step}u 0 $$((step + 1))u 4)" "tran 20n $${stop}u" "DIV = $$code FOR N = $$n" "rst_n $$ties wimshunt"; do \
+	    grep -qF "$$edit" build/ratios/dc_n$$n.spice || { echo "make ratios: benches/dc.spice no longer takes the edit '$$edit'" >&2; exit 1; }; \
+	  done; \
 	  printf '\n[[bench]]\nname = "dc_n%s"\ndeck = "build/ratios/dc_n%s.spice"\npost = "sh -c '"'"'SIGNOFF_DIVCODE=%s $(PYTHON) -m wimshunt.measure dc'"'"'"\n' $$n $$n $$code >> build/ratios/ratios.toml; \
 	done
 	signoff sim build/ratios/ratios.toml dc_n16 --corner tt --at vcm=0.75

@@ -7,12 +7,11 @@
 .nodeset v(xdut.xloop.xphasegen.shiftlow)={vdd} v(xdut.xloop.xphasegen.shifthigh)=0
 * The inner nodes of the core's replica strings touch nothing but the strings' own channels.
 * Without a guess at J the operating point failed at fast_hot and vcm 0 V.
-.nodeset v(xdut.xloop.xcore.sa1)={(20*vcm+vdd/2)/21} v(xdut.xloop.xcore.sa2)={(20*vcm+vdd/2)/21}
-.nodeset v(xdut.xloop.xcore.sa3)={(20*vcm+vdd/2)/21} v(xdut.xloop.xcore.sa4)={(20*vcm+vdd/2)/21}
-.nodeset v(xdut.xloop.xcore.sa5)={(20*vcm+vdd/2)/21} v(xdut.xloop.xcore.sa6)={(20*vcm+vdd/2)/21}
-.nodeset v(xdut.xloop.xcore.sb1)={(20*vcm+vdd/2)/21} v(xdut.xloop.xcore.sb2)={(20*vcm+vdd/2)/21}
-.nodeset v(xdut.xloop.xcore.sb3)={(20*vcm+vdd/2)/21} v(xdut.xloop.xcore.sb4)={(20*vcm+vdd/2)/21}
-.nodeset v(xdut.xloop.xcore.sb5)={(20*vcm+vdd/2)/21} v(xdut.xloop.xcore.sb6)={(20*vcm+vdd/2)/21}
+.param vstring={(20*vcm+vdd/2)/21}
+.nodeset v(xdut.xloop.xcore.sa1)={vstring} v(xdut.xloop.xcore.sa2)={vstring} v(xdut.xloop.xcore.sa3)={vstring}
+.nodeset v(xdut.xloop.xcore.sa4)={vstring} v(xdut.xloop.xcore.sa5)={vstring} v(xdut.xloop.xcore.sa6)={vstring}
+.nodeset v(xdut.xloop.xcore.sb1)={vstring} v(xdut.xloop.xcore.sb2)={vstring} v(xdut.xloop.xcore.sb3)={vstring}
+.nodeset v(xdut.xloop.xcore.sb4)={vstring} v(xdut.xloop.xcore.sb5)={vstring} v(xdut.xloop.xcore.sb6)={vstring}
 vreset rst_n 0 pwl(0 0 1u 0 1.001u {dvdd})
 
 * TIME POINTS THROUGH EVERY PHASE CHANGE

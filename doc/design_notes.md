@@ -120,7 +120,7 @@ The 1 ms record failed. Both runs stopped with "timestep too small" a third of t
 
 Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
 
-The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer alone ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (runs of 2026-12-19). A sparser set, every 0.2 ns over 1.2 ns, saved 13 % of the time but failed in the first sign-off run, at 18.5 us in one mismatch sample and during the supply ramp in five more runs, so the 0.1 ns set stayed. With it the same cases ran through. The failure is not understood. In the CI check of 2026-12-19 it came back in 10 of the 80 runs: every transient at slow_cold but the start-up bench and the dc bench at vcm 0.75 V stopped 0.43 to 0.54 us into the 1 us supply ramp, and two mismatch samples at tt stopped at 0.30 and 0.35 us. The start-up bench, whose supplies ramp over 10 us, finished at every corner. The trouble node is mostly shp, the top of the shunt, or the clock buffer's internal node, and the last node voltages are NaN, so some model returns NaN on a Newton iterate and every later attempt fails. Replacing every rhigh by an ideal resistor did not help. Holding the clock until both supplies are up (first edge at 2 us) let four of six failing runs through in a 6 us test, and a 5 us ramp three of six; neither is in the benches yet. The rows concerned stood in signoff/pending with the figures of the runs that finished, until the benches started from the operating point at full supply (see the starting point of the measurement benches below). The forced time points were every 0.2 ns over the same 1.8 ns for a while (see the cost of the CI check) and are every 0.1 ns over 2 ns again since the replica strings (see the starting point of the measurement benches).
+The runs that got through stepped into the edges finely, so the fixture now forces time points every 0.1 ns over the first 1.8 ns of each CLK edge, from a PWL source that drives only its own resistor. With it the divider and buffer alone ran 40 us at gear with reltol 1e-4 and 1e-3 and at trap with reltol 1e-3, where each had failed between 1.5 and 12.5 us before (runs of 2026-12-19). A sparser set, every 0.2 ns over 1.2 ns, saved 13 % of the time but failed in the first sign-off run, at 18.5 us in one mismatch sample and during the supply ramp in five more runs, so the 0.1 ns set stayed. With it the same cases ran through. The failure is not understood. In the CI check of 2026-12-19 it came back in 10 of the 80 runs: every transient at slow_cold but the start-up bench and the dc bench at vcm 0.75 V stopped 0.43 to 0.54 us into the 1 us supply ramp, and two mismatch samples at tt stopped at 0.30 and 0.35 us. The start-up bench, whose supplies ramp over 10 us, finished at every corner. The trouble node is mostly shp, the top of the shunt, or the clock buffer's internal node, and the last node voltages are NaN, so some model returns NaN on a Newton iterate and every later attempt fails. Replacing every rhigh by an ideal resistor did not help. Holding the clock until both supplies are up (first edge at 2 us) let four of six failing runs through in a 6 us test, and a 5 us ramp three of six; neither is in the benches yet. The rows concerned stood in signoff/pending with the figures of the runs that finished, until the benches started from the operating point at full supply (see the starting point of the measurement benches below). The forced time points were every 0.2 ns over the same 1.8 ns for a while (see the cost of the CI check) and are every 0.1 ns over 2 ns again since the replica strings (see the starting point of the measurement benches). The cheaper settings tried since are in the cost of the CI check.
 
 ## Operating point
 
@@ -200,7 +200,18 @@ The divider's standard cells take most of each Newton iteration (some 450 PSP tr
 | 19:41, clone of 1787663 | replica strings, shorter benches, KLU, CLK points every 0.2 ns | 50.7 min | 7.2 min | 58.6 min | SIGNOFF FAIL (three runs stopped at CLK edges) |
 | 20:48, clone of d135378 | replica strings, shorter benches, Sparse, CLK points every 0.1 ns | 81.8 min | 9.0 min | 91.6 min | SIGNOFF OPEN |
 
-The CLK points every 0.1 ns cost 61 % of the spec check against every 0.2 ns. Points every 0.2 ns over 2.4 ns also ran the two cuts that had stopped, with 12 points an edge instead of 20, and are the next setting to measure in a whole check. The check stays over the 45 minutes aimed at, and within the 120 minutes that CI allows. What would bring it under 45 is a run that needs no forced points at the CLK edges, which needs the cause of the stops found or worked round (see the starting point of the measurement benches).
+The 20:48 check took 61 % longer than the 19:41 check. In 12 us slices of the tt cmrr deck, four at a time on an otherwise idle machine (2026-12-20), KLU saved 8 % against Sparse with the same 19,234 Newton iterations, and CLK points every 0.2 ns over 2.4 ns saved 18 % of the time points and 19 % of the time against every 0.1 ns over 2 ns. The two together explain less than half of the difference between the two checks, and we have not found the rest. In the slice, 87 % of the time went to evaluating the devices, 7 % to factoring the matrix and 3 % to solving it.
+
+We looked on 2026-12-20 and 21 for a cheaper way through the CLK edges, each setting on the cmrr and psrr benches at slow_cold, the corner where the stops come, with `signoff sim` and its six mismatch samples (23 transients each):
+
+| Setting | Time points per half CLK period, tt | slow_cold transients that stopped |
+|---|---|---|
+| CLK points every 0.1 ns over 2 ns, 1 ns source edges (signed off) | 134 | none in the CI check of 2026-12-20 at 20:48 |
+| CLK points every 0.2 ns over 2.4 ns, KLU | 109 | 2 of 23, both mismatch sample 1, at 61.75 us, 1.6 ns into a CLK edge |
+| no CLK points, 50 ps source edges | 55 | 23 of 23, 16 at 4.0 us |
+| no CLK points, 200 ps source edges | not measured | 23 of 23, 12 at 4.0 us |
+
+With 50 ps source edges and no forced CLK points, two 24 us cuts of the tt cmrr deck (vcm 0.4 and 1.0 V) ran through with 2.5 times fewer time points, where with 1 ns edges they had stopped at 13.0 and 19.75 us. At slow_cold the same setting stopped in every run, 18 of them at the clock buffer's inner node and 16 right at the start of the rising CLK edge at 4.0 us. In 10 us cuts of the slow_cold cmrr deck at vcm 1.4 V, edges of 100 and 500 ps stopped at that edge as well, while 200 ps and 1 ns edges without forced points got through it. Nothing in the divider is special at that edge (its count goes from 4 to 5). With 1 ns edges and no forced CLK points, chgtol 1e-15 or 1e-16 and itl4 10 stopped the same tt cuts as before, between 9.0 and 20.0 us. With 50 ps edges and the forced points at the phase changes taken out as well, 40 us cuts of the tt cmrr deck stopped at 35.5 us (vcm 0.1 V) and 18.0 us (vcm 1.4 V). The signed-off setting stays, and with it the check stays near 90 minutes, over the 45 minutes aimed at and within the 120 minutes that CI allows. The CI time stands in signoff/pending (ci_time) with these attempts.
 
 ## Crossed corners
 
