@@ -194,13 +194,14 @@ On 2026-12-20 we cut the check further, keeping every row and condition:
 
 The divider's standard cells take most of each Newton iteration (some 450 PSP transistors against about 150 in the analog path), and the forced points take most of the time points, so the cost of the check follows the number of CLK edges simulated.
 
-| CI check of 2026-12-20 | Settings | Spec check | Planted fault | Whole check | Verdict of the models configuration |
+| CI check | Settings | Spec check | Planted fault | Whole check | Verdict of the models configuration |
 |---|---|---|---|---|---|
-| 15:09, clone of 9ee5f90 | single replica copy, 80 us rejection runs, CLK points every 0.2 ns | 67 min | 8 min | 76 min | SIGNOFF OPEN |
-| 19:41, clone of 1787663 | replica strings, shorter benches, KLU, CLK points every 0.2 ns | 50.7 min | 7.2 min | 58.6 min | SIGNOFF FAIL (three runs stopped at CLK edges) |
-| 20:48, clone of d135378 | replica strings, shorter benches, Sparse, CLK points every 0.1 ns | 81.8 min | 9.0 min | 91.6 min | SIGNOFF OPEN |
+| 2026-12-20 15:09, clone of 9ee5f90 | single replica copy, 80 us rejection runs, CLK points every 0.2 ns | 67 min | 8 min | 76 min | SIGNOFF OPEN |
+| 2026-12-20 19:41, clone of 1787663 | replica strings, shorter benches, KLU, CLK points every 0.2 ns | 50.7 min | 7.2 min | 58.6 min | SIGNOFF FAIL (three runs stopped at CLK edges) |
+| 2026-12-20 20:48, clone of d135378 | replica strings, shorter benches, Sparse, CLK points every 0.1 ns | 81.8 min | 9.0 min | 91.6 min | SIGNOFF OPEN |
+| 2026-12-21 00:53, clone of 6401373 | as at 20:48, one parameter for the strings' starting guesses | 91.1 min | 12.2 min | 104.1 min | SIGNOFF OPEN, the same figures as at 20:48 |
 
-The 20:48 check took 61 % longer than the 19:41 check. In 12 us slices of the tt cmrr deck, four at a time on an otherwise idle machine (2026-12-20), KLU saved 8 % against Sparse with the same 19,234 Newton iterations, and CLK points every 0.2 ns over 2.4 ns saved 18 % of the time points and 19 % of the time against every 0.1 ns over 2 ns. The two together explain less than half of the difference between the two checks, and we have not found the rest. In the slice, 87 % of the time went to evaluating the devices, 7 % to factoring the matrix and 3 % to solving it.
+The check of 2026-12-21 ran the same circuit as the one at 20:48 and took 13 % longer, in every bench alike, so the machine's speed moves these times by that much. The 20:48 check took 61 % longer than the 19:41 check. In 12 us slices of the tt cmrr deck, four at a time on an otherwise idle machine (2026-12-20), KLU saved 8 % against Sparse with the same 19,234 Newton iterations, and CLK points every 0.2 ns over 2.4 ns saved 18 % of the time points and 19 % of the time against every 0.1 ns over 2 ns. The two together explain less than half of the difference between the two checks, and we have not found the rest. In the slice, 87 % of the time went to evaluating the devices, 7 % to factoring the matrix and 3 % to solving it.
 
 We looked on 2026-12-20 and 21 for a cheaper way through the CLK edges, each setting on the cmrr and psrr benches at slow_cold, the corner where the stops come, with `signoff sim` and its six mismatch samples (23 transients each):
 
