@@ -40,7 +40,7 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of 6401373 with the locked files beside it), started on 2026-12-21 at 00:53. Later commits change documents only. The check of 2026-12-20 at 20:48, on a tree that differed only in how the start file writes the replica strings' starting guesses, printed the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of 6401373 with the locked files beside it), started on 2026-12-21 at 00:53. Later commits change documents only. The check of 2026-12-20 at 20:48, on a tree that differed only in how the start file writes the replica strings' starting guesses and in `make ratios`, which the check does not run, printed the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
