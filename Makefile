@@ -82,9 +82,8 @@ ratios: clkdiv layout $(PYTHON)
 	      -e 's#^\.include wimshunt_#.include ../../benches/wimshunt_#' \
 	      -e "s#^\* AMPLIFIER, DIV = 2 FOR N = 20#* AMPLIFIER, DIV = $$code FOR N = $$n#" \
 	      -e "s#rst_n 0 dvdd 0 0 wimshunt#rst_n $$ties wimshunt#" benches/dc.spice > build/ratios/dc_n$$n.spice; \
-	  for edit in "pwl(0 0 $${step}u 0 $$((step + 1))u 4)" "tran 20n $${stop}u" "DIV = $$code FOR N = $$n" "rst_n $$ties wimshunt"; do \
-	    grep -qF "$$edit" build/ratios/dc_n$$n.spice || { echo "make ratios: benches/dc.spice no longer takes the edit '$$edit'" >&2; exit 1; }; \
-	  done; \
+	  test $$(grep -cF -e "pwl(0 0 $${step}u 0 $$((step + 1))u 4)" -e "tran 20n $${stop}u" -e "DIV = $$code FOR N = $$n" \
+	    -e "rst_n $$ties wimshunt" build/ratios/dc_n$$n.spice) -eq 4 || exit 1; \
 	  printf '\n[[bench]]\nname = "dc_n%s"\ndeck = "build/ratios/dc_n%s.spice"\npost = "sh -c '"'"'SIGNOFF_DIVCODE=%s $(PYTHON) -m wimshunt.measure dc'"'"'"\n' $$n $$n $$code >> build/ratios/ratios.toml; \
 	done
 	signoff sim build/ratios/ratios.toml dc_n16 --corner tt --at vcm=0.75
