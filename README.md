@@ -40,7 +40,7 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of 6401373 with the locked files beside it), started on 2026-12-21 at 00:53. Later commits change documents only. The check of 2026-12-20 at 20:48, on a tree that differed only in how the start file writes the replica strings' starting guesses and in `make ratios`, which the check does not run, printed the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of 6401373 with the locked files beside it), started on 2026-12-21 at 00:53. The check of e7b3aa3 on 2026-12-21 at 02:38, whose tree differs only in `make ratios`, printed the same figures, and later commits change documents only. The check of 2026-12-20 at 20:48, on a tree that differed only in how the start file writes the replica strings' starting guesses and in `make ratios`, which the check does not run, printed the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ Other targets:
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget. The make targets outside the check record their figures in doc/design_notes.md.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run on a clean clone of 6401373 with the locked files beside it on 2026-12-21 from 00:53, on 8 cores with nothing else running. It took 104 minutes (exit 0): 91 for the spec check's 92 runs (74 of them transients) and 12 for the planted fault's run, which the check caught. The same circuit took 92 minutes (82 and 9) in the check of 2026-12-20 at 20:48, so the machine moves the time by some 13 %. That is over the 45 minutes aimed at and within the 120 minutes that CI allows, and the CI time stands in signoff/pending. Most of the cost is the divider's standard cells at each CLK edge, where the benches force time points every 0.1 ns so that ngspice does not stop, and the cheaper settings tried stopped at slow_cold (see the design notes, cost of the CI check). The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (28 of 34 spec items passed, every failure on the pending list).
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run on a clean clone of 6401373 with the locked files beside it on 2026-12-21 from 00:53, on 8 cores with nothing else running. It took 104 minutes (exit 0): 91 for the spec check's 92 runs (74 of them transients) and 12 for the planted fault's run, which the check caught. The same circuit took 92 minutes (82 and 9) in the check of 2026-12-20 at 20:48, so the machine moves the time by some 13 %. The check of e7b3aa3 from 02:38 the same day took 91 minutes (79 and 11). That is over the 45 minutes aimed at and within the 120 minutes that CI allows, and the CI time stands in signoff/pending. Most of the cost is the divider's standard cells at each CLK edge, where the benches force time points every 0.1 ns so that ngspice does not stop, and the cheaper settings tried stopped at slow_cold (see the design notes, cost of the CI check). The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (28 of 34 spec items passed, every failure on the pending list).
 
 ## Tree
 

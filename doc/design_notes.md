@@ -200,6 +200,7 @@ The divider's standard cells take most of each Newton iteration (some 450 PSP tr
 | 2026-12-20 19:41, clone of 1787663 | replica strings, shorter benches, KLU, CLK points every 0.2 ns | 50.7 min | 7.2 min | 58.6 min | SIGNOFF FAIL (three runs stopped at CLK edges) |
 | 2026-12-20 20:48, clone of d135378 | replica strings, shorter benches, Sparse, CLK points every 0.1 ns | 81.8 min | 9.0 min | 91.6 min | SIGNOFF OPEN |
 | 2026-12-21 00:53, clone of 6401373 | as at 20:48, one parameter for the strings' starting guesses | 91.1 min | 12.2 min | 104.1 min | SIGNOFF OPEN, the same figures as at 20:48 |
+| 2026-12-21 02:38, clone of e7b3aa3 | as at 00:53, make ratios checked by a grep count | 79.2 min | 10.8 min | 90.8 min | SIGNOFF OPEN, the same figures |
 
 The check of 2026-12-21 ran the same circuit as the one at 20:48 and took 13 % longer, in every bench alike, so the machine's speed moves these times by that much. The 20:48 check took 61 % longer than the 19:41 check. In 12 us slices of the tt cmrr deck, four at a time on an otherwise idle machine (2026-12-20), KLU saved 8 % against Sparse with the same 19,234 Newton iterations, and CLK points every 0.2 ns over 2.4 ns saved 18 % of the time points and 19 % of the time against every 0.1 ns over 2 ns. The two together explain less than half of the difference between the two checks, and we have not found the rest. In the slice, 87 % of the time went to evaluating the devices, 7 % to factoring the matrix and 3 % to solving it.
 
