@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON := build/venv/bin/python
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CLKDIV := build/clkdiv/wimshunt_clkdiv.spice
+CLKDIV_DIGITAL := build/clkdiv/wimshunt_clkdiv.vvp
 CONFIG := signoff/wimshunt.toml
 
 export PDK_ROOT
@@ -11,7 +12,7 @@ export PIP_NO_CACHE_DIR := 1
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all check venv clkdiv layout picture test signoff pending function ratios crossings shunt-compare phasegen startup-order startup-slow tables
+.PHONY: all check venv clkdiv layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow tables
 
 all: clkdiv layout
 
@@ -24,13 +25,24 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 # LOGIC
-clkdiv: $(CLKDIV)
+# Two views of the divider from one synthesis: the kit's transistors (function and current
+# benches) and the gate netlist with the kit's cell models in Icarus (every other bench).
+clkdiv: $(CLKDIV) $(CLKDIV_DIGITAL)
 
-$(CLKDIV): rtl/wimshunt_clkdiv.sv rtl/wimshunt_clkdiv.ys rtl/clkdiv_spice.py | $(PYTHON)
+build/clkdiv/wimshunt_clkdiv.v: rtl/wimshunt_clkdiv.sv rtl/wimshunt_clkdiv.ys
 	mkdir -p build/clkdiv
 	ln -sfn $(STDCELL) build/clkdiv/stdcell
 	TMPDIR=/tmp yosys -q -l build/clkdiv/yosys.log rtl/wimshunt_clkdiv.ys
+
+$(CLKDIV): build/clkdiv/wimshunt_clkdiv.v rtl/clkdiv_spice.py | $(PYTHON)
 	$(PYTHON) rtl/clkdiv_spice.py build/clkdiv/wimshunt_clkdiv.json $@
+
+# The kit's cell models draw "sorry" lines about timing paths, which the zero-delay
+# simulation does not use; they go to the log.
+$(CLKDIV_DIGITAL): build/clkdiv/wimshunt_clkdiv.v rtl/wimshunt_clkdiv_cosim.sv
+	iverilog -g2012 -s wimshunt_clkdiv_cosim -o $@ rtl/wimshunt_clkdiv_cosim.sv build/clkdiv/wimshunt_clkdiv.v \
+	  $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v > build/clkdiv/iverilog.log 2>&1 \
+	  || { cat build/clkdiv/iverilog.log; rm -f $@; exit 1; }
 
 # LAYOUT
 # The matching core, drawn by one script from the kit's PCells.
@@ -61,129 +73,62 @@ check: clkdiv layout test
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; \
 	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
 
-# MAIN JOB
+# RECORDS
+# Variants of the benches as deck parameters set by --at, and the benches and corners that
+# CI does not run in records/wimshunt_records.toml. Each target writes under build/records
+# and its figures are recorded in doc/design_notes.md with the date of the run.
+RECORDS := records/wimshunt_records.toml
+CROSSINGS := cross_slow_cold_high,cross_fast_hot_low,cross_slow_fast_passives,cross_fast_slow_passives
+
+# The main job: the function bench at typical with the divider's gate netlist in Icarus.
 function: clkdiv layout $(PYTHON)
-	signoff sim $(CONFIG) function --corner tt
-	$(PYTHON) -m wimshunt.plot build/signoff/wimshunt.sim.function/spec/function/tt/function.data doc/function_tt.png
+	signoff sim $(RECORDS) function_digital --corner tt --samples 0 --out build/function
+	$(PYTHON) -m wimshunt.plot build/function/spec/function_digital/tt/function.data build/function/function_tt.png
+	@echo "plot: build/function/function_tt.png"
 
-# GAIN AT N = 16 AND 32
-# The dc deck again with DIV = 0 and DIV = 8, at typical and vcm 0.75 V, its step and end
-# moved with the chopping period as wimshunt.measure expects. The figures are recorded in
-# doc/design_notes.md with the date of the run.
+# Gain at N = 16 and 32 (DIV = 0 and 8).
 ratios: clkdiv layout $(PYTHON)
-	mkdir -p build/ratios
-	echo 'include = "signoff/wimshunt.toml"' > build/ratios/ratios.toml
-	for n in 16 32; do \
-	  case $$n in 16) code=0; ties="0 0 0 0";; 32) code=8; ties="0 0 0 dvdd";; esac; \
-	  set -- $$($(PYTHON) -c "from wimshunt.measure import step_times, chop_period; print(*(round(x * 1e6) for x in step_times('dc', chop_period($$code))))"); \
-	  step=$$1; stop=$$2; \
-	  sed -e 's#\.\./spice/#../../spice/#' \
-	      -e "s#pwl(0 0 14u 0 15u 4)#pwl(0 0 $${step}u 0 $$((step + 1))u 4)#" -e "s#^tran 20n 28u#tran 20n $${stop}u#" \
-	      -e 's#^\.include wimshunt_#.include ../../benches/wimshunt_#' \
-	      -e "s#^\* AMPLIFIER, DIV = 2 FOR N = 20#* AMPLIFIER, DIV = $$code FOR N = $$n#" \
-	      -e "s#rst_n 0 dvdd 0 0 wimshunt#rst_n $$ties wimshunt#" benches/dc.spice > build/ratios/dc_n$$n.spice; \
-	  test $$(grep -cF -e "pwl(0 0 $${step}u 0 $$((step + 1))u 4)" -e "tran 20n $${stop}u" -e "DIV = $$code FOR N = $$n" \
-	    -e "rst_n $$ties wimshunt" build/ratios/dc_n$$n.spice) -eq 4 || exit 1; \
-	  printf '\n[[bench]]\nname = "dc_n%s"\ndeck = "build/ratios/dc_n%s.spice"\npost = "sh -c '"'"'SIGNOFF_DIVCODE=%s $(PYTHON) -m wimshunt.measure dc'"'"'"\n' $$n $$n $$code >> build/ratios/ratios.toml; \
-	done
-	signoff sim build/ratios/ratios.toml dc_n16 --corner tt --at vcm=0.75
-	signoff sim build/ratios/ratios.toml dc_n32 --corner tt --at vcm=0.75
+	signoff sim $(CONFIG) dc --corner tt --samples 0 --at vcm=0.75 --at divcode=0,8 --out build/records/ratios
 
-# CROSSED CORNERS
-# Each block's shortest bench once at the crossings that the specification's ranges allow,
-# outside CI. The figures are recorded in doc/design_notes.md with the date of the run.
-CROSSINGS := cross_slow_cold_high cross_fast_hot_low cross_slow_fast_passives cross_fast_slow_passives
-CROSSING_BENCHES := function stability phasegen
+# Rejection against the solver's tolerance, and the floor with the tone at zero.
+convergence: clkdiv layout $(PYTHON)
+	signoff sim $(CONFIG) cmrr --corner tt --samples 0 --at vcm=0.1,1.4 --at vshunt=0,0.04 \
+	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 --out build/records/convergence_cmrr
+	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 \
+	  --out build/records/convergence_psrr
 
+# Each block's shortest bench at the crossings of the specification's ranges.
 crossings: clkdiv layout $(PYTHON)
-	mkdir -p build/crossings
-	printf '%s\n' 'include = "signoff/wimshunt.toml"' \
-	  '[[corner]]' 'name = "cross_slow_cold_high"' 'process = "ss"' 'vdd = 3.6' 'temp = -40' \
-	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {dvdd = 1.08}' \
-	  '[[corner]]' 'name = "cross_fast_hot_low"' 'process = "ff"' 'vdd = 3.0' 'temp = 125' \
-	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
-	  '[[corner]]' 'name = "cross_slow_fast_passives"' 'process = "ss"' 'vdd = 3.0' 'temp = -40' \
-	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {dvdd = 1.08}' \
-	  '[[corner]]' 'name = "cross_fast_slow_passives"' 'process = "ff"' 'vdd = 3.6' 'temp = 125' \
-	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {dvdd = 1.32}' \
-	  '[[bench]]' 'name = "phasegen"' 'deck = "benches/phasegen.spice"' \
-	  '[[bench]]' 'name = "core_ratio"' 'deck = "benches/core_ratio.spice"' > build/crossings/crossings.toml
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim build/crossings/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
-	    --out build/crossings/$$bench || status=1; \
+	for bench in function stability phasegen; do \
+	  signoff sim $(RECORDS) $$bench --corner $(CROSSINGS) --samples 0 --out build/records/crossings_$$bench || status=1; \
 	done; \
-	signoff sim build/crossings/crossings.toml core_ratio --corner $(subst $(space),$(comma),$(CROSSINGS)) \
-	  --at vcm=0,1.5 --out build/crossings/core_ratio || status=1; \
+	signoff sim $(RECORDS) core_ratio --corner $(CROSSINGS) --at vcm=0,1.5 --out build/records/crossings_core_ratio || status=1; \
 	exit $${status:-0}
 
-# PHASE GENERATOR ALONE
-# Edges into the chopper loads, and the phase held with AVDD up and DVDD absent, at
-# three corners. The figures are recorded in doc/design_notes.md with the date of the run.
+# The phase generator alone: edges into the chopper loads, and the phase held while DVDD is absent.
 phasegen: layout $(PYTHON)
-	mkdir -p build/phasegen
-	printf 'include = "signoff/wimshunt.toml"\n\n[[bench]]\nname = "phasegen"\ndeck = "benches/phasegen.spice"\n' > build/phasegen/phasegen.toml
-	for corner in tt slow_cold fast_hot; do \
-	  signoff sim build/phasegen/phasegen.toml phasegen --corner $$corner --samples 0 --out build/phasegen/$$corner || exit 1; \
-	done
+	signoff sim $(RECORDS) phasegen --corner tt,slow_cold,fast_hot --samples 0 --out build/records/phasegen
 
-# START-UP RECORDS
-# The startup deck with its supply, reset and tran lines replaced. startup-order holds
-# DVDD at 0 V until AVDD has been up for 10 us and releases reset once DVDD is up.
-# startup-slow ramps both supplies over 1 ms with the reset pin rising behind DVDD, and
-# runs its two common modes as two benches at once, each some 95 minutes at typical. The
-# figures are recorded in doc/design_notes.md with the date of the run.
-STARTUP_DECK = sed -e 's\#\.\./spice/\#../../spice/\#' \
-	-e 's\#^\.include wimshunt_fixture.spice\#.include ../../benches/wimshunt_fixture.spice\#'
-
+# AVDD ramps first and DVDD from 20 us, with reset released once DVDD is up.
 startup-order: clkdiv layout $(PYTHON)
-	mkdir -p build/startup
-	$(STARTUP_DECK) -e 's#^vavdd .*#vavdd avdd 0 pwl(0 0 10u {vdd})#' \
-	  -e 's#^vdvdd .*#vdvdd dvdd 0 pwl(0 0 20u 0 30u {dvdd})#' \
-	  -e 's#^vreset .*#vreset rst_n 0 pwl(0 0 40u 0 40.001u {dvdd})#' \
-	  -e 's#^tran .*#tran 20n 80u#' benches/startup.spice > build/startup/startup_order.spice
-	test $$(grep -c -e '20u 0 30u {dvdd}' -e '40u 0 40.001u' -e '^tran 20n 80u' build/startup/startup_order.spice) -eq 4
-	printf 'include = "signoff/wimshunt.toml"\n\n[[bench]]\nname = "startup_order"\ndeck = "build/startup/startup_order.spice"\npost = "$(PYTHON) -m wimshunt.measure startup"\n' > build/startup/order.toml
-	signoff sim build/startup/order.toml startup_order --corner tt --samples 0
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --at vcm=0.1,1.4 --at dvdddelay=20u \
+	  --at release=40.25u --at stop=80u --out build/records/startup_order
 
+# Both supplies over 1 ms, the reset pin rising behind DVDD as a pull-up to DVDD would.
 startup-slow: clkdiv layout $(PYTHON)
-	mkdir -p build/startup
-	printf 'include = "signoff/wimshunt.toml"\n' > build/startup/slow.toml
-	for label in low high; do \
-	  $(STARTUP_DECK) -e 's#^vavdd .*#vavdd avdd 0 pwl(0 0 1m {vdd})#' \
-	    -e 's#^vdvdd .*#vdvdd dvdd 0 pwl(0 0 1m {dvdd})#' \
-	    -e 's#^vreset .*#vreset rst_n 0 pwl(0 0 20u 0 1m {dvdd})#' \
-	    -e 's#^tran .*#tran 20n 1040u#' -e '/^alterparam vcmstart/,/^wrdata startup_high/d' \
-	    benches/startup.spice > build/startup/slow_$$label.spice; \
-	  test $$(grep -c -e 'pwl(0 0 1m {' -e '20u 0 1m {dvdd}' -e '^tran 20n 1040u' build/startup/slow_$$label.spice) -eq 4 || exit 1; \
-	  printf '\n[[bench]]\nname = "startup_slow_%s"\ndeck = "build/startup/slow_%s.spice"\nminutes = 150\npost = "sh -c '"'"'SIGNOFF_STARTUP_RUNS=%s $(PYTHON) -m wimshunt.measure startup'"'"'"\n' $$label $$label $$label >> build/startup/slow.toml; \
-	done
-	sed -i -e 's#^\.param vcmstart=0.1#.param vcmstart=1.4#' -e 's#startup_low.data#startup_high.data#' build/startup/slow_high.spice
-	test $$(grep -c -e 'vcmstart=1.4' -e 'startup_high.data' build/startup/slow_high.spice) -eq 2
-	signoff sim build/startup/slow.toml startup_slow_low --corner tt --samples 0 > build/startup/slow_low.log 2>&1 & low=$$!; \
-	signoff sim build/startup/slow.toml startup_slow_high --corner tt --samples 0 > build/startup/slow_high.log 2>&1 & high=$$!; \
-	wait $$low; low_status=$$?; wait $$high; high_status=$$?; \
-	cat build/startup/slow_low.log build/startup/slow_high.log; \
-	test $$low_status -eq 0 && test $$high_status -eq 0
+	signoff sim $(RECORDS) startup_slow --corner tt --samples 0 --at vcm=0.1,1.4 --at ramp=1m \
+	  --at resetrise=979.75u --at stop=1040u --out build/records/startup_slow
 
-# SHUNT ON EVERY NODE
-# The sign-off options put 1 Tohm from every node to ground. The tt figures of function,
-# dc, cmrr and psrr as signed off, with no shunt and with a ten times weaker one; recorded
-# in doc/design_notes.md.
-SHUNT_BENCHES := function dc cmrr psrr
-
+# The sign-off options put 1 Tohm from every node to ground: the tt figures as signed off,
+# without the shunt and with a ten times weaker one.
 shunt-compare: clkdiv layout $(PYTHON)
-	mkdir -p build/shunt
-	sed -e 's# rshunt=1e12##' $(CONFIG) > build/shunt/without.toml
-	test $$(grep -c rshunt build/shunt/without.toml) -eq 0
-	sed -e 's# rshunt=1e12# rshunt=1e13#' $(CONFIG) > build/shunt/weaker.toml
-	test $$(grep -c 'rshunt=1e13' build/shunt/weaker.toml) -eq 1
-	for config in $(CONFIG) build/shunt/without.toml build/shunt/weaker.toml; do \
-	  name=$$(basename $$config .toml); \
-	  signoff sim $$config $(SHUNT_BENCHES) --corner tt --samples 0 --at vcm=0.75 \
-	    --out build/shunt/$$name > build/shunt/$$name.log 2>&1 & pids="$$pids $$!"; \
+	mkdir -p build/records
+	for shunt in rshunt=1e12 none rshunt=1e13; do \
+	  signoff sim -D shunt=$${shunt#none} $(CONFIG) function dc cmrr psrr --corner tt --samples 0 --at vcm=0.75 \
+	    --out build/records/shunt_$$shunt > build/records/shunt_$$shunt.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	cat build/shunt/*.log; exit $${status:-0}
+	cat build/records/shunt_*.log; exit $${status:-0}
 
 # SIZING TABLES
 tables: $(PYTHON)

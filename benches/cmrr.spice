@@ -1,14 +1,21 @@
 wimshunt cmrr: 100 mV peak 20 kHz common-mode tone, then the gain step
 .include ../spice/wimshunt.spice
+.include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
+* TONE AND TOLERANCE
+* tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
+* moves with the solver's tolerance, which the convergence record in the design notes sets.
+.param tone=0.1 tolerance=3e-4
+.csparam tolerance={tolerance}
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vcommon shn 0 dc {vcm} sin({vcm} 0.1 20k)
+vcommon shn 0 dc {vcm} sin({vcm} {tone} 20k)
 
 * SHUNT CURRENT
 * vshunt is held across the shunt through the tone window. The gain step then moves the
@@ -18,6 +25,7 @@ iload 0 shp pwl(0 {vshunt/10m} 54u {vshunt/10m} 55u {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1
+option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
 tran 20n 68u
 let ph1 = v(xdut.xloop.fbph1)

@@ -1,6 +1,8 @@
 wimshunt current: AVDD, DVDD and IBIAS currents over two chopping periods
 .include ../spice/wimshunt.spice
+.include ../build/clkdiv/wimshunt_clkdiv.spice
 .include wimshunt_fixture.spice
+.include wimshunt_clock_points.spice
 .include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20

@@ -1,20 +1,34 @@
 wimshunt dc: offset at zero input, then gain from a +40 mV step
 .include ../spice/wimshunt.spice
+.include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_start.spice
 
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+* AMPLIFIER
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
-iload 0 shp pwl(0 0 14u 0 15u 4)
+
+* CHOPPING RATIO
+* N = 16 + 2 divcode, codes 9 to 15 give 32. The step comes one chopping period after the
+* first window starts at 4 us, and the run ends one period after the gain has settled, as
+* wimshunt.measure times its windows.
+.param divcode=2
+.param period={min(16+2*divcode,32)*0.5u}
+.param step={4u+period}
+.csparam stop={step+4u+period}
+vdiv0 div0 0 {dvdd*(divcode-2*floor(divcode/2))}
+vdiv1 div1 0 {dvdd*(floor(divcode/2)-2*floor(divcode/4))}
+vdiv2 div2 0 {dvdd*(floor(divcode/4)-2*floor(divcode/8))}
+vdiv3 div3 0 {dvdd*floor(divcode/8)}
+iload 0 shp pwl(0 0 {step} 0 {step+1u} 4)
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 20n 28u
+tran 20n $&stop
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

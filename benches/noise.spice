@@ -1,5 +1,6 @@
 wimshunt noise: input-referred density at 50 kHz, choppers held in phase 1 by reset
 .include ../spice/wimshunt.spice
+.include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20

@@ -1,5 +1,6 @@
 wimshunt psrr: 100 mV peak 20 kHz tone on AVDD, then the gain step
 .include ../spice/wimshunt.spice
+.include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_start.spice
 
@@ -7,14 +8,21 @@ wimshunt psrr: 100 mV peak 20 kHz tone on AVDD, then the gain step
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param vcm=0.1
 
+* TONE AND TOLERANCE
+* tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
+* moves with the solver's tolerance, which the convergence record in the design notes sets.
+.param tone=0.1 tolerance=3e-4
+.csparam tolerance={tolerance}
+
 vavdd avddbase 0 {vdd}
-vtone avdd avddbase sin(0 0.1 20k)
+vtone avdd avddbase sin(0 {tone} 20k)
 vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
 iload 0 shp pwl(0 0 54u 0 55u 4)
 
 .control
 set num_threads=1
+option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
 tran 20n 68u
 let ph1 = v(xdut.xloop.fbph1)

@@ -1,5 +1,6 @@
 wimshunt stability: differential and common-mode loop gain with the choppers held in phase 1
 .include ../spice/wimshunt.spice
+.include ../build/clkdiv/wimshunt_clkdiv.spice
 .include wimshunt_fixture.spice
 .param vcm=0.1
 

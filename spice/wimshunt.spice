@@ -4,7 +4,6 @@
 .include wimshunt_cmfb.spice
 .include wimshunt_bias.spice
 .include wimshunt_phasegen.spice
-.include ../build/clkdiv/wimshunt_clkdiv.spice
 
 .subckt wimshunt avdd dvdd vss inp inn outp outn ibias clk rst_n div0 div1 div2 div3
 xloop avdd dvdd vss inp inn outp outn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt_loop

@@ -170,6 +170,9 @@ def function_run():
     """A function-bench run with a 2 MHz clock and all five choppers switching together."""
     data = amplifier_run(bench="function")
     t = data["time"]
+    # 1 A in the shunt before the step, as in the bench
+    data["v(shp)"] = data["v(shp)"] + 0.01
+    data["v(outp)"], data["v(outn)"] = data["v(outp)"] + 0.1, data["v(outn)"] - 0.1
     # rising edges a quarter clock period after the window ends, as in the bench
     data["v(clk)"] = np.where(((t - measure.CLOCK_PERIOD / 4) % measure.CLOCK_PERIOD) < measure.CLOCK_PERIOD / 2, 1.2, 0.0)
     data["dvdd"] = 1.2
@@ -205,13 +208,14 @@ def test_function_stopped_chopper_fails():
 SKEW_LINES = ("ph1", "ph1b", "ph2", "ph2b")
 
 
-def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, math.inf), sampled=0.0, lead=0.2e-9):
+def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, math.inf), sampled=0.0, lead=0.2e-9, base=0.01):
     """A function-bench run on piecewise-linear lines whose mid-level crossings fall exactly
     on the given times. Phase 1 ends 0.25 us after each chopping-period midpoint. Each
     chopper's phb lines lead its ph lines by lead, shift delays single lines, as
     {("fb", "ph2b"): 1e-9}, and stretch moves their rising edges earlier, both only for
     the chopping edges inside span. CH2 follows CH_IN and may be stretched as "c2". The output carries a 2 MHz ripple of sampled times the input
-    step that peaks on the rising CLK edges and averages to zero between them."""
+    step that peaks on the rising CLK edges and averages to zero between them, and the input
+    holds base before the step."""
     shift, stretch = shift or {}, stretch or {}
     period, clock, ramp = measure.CHOP_PERIOD, measure.CLOCK_PERIOD, 0.4e-9
     step, stop = measure.step_times("function")
@@ -244,7 +248,7 @@ def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, m
         times, values = zip(*points)
         return np.interp(t, times, values)
 
-    vin = np.where(t >= step_at, measure.STEP_VOLTS, 0.0)
+    vin = base + np.where(t >= step_at, measure.STEP_VOLTS, 0.0)
     dm = 20.0 * vin + sampled * vin * np.cos(2 * math.pi * t / clock)
     data = {"time": t, "v(outp)": 1.65 + dm / 2, "v(outn)": 1.65 - dm / 2, "v(shp)": 0.1 + vin, "v(shn)": np.full_like(t, 0.1)}
     data["v(clk)"] = line(*events.pop("clk"), high=1.2)
@@ -344,6 +348,55 @@ def test_sampled_gain_sees_the_ripple_at_the_clock_edges(ripple):
     data = timed_run(sampled=ripple)
     assert measure.step_gain(data, "function") == pytest.approx(20.0, abs=1e-3)
     assert measure.sampled_gain(data, "function") == pytest.approx(20.0 + ripple, abs=1e-3)
+
+
+# SAMPLES AFTER EACH CHOPPING EDGE
+def bumped_run(sizes, which):
+    """timed_run with the differential output raised by sizes[k] of itself at the which-th
+    rising CLK edge after each chopping edge of window k, in a triangle 200 ns wide."""
+    data = timed_run()
+    t = data["time"]
+    period, clock = measure.CHOP_PERIOD, measure.CLOCK_PERIOD
+    windows = measure.step_windows("function")
+    chopping = [(k + 0.5) * period + 0.25e-6 for k in range(4)] + [(k + 1) * period + 0.25e-6 + 3e-9 for k in range(3)]
+    scale = np.ones_like(t)
+    for edge in chopping:
+        for (t0, t1), size in zip(windows, sizes):
+            if t0 <= edge <= t1:
+                instant = (math.floor(edge / clock) + which) * clock + 1e-9
+                scale += size * np.clip(1 - np.abs(t - instant) / 100e-9, 0.0, None)
+    middle = (data["v(outp)"] + data["v(outn)"]) / 2
+    dm = (data["v(outp)"] - data["v(outn)"]) * scale
+    data["v(outp)"], data["v(outn)"] = middle + dm / 2, middle - dm / 2
+    return data
+
+
+@pytest.mark.parametrize("which", [1, 2, 6])
+@pytest.mark.parametrize("size", [0.03, -0.012])
+def test_sample_error_of_one_sample(which, size):
+    error = measure.sample_error(bumped_run((size, size), which), "function", VDD)
+    assert error == pytest.approx(abs(size) * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("sizes", [(0.03, 0.01), (0.01, 0.03)])
+def test_sample_error_worst_of_either_window(sizes):
+    assert measure.sample_error(bumped_run(sizes, 2), "function", VDD) == pytest.approx(3.0, abs=0.01)
+
+
+def test_sample_error_of_settled_samples():
+    assert measure.sample_error(timed_run(), "function", VDD) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_sample_error_without_clock_fails():
+    data = bumped_run((0.03, 0.03), 2)
+    data["v(clk)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.sample_error(data, "function", VDD)
+
+
+def test_sample_error_of_zero_output_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sample_error(timed_run(base=0.0), "function", VDD)
 
 
 def test_sampled_gain_without_dvdd_fails():
@@ -495,6 +548,7 @@ def test_function_main_prints_timing(tmp_path, monkeypatch, capsys):
     assert float(printed["sampled_gain_vv"]) == pytest.approx(20.04, abs=1e-3)
     assert float(printed["dead_min_ns"]) == pytest.approx(3.0, abs=0.01)
     assert float(printed["skew_ns"]) == pytest.approx(0.0, abs=0.01)
+    assert float(printed["sample_error_pct"]) == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("drop", ["v(xdut.xloop.fbph2b)", "v(xdut.xloop.inph2)", "v(clk)"])

@@ -47,7 +47,7 @@ def step_windows(bench, period=CHOP_PERIOD):
 
 
 # Printed where a check fails, so that a dead or latched circuit never passes a row.
-FAILING = {"offset_uv": 1000.0, "cmrr_db": 0.0, "psrr_db": 0.0, "gain_vv": 0.0, "settle_us": 1000.0}
+FAILING = {"offset_uv": 1000.0, "cmrr_db": 0.0, "psrr_db": 0.0, "gain_vv": 0.0, "settle_us": 1000.0, "sample_error_pct": 100.0}
 
 
 # READING
@@ -230,12 +230,14 @@ def figures_function(data, vdd):
     switching = 1 + sum(len(rising_edges(t, data[line], vdd / 2, start)) == len(ph1) for line in OTHER_CHOPPERS)
     if switching < 1 + len(OTHER_CHOPPERS):
         failures.append(f"{switching} of {1 + len(OTHER_CHOPPERS)} choppers switch with CH_FB")
-    figures = {"gain_vv": gain, "sampled_gain_vv": sampled_gain(data, "function"), "ph1_edges": len(ph1),
+    figures = {"gain_vv": gain, "sampled_gain_vv": sampled_gain(data, "function"),
+               "sample_error_pct": sample_error(data, "function", vdd), "ph1_edges": len(ph1),
                "chop_ratio": min(per_period), "chop_ratio_max": max(per_period), "choppers_switching": switching}
     figures.update(phase_timing(data, vdd, step_windows("function")))
     if failures:
         figures["gain_vv"] = FAILING["gain_vv"]
         figures["sampled_gain_vv"] = FAILING["gain_vv"]
+        figures["sample_error_pct"] = FAILING["sample_error_pct"]
     return figures, failures
 
 
@@ -343,6 +345,37 @@ def sampled_gain(data, bench, period=CHOP_PERIOD):
             raise MeasureError(f"{len(instants)} rising CLK edges from {t0:g} to {t1:g} s where {due} were due")
         means.append(np.mean(np.interp(instants, t, out)))
     return (means[1] - means[0]) / step_input(data, bench, period)
+
+
+def sample_error(data, bench, vdd, period=CHOP_PERIOD):
+    """Worst |sample / settled mean - 1|, in percent, of a converter that samples the
+    differential output at each rising CLK edge of a half chopping period. The settled mean
+    is that of the half period's last four samples. Half periods are those whose two
+    chopping edges lie inside one of the bench's windows."""
+    t = data["time"]
+    level = data["dvdd"] / 2
+    if not math.isfinite(level) or level <= 0:
+        raise MeasureError(f"DVDD of {data['dvdd']:g} V gives no clock threshold")
+    out = _differential(data)
+    edges = np.sort(np.concatenate((rising_edges(t, data["ph1"], vdd / 2), falling_edges(t, data["ph1"], vdd / 2))))
+    clock = rising_edges(t, data["v(clk)"], level)
+    due = int(round(period / 2 / CLOCK_PERIOD))
+    worst = None
+    for t0, t1 in step_windows(bench, period):
+        inside = edges[(edges >= t0) & (edges <= t1)]
+        for start, end in zip(inside[:-1], inside[1:]):
+            instants = clock[(clock > start) & (clock < end)]
+            if len(instants) != due:
+                raise MeasureError(f"{len(instants)} rising CLK edges from {start:g} to {end:g} s where {due} were due")
+            samples = np.interp(instants, t, out)
+            settled = np.mean(samples[-4:])
+            if abs(settled) < 1e-3:
+                raise MeasureError(f"settled output of {settled:g} V from {start:g} to {end:g} s is too small to compare")
+            error = float(np.max(np.abs(samples / settled - 1.0)))
+            worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise MeasureError("no half chopping period lies inside the windows")
+    return worst * 100
 
 
 def figures_current(data, vdd):
@@ -504,12 +537,7 @@ def main(argv):
     elif bench == "current":
         figures, failures = figures_current(read_wrdata(path, ["i(vavdd)", "i(vdvdd)", "i(vibias)"]), vdd)
     elif bench == "startup":
-        # the start-up records may run each common mode as a bench of its own
-        labels = os.environ.get("SIGNOFF_STARTUP_RUNS", "low high").split()
-        if not labels:
-            raise MeasureError("SIGNOFF_STARTUP_RUNS names no run")
-        runs = [(label, read_wrdata(os.path.join(folder, f"startup_{label}.data"), TRANSIENT_COLUMNS)) for label in labels]
-        figures, failures = figures_startup(runs, vdd)
+        figures, failures = figures_startup([(bench, read_wrdata(path, TRANSIENT_COLUMNS))], vdd)
     elif bench == "stability":
         data = read_wrdata(path, ["dm_real", "dm_imag", "cm_real", "cm_imag"])
         data["frequency"] = data["time"]

@@ -215,6 +215,29 @@ We looked on 2026-12-20 and 21 for a cheaper way through the CLK edges, each set
 
 With 50 ps source edges and no forced CLK points, two 24 us cuts of the tt cmrr deck (vcm 0.4 and 1.0 V) ran through with 2.5 times fewer time points, where with 1 ns edges they had stopped at 13.0 and 19.75 us. At slow_cold the same setting stopped in every run, 18 of them at the clock buffer's inner node and 16 right at the start of the rising CLK edge at 4.0 us. In 10 us cuts of the slow_cold cmrr deck at vcm 1.4 V, edges of 100 and 500 ps stopped at that edge as well, while 200 ps and 1 ns edges without forced points got through it. Nothing in the divider is special at that edge (its count goes from 4 to 5). With 1 ns edges and no forced CLK points, chgtol 1e-15 or 1e-16 and itl4 10 stopped the same tt cuts as before, between 9.0 and 20.0 us. With 50 ps edges and the forced points at the phase changes taken out as well, 40 us cuts of the tt cmrr deck stopped at 35.5 us (vcm 0.1 V) and 18.0 us (vcm 1.4 V). The signed-off setting stays, and with it the check stays near 90 minutes, over the 45 minutes aimed at and within the 120 minutes that CI allows. The CI time stands in signoff/pending (ci_time) with these attempts.
 
+## Digital view of the divider
+
+The divider's 39 cells hold some 450 PSP transistors against about 150 in the analog path, and their CLK edges set most time points of every transient (see the cost of the CI check). The benches that do not judge the logic itself now simulate the divider as its gate netlist in Icarus, inside ngspice through d_cosim:
+
+- `make clkdiv` compiles the gate netlist that Yosys writes, the same synthesis that rtl/clkdiv_spice.py turns into the transistor view, with the kit's Verilog cell models and the scalar-port shell rtl/wimshunt_clkdiv_cosim.sv into build/clkdiv/wimshunt_clkdiv.vvp.
+- spice/wimshunt_clkdiv_digital.spice defines the subcircuit wimshunt_clkdiv with the transistor view's ports. Its input bridges have a single threshold at DVDD/2, and its output bridge drives a kit sg13g2_buf_1 on DVDD whose output is CHOP, so the phase generator sees a real cell's edge.
+- The top cell no longer includes the divider, and each bench includes one of the two views. The forced time points at the CLK edges (benches/wimshunt_clock_points.spice) go with the transistor view only.
+
+| Bench | View of the divider | Reason |
+|---|---|---|
+| function | transistors | the main function, with the logic as it is built |
+| current | transistors | the logic's own supply current |
+| stability | transistors | Icarus runs once in an ngspice process, and the bench makes four AC analyses with the divider held in reset |
+| dc, cmrr, psrr, noise, startup | gate netlist in Icarus | |
+| function_digital (make function) | gate netlist in Icarus | the main job in about a minute |
+
+Design failures met on the way:
+
+- The stability bench in the digital view printed "This VVP simulation has already run and can not be reused" at its second AC analysis, and signoff voided the run on the warning. A deck with two instances of the digital view fails the same way, so Icarus runs once in each ngspice process. The stability bench keeps the transistor view, which costs it only the operating point. The startup bench ran its two common modes as two transients in one deck. It now runs one, at the parameter vcm, so the locked row takes 0.1 V and the project's row startup_high_common_mode 1.4 V.
+- Every bench released reset within a nanosecond of a rising CLK edge (design review, finding 21). We first moved the release to 1.25 us, midway between two rising edges, which put the first chopping edge at 7.25 us, off the forced time points at the phase changes. The measurement benches now release reset at 0.75 us, midway between the edges at 0.5 and 1.0 us, so the first chopping edge is again at 6.75 us in both views. The startup bench releases it at 20.25 us.
+- With an XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` gave a quarter fewer time points, but moved the loaded CMRR at tt and vcm 0.1 V by 2.4 dB against trtol 1 (102.5 and 105.0 dB, reltol 1e-4, runs of 2026-12-21 on a candidate core), so we kept trtol 1. A 50 ns step limit in place of the 20 ns print step saved only 9 % of the time points.
+- Without the forced CLK points the cmrr deck ran through at tt and at slow_cold in the digital view (`signoff sim`, 2026-12-21, four runs each), with the fixture's CLK buffer still in the analog netlist.
+
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges that the locked corners do not cover: ss at -40 C with AVDD 3.6 V and DVDD 1.08 V (cross_slow_cold_high), ff at 125 C with AVDD 3.0 V and DVDD 1.08 V (cross_fast_hot_low), ss transistors with res and cap at bcs at -40 C and 3.0 V (cross_slow_fast_passives), and ff transistors with res and cap at wcs at 125 C and 3.6 V (cross_fast_slow_passives). The benches are the stability bench (OTA, CMFB and bias), the phase generator's own deck, the core's ratio deck on its extraction, and the function bench for the whole circuit with the divider. It ran twice on 2026-12-20, the second time with the replica strings in the core and the shorter function bench. The figures below come from the second run. The phase generator's deck does not contain the core, and its figures were the same in both runs.
