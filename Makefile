@@ -114,8 +114,11 @@ startup-order: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) startup --corner tt --samples 0 --at vcm=0.1,1.4 --at dvdddelay=20u \
 	  --at release=40.25u --at stop=80u --out build/records/startup_order
 
-# Both supplies over 1 ms, the reset pin rising behind DVDD as a pull-up to DVDD would.
+# Both supplies over 1 ms, first with reset held until both are up, then with the reset
+# pin rising behind DVDD as a pull-up to DVDD would.
 startup-slow: clkdiv layout $(PYTHON)
+	signoff sim $(RECORDS) startup_slow --corner tt --samples 0 --at vcm=0.1,1.4 --at ramp=1m \
+	  --at release=1000.25u --at stop=1040u --out build/records/startup_slow_held
 	signoff sim $(RECORDS) startup_slow --corner tt --samples 0 --at vcm=0.1,1.4 --at ramp=1m \
 	  --at resetrise=979.75u --at stop=1040u --out build/records/startup_slow
 

@@ -9,7 +9,9 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
 * TONE AND TOLERANCE
 * tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
-* moves with the solver's tolerance, which the convergence record in the design notes sets.
+* moves with the solver's tolerance. 3e-4 is the loosest setting whose figures without
+* current in the shunt lie within 1 dB of those at 1e-5, and the loaded rows set 1e-4
+* (design notes, convergence of the rejection figures).
 .param tone=0.1 tolerance=3e-4
 .csparam tolerance={tolerance}
 
@@ -27,7 +29,8 @@ iload 0 shp pwl(0 {vshunt/10m} 54u {vshunt/10m} 55u {(0.04-vshunt)/10m})
 set num_threads=1
 option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 20n 68u
+* A 50 ns step limit between CLK edges, where 20 ns moved no figure by more than 0.1 dB.
+tran 50n 68u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

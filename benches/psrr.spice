@@ -10,8 +10,9 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
 * TONE AND TOLERANCE
 * tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
-* moves with the solver's tolerance, which the convergence record in the design notes sets.
-.param tone=0.1 tolerance=3e-4
+* moves with the solver's tolerance. 3e-5 is the loosest setting whose figures lie within
+* 1 dB of those at 1e-5 (design notes, convergence of the rejection figures).
+.param tone=0.1 tolerance=3e-5
 .csparam tolerance={tolerance}
 
 vavdd avddbase 0 {vdd}
@@ -24,7 +25,8 @@ iload 0 shp pwl(0 0 54u 0 55u 4)
 set num_threads=1
 option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
-tran 20n 68u
+* A 50 ns step limit between CLK edges, where 20 ns moved no figure by more than 0.1 dB.
+tran 50n 68u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -10,9 +10,11 @@ vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
 
 * CONVERTER CURRENT
-* 1 A then 4 A, with a 1 A peak-to-peak triangle whose valleys fall on the rising CLK edges
+* 1 A then 4 A, with a 1 A peak-to-peak triangle whose valleys fall on the rising CLK edges.
+* The pulse width is 1 ps, since ngspice reads a width of zero as its default, the whole run,
+* which gave a ramp, a flat top and a 1 A step at each rising CLK edge.
 iload 0 shp pwl(0 1 14u 1 15u 4)
-iripple 0 shp pulse(-0.5 0.5 0 250n 250n 0 500n)
+iripple 0 shp pulse(-0.5 0.5 0 250n 250n 1p 500n)
 
 .control
 set num_threads=1

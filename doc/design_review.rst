@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second review of the plan followed later, and a third review took the first whole circuit. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
+The plan was reviewed before design work, a second review of the plan followed later, a third review took the first whole circuit, and a fourth took the landing that drew the matching core. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,27 @@ The plan was reviewed before design work, a second review of the plan followed l
      - minor
      - Every schematic device has fingers of 10 um or less, and the drawn core has the schematic's fingers.
      - LVS of the drawn core (signoff/wimshunt_core.toml)
+   * - The check took 85 to 103 minutes, close to CI's limit, because the divider's 39 cells (about 450 PSP transistors against some 150 in the analog path) and their CLK edges set most time points of every transient (finding 18).
+     - serious
+     - The benches other than function, current and stability run the divider's gate netlist, from the same synthesis, with the kit's Verilog cell models in Icarus through d_cosim, and CHOP leaves it through a kit buffer. Forced time points at the CLK edges stay with the transistor view.
+     - CI time in the README; ``ci_time`` in signoff/pending while it is over 30 minutes
+   * - After each chopping edge the output dips 13 to 15 % and overshoots, and the second sample that a converter takes at a rising CLK edge reads 2.7 to 3.0 % above the half period's settled mean. The bridge returns the swapped line's charge at once, while the line's own charge arrives through its distributed RC (finding 19).
+     - serious
+     - Three attempts, recorded in the design notes: a tapped capacitor along the line met 0.72 % at 4 A but lost 4.6 dB of loaded CMRR at slow_cold and left a ripple-driven 1 % at 1 A, a MIM tap moved with the cap corner, and CH_FB at the J side gave up the averaging of Rf mismatch. The bridge stays.
+     - the project's row ``function_sample_error`` at every corner; pending: ``wimshunt:spec:function_sample_error``
+   * - Loaded CMRR with mismatch is never run, so 40 mV across the shunt meets mismatch in no row (finding 20).
+     - moderate
+     - Six seeds at tt and two at each extreme corner with 40 mV held across the shunt, tone at 0.1 and 1.4 V.
+     - the project's rows ``cmrr_loaded_mismatch`` and ``cmrr_loaded_mismatch_corners``
+   * - Every bench released reset within a nanosecond of a rising CLK edge, and the views of the divider resolved the race differently (finding 21).
+     - moderate
+     - The measurement benches release reset at 0.75 us and the startup bench at 20.25 us, midway between two rising CLK edges.
+     - every bench's timeline; pending: ``logic_bench`` for the divider's own bench
+   * - make targets built deck variants with sed and configurations with printf, so a variant could not be read or run apart from the Makefile, and ``make function`` wrote over the committed plot (finding 22).
+     - minor
+     - Variants are deck parameters set with ``signoff sim --at`` (divcode, ramp, dvdddelay, release, resetrise, stop, tolerance, tone), the crossed corners and the extra benches are in records/wimshunt_records.toml, and the main job writes its plot under build/function.
+     - the Makefile, whose record targets edit no file; the README names the run of doc/function_tt.png
+   * - Rejection figures move with the solver's settings by up to 15 dB, so a figure near 100 dB is no circuit figure until it is shown converged (finding 23).
+     - serious
+     - ``make convergence`` records the loaded and unloaded CMRR and the PSRR at reltol 3e-4 to 1e-5 with the tone at zero for the floor, and each rejection row runs at the loosest setting within 1 dB of the tightest.
+     - the convergence table in the design notes; the rejection rows at its settings

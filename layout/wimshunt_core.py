@@ -6,8 +6,7 @@ import gdstk
 
 # DEVICE SIZES, FROM THE SCHEMATIC (um)
 UNIT_W, UNIT_L = 2.5, 177.83
-TAP_W = 14.5  # tap capacitor, an rhigh strip over an NWell
-TAP_NODE = 4  # units from the J end
+BRIDGE_SIDE = 7.3
 CH_IN = {"wn": 28.6, "ngn": 3, "wp": 0.3, "ngp": 1}
 CH_FB = {"wn": 5.4, "ngn": 1, "wp": 27.7, "ngp": 3}
 NMOS_L, PMOS_L = 0.45, 0.4
@@ -42,7 +41,7 @@ DEVICES = {
     "pmos_fb": ("pmosHV", {"w": CH_FB["wp"], "l": PMOS_L, "ng": CH_FB["ngp"]}),
     "nmos_replica": ("nmosHV", {"w": REPLICA_W, "l": NMOS_L, "ng": 1}),
     "rhigh_unit": ("rhigh", {"w": UNIT_W, "l": UNIT_L, "b": 0}),
-    "rhigh_tap": ("rhigh", {"w": TAP_W, "l": UNIT_L, "b": 0}),
+    "cmim_bridge": ("cmim", {"w": BRIDGE_SIDE, "l": BRIDGE_SIDE}),
 }
 
 
@@ -223,29 +222,17 @@ def chopper(core, flavour, channel, y_nmos, sy, nets):
     return y_tap
 
 
-def tap_capacitor(core, x, sx, y, node, far):
-    """An rhigh strip from x outward (sx = -1: to the left) with both heads on node, over an NWell
-    that an n tap strip beside it joins to far. The heads meet through a Metal3 strap over the
-    strip, and the bottom head reaches the bottom channel on Metal1."""
-    inner, outer = x, x + sx * TAP_W
-    core.place("rhigh_tap", min(inner, outer), y)
-    middle = (inner + outer) / 2
-    bottom, top = y - 0.28, y + UNIT_L + 0.28
-    core.via(middle, bottom, M1, M3)
-    core.via(middle, top, M1, M3)
-    core.metal(M3, middle - 0.2, bottom, middle + 0.2, top)
-    core.stub("bottom", node, M1, middle, bottom)
-    # n tap along the outer side, the full length of the strip
-    column = outer + sx * 1.25
-    core.box(ACTIV, column - 0.5, y + 0.5, column + 0.5, y + UNIT_L - 0.5)
-    count = int((UNIT_L - 1.0 - 0.32) / 0.5)
-    for k in range(count + 1):
-        cy = y + 0.5 + 0.23 + k * (UNIT_L - 1.0 - 0.46) / count
-        for cx in (column - 0.2, column + 0.2):
-            core.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-    core.metal(M1, column - 0.45, y + 0.55, column + 0.45, y + UNIT_L - 0.55)
-    core.stub("bottom", far, M1, column, y + 0.55)
-    core.box(NWELL, inner - sx * 0.75, y - 1.2, column + sx * 1.0, y + UNIT_L + 1.2)
+def bridge(core, x, y, sx, top, bottom):
+    """cap_cmim with its top plate and its bottom plate each taken up to the bottom channel."""
+    core.place("cmim_bridge", x if sx == 1 else x - BRIDGE_SIDE, y)
+    X = lambda v: x + sx * v
+    exit_y = y + BRIDGE_SIDE + 2.2
+    core.box(METALS[TM1], X(0.5), y + 5.0, X(2.2), exit_y + 0.85)
+    core.via(X(1.35), exit_y, M3, TM1)
+    core.stub("bottom", top, M3, X(1.35), exit_y)
+    core.metal(M5, X(5.5), y + BRIDGE_SIDE + 0.5, X(6.5), exit_y + 0.4)
+    core.via(X(6.0), exit_y, M3, M5)
+    core.stub("bottom", bottom, M3, X(6.0), exit_y)
 
 
 def leg_nets():
@@ -277,11 +264,14 @@ def build():
     core.tap("p", -rail_vss + 2, rail_vss - 2, y_ptap)
     core.metal(M1, -rail_vss, y_ptap - 0.45, rail_vss, y_ptap + 0.45)
     taps.append(("vss", y_ptap))
+    y_cap = y_ptap + 2.0
     y_replica = y_ptap + 3.5
-    first = y_replica + height(core.cells["nmos_replica"]) + 1.3 + 1.5
+    first = max(y_cap + BRIDGE_SIDE + 2.2, y_replica + height(core.cells["nmos_replica"]) + 1.3) + 1.5
     # mirrored order about j1 and j2, so that the two legs see the same neighbours
     nets = ["avdd", "fa", "ra", "j1", "j2", "rb", "fb", "vss"] + [f"f{leg}{k}" for k in (2, 4, 6, 8) for leg in "ab"]
     last = core.channel("bottom", nets, first)
+    bridge(core, -30.0, y_cap, 1, "j1", "fa")
+    bridge(core, 30.0, y_cap, -1, "j2", "fb")
     core.string("nmos_replica", -20.0, y_replica, 1, "bottom", "avdd", "j1", "ra")
     core.string("nmos_replica", 20.0, y_replica, -1, "bottom", "avdd", "j2", "rb")
     core.link("fb", "bottom", "fa", link)
@@ -296,10 +286,6 @@ def build():
         core.place("rhigh_unit", centre - UNIT_W / 2, y_array)
         core.stub("bottom", bottom, M1, centre, y_array - 0.28)
         core.stub("top", top, M1, centre, y_array + UNIT_L + 0.28)
-    # tap capacitors beyond the dummies, leg a on the left
-    edge = (len(ARRAY) - 1) / 2 * PITCH + UNIT_W / 2 + 1.5
-    tap_capacitor(core, -edge, -1, y_array, f"fa{TAP_NODE}", "fa")
-    tap_capacitor(core, edge, 1, y_array, f"fb{TAP_NODE}", "fb")
     # CH_IN at the top
     y_ptap = last + 2.5
     core.tap("p", -rail_vss + 2, rail_vss - 2, y_ptap)

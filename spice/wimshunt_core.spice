@@ -30,11 +30,7 @@ xrfa7 fa6 fa7 vss rhigh w=2.5u l=177.83u
 xrfa8 fa7 fa8 vss rhigh w=2.5u l=177.83u
 xrfa9 fa8 fa9 vss rhigh w=2.5u l=177.83u
 xrfa10 fa9 fa vss rhigh w=2.5u l=177.83u
-* After each swap the line's charge is returned at its fourth node, where it reaches J with the
-* line's own delay. A capacitor at J returned it at once and the output rang for 1 us. The
-* capacitor is an rhigh strip over an NWell joined to the far end, so that it follows the line's
-* own capacitance over the corners, where cap_cmim moves by 10 %.
-xcapa fa4 fa4 fa rhigh w=14.5u l=177.83u ; 0.24 pF, C_Rf/6/(1-0.4)^2 and 6 % for the output's step at the swap
+xcba j1 fa cap_cmim w=7.3u l=7.3u ; C_Rf/6, C_Rf 0.49 pF
 
 * LEG B, RIN
 xrib1 inb j2 vss rhigh w=2.5u l=177.83u
@@ -58,7 +54,7 @@ xrfb7 fb6 fb7 vss rhigh w=2.5u l=177.83u
 xrfb8 fb7 fb8 vss rhigh w=2.5u l=177.83u
 xrfb9 fb8 fb9 vss rhigh w=2.5u l=177.83u
 xrfb10 fb9 fb vss rhigh w=2.5u l=177.83u
-xcapb fb4 fb4 fb rhigh w=14.5u l=177.83u
+xcbb j2 fb cap_cmim w=7.3u l=7.3u
 
 * FEEDBACK CHOPPER
 xchfb fa fb outn outp fbph1 fbph1b fbph2 fbph2b avdd vss wimshunt_chopper wn=5.4u wp=27.7u ngp=3 ; PMOS-heavy at mid-rail, about 400 ohm, 0.04 % of Rf

@@ -40,81 +40,94 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of 6401373 with the locked files beside it), started on 2026-12-21 at 00:53. The check of e7b3aa3 on 2026-12-21 at 02:38, whose tree differs only in `make ratios`, printed the same figures, and later commits change documents only. The check of 2026-12-20 at 20:48, on a tree that differed only in how the start file writes the replica strings' starting guesses and in `make ratios`, which the check does not run, printed the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of @CLONE@ with the locked files beside it), started on 2026-12-21 at @START@. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V | 20.043 | tt | met |
-| function | 19.8 to 20.2 V/V | 20.008 to 20.067 | three corners | met |
-| function_shifter_worst (own) | 19.8 to 20.2 V/V | 20.002 | slow_cold, AVDD 3.6 V | met |
-| function_sampled_gain (own) | 19.8 to 20.2 V/V | 19.997 to 20.139 | three corners | met |
-| function_duty (own) | 5e-4 max | 3.3e-4 to 3.7e-4 | three corners | met |
-| function_skew (own) | 2 ns max | 0.046 to 0.062 ns | three corners | met |
-| function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.17 to 3.54 ns | three corners | met |
-| gain | 19.8 to 20.2 V/V | 19.980 to 20.072 | three corners, vcm 0, 0.75, 1.5 V | met |
-| offset | +/-30 uV | -1.80 to -0.25 uV | three corners, three vcm | met |
-| offset_mismatch | +/-30 uV | -4.15 to 0.56 uV | 6 samples at tt, vcm 0 and 1.5 V | met |
-| offset_mismatch_corners (own) | +/-30 uV | -3.01 to 0.27 uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | met |
-| cmrr | 90 dB min | 122.9 to 126.6 dB | three corners, vcm 0.1 and 1.4 V | met |
-| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | 123.0 dB | tt, vcm 0.1 V | met |
-| cmrr_loaded (own) | 90 dB min | 94.4 to 116.3 dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | met |
-| cmrr_mismatch | 90 dB min | 112.9 to 126.1 dB | 6 samples at tt, vcm 0.1 and 1.4 V | met |
-| cmrr_mismatch_corners (own) | 90 dB min | 111.2 to 116.1 dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | met |
-| psrr | 80 dB min | 126.3 to 148.9 dB | three corners | met |
-| psrr_mismatch | 80 dB min | 113.2 to 137.1 dB | 6 samples at tt | met |
-| psrr_mismatch_corners (own) | 80 dB min | 106.1 to 136.5 dB | 2 samples at slow_cold and fast_hot | met |
-| noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | met |
-| noise_high_common_mode (own) | 90 nV/rtHz max | 65.5 worst (slow_cold, 125 C) | three corners, -40 and 125 C, vcm 1.5 V | met |
-| supply_current | 80 uA max | 50.7 uA | tt | met |
-| stability_dm | 60 deg min | 74.1 deg worst | three corners | met |
-| stability_cm | 50 deg min | 57.7 deg worst | three corners | met |
-| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 74.2 and 59.1 deg worst | three corners, vcm 1.5 V | met |
-| startup | 100 us max | 31 us | three corners, vcm 0.1 and 1.4 V | met |
-| ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | met |
-| model_agreement | 3 dB max | no model yet | | pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | pending |
+| Row | Limit | Figure | Where | Divider | Status |
+|---|---|---|---|---|---|
+| function_tt | 19.8 to 20.2 V/V | @function_tt@ | tt | transistors | met |
+| function | 19.8 to 20.2 V/V | @function@ | three corners | transistors | met |
+| function_shifter_worst (own) | 19.8 to 20.2 V/V | @function_shifter_worst@ | slow_cold, AVDD 3.6 V | transistors | met |
+| function_sampled_gain (own) | 19.8 to 20.2 V/V | @function_sampled_gain@ | three corners | transistors | met |
+| function_sample_error (own) | 1 % max | @function_sample_error@ | three corners | transistors | pending |
+| function_duty (own) | 5e-4 max | @function_duty@ | three corners | transistors | met |
+| function_skew (own) | 2 ns max | @function_skew@ ns | three corners | transistors | met |
+| function_dead_min, function_dead_max (own) | 1 to 5 ns | @function_dead@ ns | three corners | transistors | met |
+| gain | 19.8 to 20.2 V/V | @gain@ | three corners, vcm 0, 0.75, 1.5 V | Icarus | met |
+| offset | +/-30 uV | @offset@ uV | three corners, three vcm | Icarus | met |
+| offset_mismatch | +/-30 uV | @offset_mismatch@ uV | 6 samples at tt, vcm 0 and 1.5 V | Icarus | met |
+| offset_mismatch_corners (own) | +/-30 uV | @offset_mismatch_corners@ uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | Icarus | met |
+| cmrr | 90 dB min | @cmrr@ dB | three corners, vcm 0.1 and 1.4 V | Icarus | met |
+| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | @cmrr_typical@ dB | tt, vcm 0.1 V | Icarus | met |
+| cmrr_mismatch | 90 dB min | @cmrr_mismatch@ dB | 6 samples at tt, vcm 0.1 and 1.4 V | Icarus | met |
+| cmrr_mismatch_corners (own) | 90 dB min | @cmrr_mismatch_corners@ dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | Icarus | met |
+| cmrr_loaded (own) | 90 dB min | @cmrr_loaded@ dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| cmrr_loaded_mismatch (own) | 90 dB min | @cmrr_loaded_mismatch@ dB | 6 samples at tt, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| cmrr_loaded_mismatch_corners (own) | 90 dB min | @cmrr_loaded_mismatch_corners@ dB | 2 samples at slow_cold and fast_hot, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| psrr | 80 dB min | @psrr@ dB | three corners | Icarus | met |
+| psrr_mismatch | 80 dB min | @psrr_mismatch@ dB | 6 samples at tt | Icarus | met |
+| psrr_mismatch_corners (own) | 80 dB min | @psrr_mismatch_corners@ dB | 2 samples at slow_cold and fast_hot | Icarus | met |
+| noise | 90 nV/rtHz max | @noise@ | three corners, -40 and 125 C | Icarus | met |
+| noise_high_common_mode (own) | 90 nV/rtHz max | @noise_high_common_mode@ | three corners, -40 and 125 C, vcm 1.5 V | Icarus | met |
+| supply_current | 80 uA max | @supply_current@ uA | tt | transistors | met |
+| stability_dm | 60 deg min | @stability_dm@ deg worst | three corners | transistors | met |
+| stability_cm | 50 deg min | @stability_cm@ deg worst | three corners | transistors | met |
+| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | @stability_high@ deg worst | three corners, vcm 1.5 V | transistors | met |
+| startup | 100 us max | @startup@ us | three corners, vcm 0.1 V | Icarus | met |
+| startup_high_common_mode (own) | 100 us max | @startup_high_common_mode@ us | three corners, vcm 1.4 V | Icarus | met |
+| ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | | met |
+| model_agreement | 3 dB max | no model yet | | | pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | | pending |
 
-The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 112.9 dB worst and offset_stretch (10 uV) 4.15 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads @cmrr_stretch@ dB worst and offset_stretch (10 uV) @offset_stretch@ uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. The cmrr rows without current in the shunt run at reltol 3e-4, the loaded rows at 1e-4 and the psrr rows at 3e-5, each the loosest setting whose figures lie within 1 dB of those at 1e-5 (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+
+A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to @function_sample_error_worst@, with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
 
 ## Building and checking
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches here. Only a run whose last line reads SIGNOFF PASS is signed off. While any row or part is open, the run ends with SIGNOFF OPEN, and the open items are listed in signoff/pending with their measured figures.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice with its d_cosim Icarus bridge, Icarus Verilog, Yosys with read_slang, Python 3 with venv, and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches here. Only a run whose last line reads SIGNOFF PASS is signed off. While any row or part is open, the run ends with SIGNOFF OPEN, and the open items are listed in signoff/pending with their measured figures.
 
-The test command builds everything from source (the Python venv in build/, the divider's netlist by Yosys), runs the unit tests and the whole sign-off, and prints the pending list:
+The test command builds everything from source (the Python venv in build/, the divider's netlists by Yosys and Icarus, the core's layout), runs the unit tests and the whole sign-off, and prints the pending list:
 
     make check
 
-The main job runs the function bench at the typical corner, prints the gain and writes a plot of the output over the run to doc/function_tt.png:
+The main job runs the function bench at the typical corner with the divider's gate netlist in Icarus, in about a minute, prints its figures and writes a plot of the output over the run to build/function/function_tt.png:
 
     make function
 
-Other targets:
+doc/function_tt.png is that plot from `make function` on @FUNCTION_RUN@.
+
+![Function bench at typical](doc/function_tt.png)
+
+The record targets run the benches with deck parameters set by `signoff sim --at`, and the crossed corners and extra benches from records/wimshunt_records.toml. None of them edits a deck or writes a configuration. Each writes under build/records, and its figures are recorded in doc/design_notes.md with the date of the run.
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the matching core into build/layout |
 | `make picture` | renders the core to doc/wimshunt_core_layout.png |
-| `make ratios` | the dc bench at N = 16 and 32 |
+| `make ratios` | the dc bench at N = 16 and 32 (divcode 0 and 8) |
+| `make convergence` | cmrr and psrr at reltol 3e-4 to 1e-5, and their floors with the tone at zero |
 | `make phasegen` | the phase generator's own deck at the three corners |
-| `make startup-order`, `make startup-slow` | start-up with AVDD before DVDD, and with both supplies over 1 ms |
+| `make startup-order` | start-up with DVDD 20 us behind AVDD |
+| `make startup-slow` | start-up over a 1 ms ramp, with reset held until both supplies are up, then with the reset pin pulled up to DVDD |
 | `make crossings` | each block's shortest bench at the crossed corners |
 | `make shunt-compare` | tt figures with and without the 1 Tohm node shunt of the sign-off options |
 | `make tables` | regenerates the gm/ID and inverter delay tables under sizing/tables |
 
-`make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget. The make targets outside the check record their figures in doc/design_notes.md.
+`make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) was run on a clean clone of 6401373 with the locked files beside it on 2026-12-21 from 00:53, on 8 cores with nothing else running. It took 104 minutes (exit 0): 91 for the spec check's 92 runs (74 of them transients) and 12 for the planted fault's run, which the check caught. The same circuit took 92 minutes (82 and 9) in the check of 2026-12-20 at 20:48, so the machine moves the time by some 13 %. The check of e7b3aa3 from 02:38 the same day took 91 minutes (79 and 11). That is over the 45 minutes aimed at and within the 120 minutes that CI allows, and the CI time stands in signoff/pending. Most of the cost is the divider's standard cells at each CLK edge, where the benches force time points every 0.1 ns so that ngspice does not stop, and the cheaper settings tried stopped at slow_cold (see the design notes, cost of the CI check). The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (28 of 34 spec items passed, every failure on the pending list).
+@CI_PARAGRAPH@
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: core, chopper, ota, cmfb, bias, phasegen, and the top cell wimshunt |
-| rtl/ | the divider in SystemVerilog, its Yosys script and the netlist writer |
+| spice/ | one block a file: core, chopper, ota, cmfb, bias, phasegen, the top cell wimshunt, and the divider's view in Icarus |
+| rtl/ | the divider in SystemVerilog, its Yosys script, the netlist writer and the shell of the gate netlist for Icarus |
 | benches/ | the ngspice decks of the sign-off and their shared fixture |
 | wimshunt/ | the error budget, the measurements that the benches print, the plot |
 | sizing/ | the gm/ID and delay tables and the unit and switch sizing, with their generators |
 | layout/ | the script that draws the matching core, and its picture's renderer |
 | signoff/ | the sign-off configurations (whole circuit, drawn core), the copy of the locked limits and the pending list |
+| records/ | the configuration of the record targets: crossed corners, the phase generator's deck, the main job's bench and the slow ramp |
 | doc/ | design notes, the design review, the error budget |
 | tests/ | unit tests, test inputs (cases) and planted faults |

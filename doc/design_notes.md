@@ -25,7 +25,7 @@ A plain 100 us function run at reltol 1e-4 took 11 min 44 s, so about 60 transie
 - CH_IN sized for |Ron_in - Ron_fb/20| of at most 50 Ohm over every pair of input and output voltage came out as a 71 um NMOS, six times the width that the offset budget assumed for its charge injection. The limit binds at slow_cold, where the NMOS has little overdrive at the top of the input range and the PMOS helps little. We took the 100 Ohm point over the real input range (0 to 1.55 V): CH_IN wn 28.6 um, wp 0.3 um. The cost is up to 0.2 % of systematic gain error, which the gain rows judge.
 - CH_FB could not be CH_IN scaled to 1/20, because a mid-rail gate at 3.0 V and -40 C is weak in both devices. It is sized on its own and PMOS-heavy (wn 0.9 um, wp 4.62 um).
 - Switch mismatch does not cancel under DEM, because the two phases route each leg through different transmission gates. The budget gives 5.3 uV/V of CMRR for it at 3 sigma with the switch sizes now in the core, against a 1 uV/V line. The total still closes near 92 dB.
-- The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20. With the drawn core, its replica strings and the shorter dc bench, `make ratios` on 2026-12-20 gave 20.051 at N = 16 and 20.029 at N = 32, against 20.042 at N = 20 in the CI check of the same day (20:48).
+- The gain against the chopping ratio shows what is left of the swapped line charge after the bridge. `make ratios` on 2026-12-19 (dc bench, tt, vcm 0.75 V) gave 20.028 at N = 16, and 20.015 at N = 32, against 20.023 at N = 20 in the sign-off's dc run. Without the bridge the budget predicts 3.3 % at N = 20. With the drawn core, its replica strings and the shorter dc bench, `make ratios` on 2026-12-20 gave 20.051 at N = 16 and 20.029 at N = 32, against 20.042 at N = 20 in the CI check of the same day (20:48). With the divider in Icarus, reset released midway between CLK edges and the chopping ratio set by the dc deck's parameter divcode, `make ratios` on 2026-12-21 gave 20.050 at N = 16 and 20.028 at N = 32.
 - The bridge capacitor misses its 0.25 % gain allocation at slow_cold (0.48 %), because the kit's rhigh capacitance has no corner while cap_cmim moves by 10 % with its own.
 
 ## CMRR with current in the shunt
@@ -102,19 +102,22 @@ At slow_cold both function runs (AVDD 3.0 V and 3.6 V) stopped with "timestep to
 
 ## Start-up records
 
-Two records of power-up are make targets outside the CI check. Each builds its variant of the startup deck under build/startup, with the startup deck's supply, reset and tran lines replaced, and runs it with `signoff sim` at tt. Both keep the startup deck's +40 mV at vcm 0.1 V and 1.4 V and its settle figure, the time from t = 0 until the chopping-period average stays within 1 % of 0.8 V, the output common mode within 50 mV of AVDD/2 and ph1 toggles.
+Two records of power-up are make targets outside the CI check. Each runs the startup bench with `signoff sim` at tt, at vcm 0.1 and 1.4 V with +40 mV applied, and sets the bench's sequence by its parameters: the supply ramp (ramp), DVDD's delay behind AVDD (dvdddelay), the reset release (release) and its rise (resetrise), and the end of the run (stop). The settle figure is the time from t = 0 until the chopping-period average stays within 1 % of 0.8 V, the output common mode within 50 mV of AVDD/2 and ph1 toggles.
 
-- `make startup-order`: AVDD ramps over 10 us, DVDD stays at 0 V until 20 us and ramps to 30 us, and reset is released at 40 us.
-- `make startup-slow`: both supplies ramp over 1 ms, and the reset pin is released at 20 us but rises behind DVDD, as a pin pulled up to DVDD would. The two common modes run as two benches at once, since each takes over an hour.
+- `make startup-order`: AVDD ramps over 10 us, DVDD from 20 to 30 us, and reset is released at 40.25 us.
+- `make startup-slow`: both supplies ramp over 1 ms, first with reset held until both are up (released at 1000.25 us), then with the reset pin rising from 20.25 us to 1 ms behind DVDD, as a pin pulled up to DVDD would.
 
 | Record | Run | vcm 0.1 V | vcm 1.4 V |
 |---|---|---|---|
-| AVDD before DVDD | `make startup-order`, 2026-12-20 | 51 us | 51 us |
-| Both supplies over 1 ms | `make startup-slow`, 2026-12-20 | stopped at 319 us | stopped at 334 us |
+| AVDD before DVDD | `make startup-order`, 2026-12-20, transistor view | 51 us | 51 us |
+| AVDD before DVDD | `make startup-order`, 2026-12-21, Icarus view | 51.5 us | 51.5 us |
+| Both supplies over 1 ms, reset pulled up | `make startup-slow`, 2026-12-20, transistor view | stopped at 319 us | stopped at 334 us |
+| Both supplies over 1 ms, reset pulled up | `make startup-slow`, 2026-12-21, Icarus view | stopped at 516.4 us | stopped at 516.4 us |
+| Both supplies over 1 ms, reset held until both are up | `make startup-slow`, 2026-12-21, Icarus view | 1011.5 us | 1011.5 us |
 
-While DVDD is absent or still ramping, and until reset is released (10 to 40 us of the order record), the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs with the common mode at 1.656 V (vcm 0.1 V) and 1.658 V (vcm 1.4 V). Both runs settle 11 us after the release of reset, as the startup deck does after its own release. A second order run after CH_IN's ph-stage PMOS was split into two fingers gave the same figures. The 1 ms runs were made before the split.
+While DVDD is absent or still ramping, and until reset is released, the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs. The order runs and the 1 ms runs with reset held settle 11.25 us after the release of reset, as the startup bench does after its own.
 
-The 1 ms record failed. Both runs stopped with "timestep too small" a third of the way up the ramp, with AVDD at 1.05 and 1.10 V and DVDD at 0.38 and 0.40 V, at the clock buffer's internal node (vcm 0.1 V) and at shp (vcm 1.4 V). These are the nodes of the failures at slow_cold described below. Up to that point the choppers were in phase 1 from AVDD near 0.6 V on, and both outputs followed AVDD. A second run of the same target stopped at the same instants, 318.6 and 333.6 us, so the failure is repeatable. Scratch variants of the vcm 0.1 V deck with a 100 us ramp (`signoff sim` at tt, 2026-12-20) ran through the same supply levels, both with the fixture's clock, which swings to the full 1.2 V while DVDD is still low, and with a clock that follows DVDD, so neither the supply levels nor the clock's amplitude alone cause it. The 320 us took 27 minutes of one core, so a full run needs about 90 minutes for each common mode.
+The 1 ms record with the reset pin pulled up still stops. In the Icarus view both common modes stopped at 516.4 us with "timestep too small". A copy of the run's deck cut to 500 to 516.5 us, with the clock, reset, supplies, CHOP and the phase lines saved, shows the sequence. The bridges' threshold is half the nominal DVDD, 0.6 V, which CLK's high level passes once DVDD is above about 0.6 V. RST_N passes it at 510.1 us, and the divider then counts its first half period. The first chopping edge leaves the kit buffer at 516.25 us with DVDD at 0.62 V, and 0.2 us later, with the phases still in phase 1, the run stops. The level shifter was shown to switch down to DVDD 0.8 V, and its input here swings 0.62 V. The transistor view stopped earlier, at DVDD 0.38 to 0.40 V, where its own logic begins to run. Both say that the divider must not run before DVDD is within its range, so the host holds RST_N low until both supplies are up, which the run with reset held covers.
 
 ## Standard cells in long transients
 
@@ -238,6 +241,51 @@ Design failures met on the way:
 - With an XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` gave a quarter fewer time points, but moved the loaded CMRR at tt and vcm 0.1 V by 2.4 dB against trtol 1 (102.5 and 105.0 dB, reltol 1e-4, runs of 2026-12-21 on a candidate core), so we kept trtol 1. A 50 ns step limit in place of the 20 ns print step saved only 9 % of the time points.
 - Without the forced CLK points the cmrr deck ran through at tt and at slow_cold in the digital view (`signoff sim`, 2026-12-21, four runs each), with the fixture's CLK buffer still in the analog netlist.
 
+## Convergence of the rejection figures
+
+The 20 kHz line of a rejection run is a few uV on a 0.8 V output, and it moved by up to 15 dB with the solver's settings in the transistor view (design review, finding 23). Before the rejection rows were signed off in the digital view we ran `make convergence` at tt, without mismatch (2026-12-21, from 07:50, the drawn core as landed). It runs the cmrr bench at vcm 0.1 and 1.4 V, with the shunt at zero and with 40 mV held across it, and the psrr bench, each at reltol 3e-4, 1e-4, 3e-5 and 1e-5 and each with the tone at zero for the bench's floor. The figures are in dB, and a floor is the line without a tone expressed against the 0.1 V tone.
+
+| Figure | 3e-4 | 1e-4 | 3e-5 | 1e-5 | Floor, 3e-4 to 1e-5 |
+|---|---|---|---|---|---|
+| cmrr, vcm 0.1 V | 121.63 | 122.14 | 122.24 | 122.25 | 177.4 to 188.2 |
+| cmrr, vcm 1.4 V | 125.93 | 125.64 | 125.27 | 125.31 | 174.4 to 181.6 |
+| cmrr, vcm 0.1 V, 40 mV held | 109.46 | 110.24 | 110.23 | 109.95 | 136.7 to 140.4 |
+| cmrr, vcm 1.4 V, 40 mV held | 99.66 | 101.66 | 101.02 | operating point failed | 136.5 to 140.4 |
+| psrr | 141.78 | 141.07 | 139.06 | 138.41 | 177.4 to 187.8 |
+| Time points of one run | 13,900 | 16,400 | 20,100 | 25,100 | |
+
+The rows take the loosest setting whose figures lie within 1 dB of the tightest that ran:
+
+- cmrr without current in the shunt at 3e-4, the default of the bench (0.6 dB from 1e-5 at either common mode).
+- The loaded rows at 1e-4, which they set as a parameter. At 3e-4 the loaded figure at vcm 1.4 V lies 1.4 dB from the one at 3e-5, where the run at 1e-5 failed its operating point at both tones.
+- psrr at 3e-5, the default of its bench. 3e-4 and 1e-4 lie 3.4 and 2.7 dB above 1e-5.
+
+Every floor lies at least 26 dB below its figure. A run at 1e-5 takes about twice the time points and twice the CPU time of one at 3e-4.
+
+The table was made with the benches' 20 ns print step, which ngspice also takes as its largest step. The rejection benches now print every 50 ns, which saves 9 % of the time points, as the steps between CLK edges grow. On the landed core the loaded cmrr at 1e-4 read 101.67 and 110.21 dB at vcm 1.4 and 0.1 V with 50 ns (101.66 and 110.24 dB with 20 ns), and the psrr at 3e-5 138.96 dB (139.06 dB), in `signoff sim` runs of 2026-12-21. On the tapped-capacitor core of the settling attempts, six such pairs differed by 0.11 dB at most.
+
+## Settling after the chopping edges
+
+A converter on CLK samples the output at every rising CLK edge, and the chopping edges fall midway between two of them. The project's row function_sample_error holds each sample of a half chopping period to 1 % of the mean of that half period's last four samples, at every corner. With the bridge capacitor from J to each Rf line's far end, the function bench (transistor view, `signoff sim`, 2026-12-21, 1 A and 4 A with the converter's ripple) reads the following, in % of the settled mean, for the first three samples after each chopping edge in the half periods that the row judges.
+
+| Corner | 1 A, first, second, third | 4 A, first, second, third | Row |
+|---|---|---|---|
+| tt | -0.10, +2.88, +0.39 | +0.50, +2.91, +0.36 | 2.91 % |
+| slow_cold | -9.66, +5.12, +0.08 | -7.90, +5.94, +1.01 | 9.66 % |
+| fast_hot | +1.39, +0.51, +0.06 | +3.83, +1.42, +0.42 | 3.83 % |
+
+The cause, found with a deck of one leg alone (far end stepped, J held by a source) and a stand-in of the divider (CHOP from a source through a kit buffer, exploration only): at each swap CH_FB moves the far end of each Rf line by the whole output, and the line must take a new charge profile. Of that charge, C_Rf/6 times the step (163 fC at 4 A) flows through J, beginning 10 to 20 ns after the edge and settling with about 50 ns. The bridge returns the same charge in one 0.1 ns spike, which lands on about 1.1 pF at J, mostly the OTA pair's gates, and makes J jump by 107 mV. The line's own charge then arrives over the next 100 ns, and the loop overshoots. The cap corner moves the bridge (cap_cmim) by 10 % against the line's rhigh capacitance, which has no corner, so slow_cold and fast_hot leave opposite residues at the first sample.
+
+We made three attempts, none of which is in the landed core:
+
+1. A tapped capacitor in place of each bridge, from the line's fourth node to its far end, 0.24 pF (C_Rf/6 / (1 - 0.4)^2 and 6 % for the output's own step), built as an rhigh strip over an NWell joined to the far end so that it follows the line's capacitance over the corners. The charge then reaches J with the line's own delay. The function bench read 0.91 % at tt (1.09 % at AVDD 3.6 V), 1.53 % at slow_cold and 1.57 % at fast_hot, every miss at the first sample of a 1 A half period. At 4 A every sample stayed within 0.72 %. Stability held (71.6 deg and 57.5 deg worst), noise 65.5 nV/rtHz, the core's ratio 0.190 %, and the core configuration passed. It was not taken, for two reasons. The loaded CMRR at slow_cold and vcm 1.4 V fell from 95.07 to 90.49 dB (91.67 dB worst of two mismatch samples), 0.5 dB from its row. And the NWell under each strip, about 3,200 um2 on the far end, adds a junction capacitance of a few hundred fF that the C-only extraction leaves out; 300 fF added in the stand-in raised the 4 A first sample by 1.1 to 1.3 %.
+2. A tap of cap_cmim at the same node. Tuned to 0.22 % at tt in the stand-in, it read -2.5 to -3.9 % at slow_cold and +1.8 to +2.8 % at fast_hot, because of the cap corner.
+3. CH_FB moved to the J end of each Rf, so that the lines never swing. In the stand-in it read -0.8 to -1.9 %, and each Rf would stay on one output, so that its mismatch would no longer be averaged by the chopping.
+
+What limits the tapped capacitor at 1 A is not the lines. The residual (2 to 4 mV on 0.2 V at the first sample) appears with the converter's ripple alone, almost vanishes with DC alone, and stays with an ideal compensated line and with no line swap at all. It comes from the 2 MHz ripple in the loop: the ripple peaks at the chopping edge, where the loop's error at J is several mV, and each swap of the legs must invert that error on J's capacitance.
+
+The row stays in signoff/pending with the landed figure, 9.66 % at slow_cold.
+
 ## Crossed corners
 
 `make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges that the locked corners do not cover: ss at -40 C with AVDD 3.6 V and DVDD 1.08 V (cross_slow_cold_high), ff at 125 C with AVDD 3.0 V and DVDD 1.08 V (cross_fast_hot_low), ss transistors with res and cap at bcs at -40 C and 3.0 V (cross_slow_fast_passives), and ff transistors with res and cap at wcs at 125 C and 3.6 V (cross_fast_slow_passives). The benches are the stability bench (OTA, CMFB and bias), the phase generator's own deck, the core's ratio deck on its extraction, and the function bench for the whole circuit with the divider. It ran twice on 2026-12-20, the second time with the replica strings in the core and the shorter function bench. The figures below come from the second run. The phase generator's deck does not contain the core, and its figures were the same in both runs.
@@ -256,7 +304,16 @@ Design failures met on the way:
 | cross_slow_fast_passives | 20.096 | 20.202 | 3.2e-4 | 0.056 | 3.15, 3.22 |
 | cross_fast_slow_passives | 19.972 | 20.005 | 3.7e-4 | 0.060 | 3.53, 3.58 |
 
-The function bench misses one row at one crossing: with ss transistors and res and cap at bcs, the gain sampled at the rising CLK edges reads 20.202 V/V against 20.2 (20.214 in the first run, with the single replica copy), while the continuous gain reads 20.096. Low rhigh resistance with a low-corner bridge capacitor and slow switches raises the continuous gain by 0.5 %, and the dip and overshoot after each chopping edge add another 0.5 % at the converter's instant. It is listed in signoff/pending (crossing_sampled_gain) and not mended yet. The function runs at AVDD 3.6 V read within 0.007 V/V of these. Every other figure holds its row at the crossings, and two have less margin than at the locked corners. The core's ratio error reaches 0.238 % against its 0.25 % row with ff transistors and wcs resistors, where CH_FB's on-resistance is highest against Rf. The dead time reaches 4.15 ns at ff, 125 C and AVDD 3.0 V, and the duty-cycle error 4.4e-4 of its 5e-4 row there.
+In the second run the function bench missed one row at one crossing: with ss transistors and res and cap at bcs, the gain sampled at the rising CLK edges read 20.202 V/V against 20.2 (20.214 in the first run, with the single replica copy), while the continuous gain read 20.096. Low rhigh resistance with a low-corner bridge capacitor and slow switches raise the continuous gain by 0.5 %, and the dip and overshoot after each chopping edge add another 0.5 % at the converter's instant. The core's ratio error reaches 0.238 % against its 0.25 % row with ff transistors and wcs resistors, where CH_FB's on-resistance is highest against Rf, and the dead time 4.15 ns at ff, 125 C and AVDD 3.0 V, with the duty-cycle error at 4.4e-4 of its 5e-4 row there.
+
+`make crossings` ran a third time on 2026-12-21, with reset released midway between CLK edges and the converter's ripple a true triangle (see settling after the chopping edges). Stability, the phase generator's deck and the core's ratio gave the figures of the first table within 0.1 degree, 0.01 ns and 0.001 %. The function bench gave the following, with the worst sample error after a chopping edge, which the project's row judges at the locked corners only. Every other figure holds its row, and the sampled gain at ss with bcs passives now reads 20.197 V/V, 0.003 inside the limit.
+
+| Crossing | gain_vv | sampled_gain_vv | sample_error_pct | duty_error | skew_ns | dead_min_ns, dead_max_ns |
+|---|---|---|---|---|---|---|
+| cross_slow_cold_high | 19.990 | 19.986 | 16.5 | 2.8e-4 | 0.046 | 2.68, 2.74 |
+| cross_fast_hot_low | 20.067 | 20.136 | 3.58 | 4.4e-4 | 0.060 | 4.17, 4.23 |
+| cross_slow_fast_passives | 20.103 | 20.197 | 4.60 | 3.3e-4 | 0.057 | 3.16, 3.22 |
+| cross_fast_slow_passives | 19.976 | 20.000 | 9.18 | 3.7e-4 | 0.058 | 3.53, 3.58 |
 
 ## OTA, CMFB and bias
 
