@@ -1,6 +1,7 @@
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -16,6 +17,9 @@ def plot_function(data_path, image_path):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
     axes[0].plot(t * 1e6, differential, linewidth=0.8, label="OUTP - OUTN")
     axes[0].plot(t * 1e6, 20 * shunt, linewidth=0.6, alpha=0.7, label="20 x shunt voltage")
+    instants = measure.rising_edges(t, data["v(clk)"], max(data["v(clk)"]) / 2)
+    axes[0].plot(instants * 1e6, np.interp(instants, t, differential), ".", markersize=3, color="black",
+                 label="converter samples, rising CLK edges")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper left", fontsize=8)
     axes[0].grid(alpha=0.3)

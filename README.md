@@ -40,47 +40,47 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of @CLONE@ with the locked files beside it), started on 2026-12-21 at @START@. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of 070c0c2 with the locked files beside it), started on 2026-12-21 at 10:07. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Divider | Status |
 |---|---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V | @function_tt@ | tt | transistors | met |
-| function | 19.8 to 20.2 V/V | @function@ | three corners | transistors | met |
-| function_shifter_worst (own) | 19.8 to 20.2 V/V | @function_shifter_worst@ | slow_cold, AVDD 3.6 V | transistors | met |
-| function_sampled_gain (own) | 19.8 to 20.2 V/V | @function_sampled_gain@ | three corners | transistors | met |
-| function_sample_error (own) | 1 % max | @function_sample_error@ | three corners | transistors | pending |
-| function_duty (own) | 5e-4 max | @function_duty@ | three corners | transistors | met |
-| function_skew (own) | 2 ns max | @function_skew@ ns | three corners | transistors | met |
-| function_dead_min, function_dead_max (own) | 1 to 5 ns | @function_dead@ ns | three corners | transistors | met |
-| gain | 19.8 to 20.2 V/V | @gain@ | three corners, vcm 0, 0.75, 1.5 V | Icarus | met |
-| offset | +/-30 uV | @offset@ uV | three corners, three vcm | Icarus | met |
-| offset_mismatch | +/-30 uV | @offset_mismatch@ uV | 6 samples at tt, vcm 0 and 1.5 V | Icarus | met |
-| offset_mismatch_corners (own) | +/-30 uV | @offset_mismatch_corners@ uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | Icarus | met |
-| cmrr | 90 dB min | @cmrr@ dB | three corners, vcm 0.1 and 1.4 V | Icarus | met |
-| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | @cmrr_typical@ dB | tt, vcm 0.1 V | Icarus | met |
-| cmrr_mismatch | 90 dB min | @cmrr_mismatch@ dB | 6 samples at tt, vcm 0.1 and 1.4 V | Icarus | met |
-| cmrr_mismatch_corners (own) | 90 dB min | @cmrr_mismatch_corners@ dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | Icarus | met |
-| cmrr_loaded (own) | 90 dB min | @cmrr_loaded@ dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
-| cmrr_loaded_mismatch (own) | 90 dB min | @cmrr_loaded_mismatch@ dB | 6 samples at tt, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
-| cmrr_loaded_mismatch_corners (own) | 90 dB min | @cmrr_loaded_mismatch_corners@ dB | 2 samples at slow_cold and fast_hot, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
-| psrr | 80 dB min | @psrr@ dB | three corners | Icarus | met |
-| psrr_mismatch | 80 dB min | @psrr_mismatch@ dB | 6 samples at tt | Icarus | met |
-| psrr_mismatch_corners (own) | 80 dB min | @psrr_mismatch_corners@ dB | 2 samples at slow_cold and fast_hot | Icarus | met |
-| noise | 90 nV/rtHz max | @noise@ | three corners, -40 and 125 C | Icarus | met |
-| noise_high_common_mode (own) | 90 nV/rtHz max | @noise_high_common_mode@ | three corners, -40 and 125 C, vcm 1.5 V | Icarus | met |
-| supply_current | 80 uA max | @supply_current@ uA | tt | transistors | met |
-| stability_dm | 60 deg min | @stability_dm@ deg worst | three corners | transistors | met |
-| stability_cm | 50 deg min | @stability_cm@ deg worst | three corners | transistors | met |
-| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | @stability_high@ deg worst | three corners, vcm 1.5 V | transistors | met |
-| startup | 100 us max | @startup@ us | three corners, vcm 0.1 V | Icarus | met |
-| startup_high_common_mode (own) | 100 us max | @startup_high_common_mode@ us | three corners, vcm 1.4 V | Icarus | met |
+| function_tt | 19.8 to 20.2 V/V | 20.046 | tt | transistors | met |
+| function | 19.8 to 20.2 V/V | 19.993 to 20.064 | three corners | transistors | met |
+| function_shifter_worst (own) | 19.8 to 20.2 V/V | 19.990 | slow_cold, AVDD 3.6 V | transistors | met |
+| function_sampled_gain (own) | 19.8 to 20.2 V/V | 19.987 to 20.134 | three corners | transistors | met |
+| function_sample_error (own) | 1 % max | 3.46 to 16.62 % (slow_cold) | three corners | transistors | pending |
+| function_duty (own) | 5e-4 max | 3.3e-4 to 3.7e-4 | three corners | transistors | met |
+| function_skew (own) | 2 ns max | 0.046 to 0.062 ns | three corners | transistors | met |
+| function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.17 to 3.54 ns | three corners | transistors | met |
+| gain | 19.8 to 20.2 V/V | 19.980 to 20.072 | three corners, vcm 0, 0.75, 1.5 V | Icarus | met |
+| offset | +/-30 uV | -1.78 to -0.26 uV | three corners, three vcm | Icarus | met |
+| offset_mismatch | +/-30 uV | -3.43 to 2.33 uV | 6 samples at tt, vcm 0 and 1.5 V | Icarus | met |
+| offset_mismatch_corners (own) | +/-30 uV | -3.64 to -1.11 uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | Icarus | met |
+| cmrr | 90 dB min | 121.5 to 125.9 dB | three corners, vcm 0.1 and 1.4 V | Icarus | met |
+| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | 121.5 dB | tt, vcm 0.1 V | Icarus | met |
+| cmrr_mismatch | 90 dB min | 108.7 to 125.4 dB | 6 samples at tt, vcm 0.1 and 1.4 V | Icarus | met |
+| cmrr_mismatch_corners (own) | 90 dB min | 113.7 to 131.1 dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | Icarus | met |
+| cmrr_loaded (own) | 90 dB min | 95.6 to 111.2 dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| cmrr_loaded_mismatch (own) | 90 dB min | 98.0 to 116.4 dB | 6 samples at tt, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| cmrr_loaded_mismatch_corners (own) | 90 dB min | 95.4 to 111.8 dB | 2 samples at slow_cold and fast_hot, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| psrr | 80 dB min | 132.7 to 146.0 dB | three corners | Icarus | met |
+| psrr_mismatch | 80 dB min | 119.2 to 124.9 dB | 6 samples at tt | Icarus | met |
+| psrr_mismatch_corners (own) | 80 dB min | 117.5 to 126.7 dB | 2 samples at slow_cold and fast_hot | Icarus | met |
+| noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | Icarus | met |
+| noise_high_common_mode (own) | 90 nV/rtHz max | 65.5 worst (slow_cold, 125 C) | three corners, -40 and 125 C, vcm 1.5 V | Icarus | met |
+| supply_current | 80 uA max | 50.7 uA | tt | transistors | met |
+| stability_dm | 60 deg min | 74.1 deg worst | three corners | transistors | met |
+| stability_cm | 50 deg min | 57.7 deg worst | three corners | transistors | met |
+| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 74.2 and 59.1 deg worst | three corners, vcm 1.5 V | transistors | met |
+| startup | 100 us max | 31.5 us | three corners, vcm 0.1 V | Icarus | met |
+| startup_high_common_mode (own) | 100 us max | 31.5 us | three corners, vcm 1.4 V | Icarus | met |
 | ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | | met |
 | model_agreement | 3 dB max | no model yet | | | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | | pending |
 
-The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads @cmrr_stretch@ dB worst and offset_stretch (10 uV) @offset_stretch@ uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. The cmrr rows without current in the shunt run at reltol 3e-4, the loaded rows at 1e-4 and the psrr rows at 3e-5, each the loosest setting whose figures lie within 1 dB of those at 1e-5 (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.7 dB worst and offset_stretch (10 uV) 3.43 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. The cmrr rows without current in the shunt run at reltol 3e-4, the loaded rows at 1e-4 and the psrr rows at 3e-5, each the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran, 1e-5 or, where that found no operating point, 3e-5 (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
-A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to @function_sample_error_worst@, with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
+A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.6 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
 
 ## Building and checking
 
@@ -94,7 +94,7 @@ The main job runs the function bench at the typical corner with the divider's ga
 
     make function
 
-doc/function_tt.png is that plot from `make function` on @FUNCTION_RUN@.
+doc/function_tt.png is that plot from `make function` on 2026-12-21 at 10:39, on the circuit and benches of the CI check below: gain 20.044 V/V, sampled gain 20.089 V/V and a sample error of 8.26 % in the Icarus view (7.89 % with the divider's transistors in the CI check). The dots are the converter's samples at the rising CLK edges.
 
 ![Function bench at typical](doc/function_tt.png)
 
@@ -115,7 +115,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
-@CI_PARAGRAPH@
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 070c0c2 with the locked files beside it on 2026-12-21 from 10:07, on 8 cores with nothing else running, with an empty HOME. It took 28.6 minutes (exit 0): 25.4 for the spec check's 115 runs, 1.9 for the planted fault's run, which the check caught, and the rest for building, the 95 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose run at slow_cold took 7.0 minutes. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (31 of 38 spec items passed, every failure on the pending list).
 
 ## Tree
 

@@ -204,6 +204,7 @@ The divider's standard cells take most of each Newton iteration (some 450 PSP tr
 | 2026-12-20 20:48, clone of d135378 | replica strings, shorter benches, Sparse, CLK points every 0.1 ns | 81.8 min | 9.0 min | 91.6 min | SIGNOFF OPEN |
 | 2026-12-21 00:53, clone of 6401373 | as at 20:48, one parameter for the strings' starting guesses | 91.1 min | 12.2 min | 104.1 min | SIGNOFF OPEN, the same figures as at 20:48 |
 | 2026-12-21 02:38, clone of e7b3aa3 | as at 00:53, make ratios checked by a grep count | 79.2 min | 10.8 min | 90.8 min | SIGNOFF OPEN, the same figures |
+| 2026-12-21 10:07, clone of 070c0c2 | divider in Icarus in dc, cmrr, psrr, noise and startup, rejection tolerances from the convergence record, 115 runs | 25.4 min | 1.9 min | 28.6 min | SIGNOFF OPEN |
 
 The check of 2026-12-21 ran the same circuit as the one at 20:48 and took 13 % longer, in every bench alike, so the machine's speed moves these times by that much. The 20:48 check took 61 % longer than the 19:41 check. In 12 us slices of the tt cmrr deck, four at a time on an otherwise idle machine (2026-12-20), KLU saved 8 % against Sparse with the same 19,234 Newton iterations, and CLK points every 0.2 ns over 2.4 ns saved 18 % of the time points and 19 % of the time against every 0.1 ns over 2 ns. The two together explain less than half of the difference between the two checks, and we have not found the rest. In the slice, 87 % of the time went to evaluating the devices, 7 % to factoring the matrix and 3 % to solving it.
 
@@ -216,7 +217,22 @@ We looked on 2026-12-20 and 21 for a cheaper way through the CLK edges, each set
 | no CLK points, 50 ps source edges | 55 | 23 of 23, 16 at 4.0 us |
 | no CLK points, 200 ps source edges | not measured | 23 of 23, 12 at 4.0 us |
 
-With 50 ps source edges and no forced CLK points, two 24 us cuts of the tt cmrr deck (vcm 0.4 and 1.0 V) ran through with 2.5 times fewer time points, where with 1 ns edges they had stopped at 13.0 and 19.75 us. At slow_cold the same setting stopped in every run, 18 of them at the clock buffer's inner node and 16 right at the start of the rising CLK edge at 4.0 us. In 10 us cuts of the slow_cold cmrr deck at vcm 1.4 V, edges of 100 and 500 ps stopped at that edge as well, while 200 ps and 1 ns edges without forced points got through it. Nothing in the divider is special at that edge (its count goes from 4 to 5). With 1 ns edges and no forced CLK points, chgtol 1e-15 or 1e-16 and itl4 10 stopped the same tt cuts as before, between 9.0 and 20.0 us. With 50 ps edges and the forced points at the phase changes taken out as well, 40 us cuts of the tt cmrr deck stopped at 35.5 us (vcm 0.1 V) and 18.0 us (vcm 1.4 V). The signed-off setting stays, and with it the check stays near 90 minutes, over the 45 minutes aimed at and within the 120 minutes that CI allows. The CI time stands in signoff/pending (ci_time) with these attempts.
+With 50 ps source edges and no forced CLK points, two 24 us cuts of the tt cmrr deck (vcm 0.4 and 1.0 V) ran through with 2.5 times fewer time points, where with 1 ns edges they had stopped at 13.0 and 19.75 us. At slow_cold the same setting stopped in every run, 18 of them at the clock buffer's inner node and 16 right at the start of the rising CLK edge at 4.0 us. In 10 us cuts of the slow_cold cmrr deck at vcm 1.4 V, edges of 100 and 500 ps stopped at that edge as well, while 200 ps and 1 ns edges without forced points got through it. Nothing in the divider is special at that edge (its count goes from 4 to 5). With 1 ns edges and no forced CLK points, chgtol 1e-15 or 1e-16 and itl4 10 stopped the same tt cuts as before, between 9.0 and 20.0 us. With 50 ps edges and the forced points at the phase changes taken out as well, 40 us cuts of the tt cmrr deck stopped at 35.5 us (vcm 0.1 V) and 18.0 us (vcm 1.4 V). The signed-off setting stayed, and with it the check stayed near 90 minutes.
+
+With the divider in Icarus (see the digital view of the divider) the check of 2026-12-21 at 10:07 took 28.6 minutes, on 8 cores with nothing else running. Its 115 runs took 199 minutes of run time between them:
+
+| Bench | Runs | Run time | Longest run |
+|---|---|---|---|
+| cmrr | 48 | 98.4 min | 2.9 min (fast_hot, 40 mV held, reltol 1e-4) |
+| psrr | 13 | 37.6 min | 3.3 min (fast_hot, reltol 3e-5) |
+| function (transistors) | 4 | 26.9 min | 7.0 min (slow_cold) |
+| dc | 25 | 19.5 min | 1.0 min |
+| startup | 6 | 7.3 min | 1.4 min |
+| current (transistors) | 1 | 5.2 min | 5.2 min |
+| stability (transistors) | 6 | 3.2 min | 0.9 min |
+| noise | 12 | 0.5 min | 0.1 min |
+
+The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
 
 ## Digital view of the divider
 
@@ -234,12 +250,25 @@ The divider's 39 cells hold some 450 PSP transistors against about 150 in the an
 | dc, cmrr, psrr, noise, startup | gate netlist in Icarus | |
 | function_digital (make function) | gate netlist in Icarus | the main job in about a minute |
 
+We ran dc, cmrr and psrr at tt once in each view on 2026-12-21, without mismatch, at reltol 3e-4 and the 20 ns print step. The transistor runs used copies of the decks, under build/, whose only change was the include of the transistor view and its forced CLK points. Every figure meets its row in both views.
+
+| Figure | Transistors | Icarus | Row |
+|---|---|---|---|
+| dc gain, vcm 0.75 V | 20.042 V/V | 20.042 V/V | gain, met |
+| dc offset, vcm 0.75 V | -1.04 uV | -1.06 uV | offset, met |
+| cmrr, vcm 0.1 V | 122.97 dB | 121.63 dB | cmrr, met |
+| cmrr, vcm 0.1 V, 40 mV held | 97.88 dB | 109.46 dB | cmrr_loaded, met |
+| psrr | 137.75 dB | 141.78 dB | psrr, met |
+| Time points of the cmrr run | 35,400 | 13,900 | |
+
+The loaded CMRR differs by 11.6 dB at this tolerance. The design review read 109.8 dB in the transistor view at reltol 1e-5 (finding 23), and the Icarus view reads 109.95 dB there (convergence of the rejection figures), so the difference is the transistor view's tolerance and not the logic.
+
 Design failures met on the way:
 
 - The stability bench in the digital view printed "This VVP simulation has already run and can not be reused" at its second AC analysis, and signoff voided the run on the warning. A deck with two instances of the digital view fails the same way, so Icarus runs once in each ngspice process. The stability bench keeps the transistor view, which costs it only the operating point. The startup bench ran its two common modes as two transients in one deck. It now runs one, at the parameter vcm, so the locked row takes 0.1 V and the project's row startup_high_common_mode 1.4 V.
 - Every bench released reset within a nanosecond of a rising CLK edge (design review, finding 21). We first moved the release to 1.25 us, midway between two rising edges, which put the first chopping edge at 7.25 us, off the forced time points at the phase changes. The measurement benches now release reset at 0.75 us, midway between the edges at 0.5 and 1.0 us, so the first chopping edge is again at 6.75 us in both views. The startup bench releases it at 20.25 us.
-- With an XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` gave a quarter fewer time points, but moved the loaded CMRR at tt and vcm 0.1 V by 2.4 dB against trtol 1 (102.5 and 105.0 dB, reltol 1e-4, runs of 2026-12-21 on a candidate core), so we kept trtol 1. A 50 ns step limit in place of the 20 ns print step saved only 9 % of the time points.
-- Without the forced CLK points the cmrr deck ran through at tt and at slow_cold in the digital view (`signoff sim`, 2026-12-21, four runs each), with the fixture's CLK buffer still in the analog netlist.
+- With an XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` gave a quarter fewer time points, but moved the loaded CMRR at tt and vcm 0.1 V by 2.4 dB against trtol 1 (102.5 and 105.0 dB, reltol 1e-4, runs of 2026-12-21 on a candidate core), so we kept trtol 1. A 50 ns step limit in place of the 20 ns print step saves 9 % of the time points, and the rejection benches take it (see the convergence of the rejection figures).
+- Without the forced CLK points the cmrr deck ran through at tt and at slow_cold in the digital view (`signoff sim`, 2026-12-21, four runs each), with the fixture's CLK buffer still in the analog netlist. No run of the CI check of 2026-12-21 at 10:07 stopped.
 
 ## Convergence of the rejection figures
 
@@ -266,13 +295,15 @@ The table was made with the benches' 20 ns print step, which ngspice also takes 
 
 ## Settling after the chopping edges
 
-A converter on CLK samples the output at every rising CLK edge, and the chopping edges fall midway between two of them. The project's row function_sample_error holds each sample of a half chopping period to 1 % of the mean of that half period's last four samples, at every corner. With the bridge capacitor from J to each Rf line's far end, the function bench (transistor view, `signoff sim`, 2026-12-21, 1 A and 4 A with the converter's ripple) reads the following, in % of the settled mean, for the first three samples after each chopping edge in the half periods that the row judges.
+A converter on CLK samples the output at every rising CLK edge, and the chopping edges fall midway between two of them. The project's row function_sample_error holds each sample of a half chopping period to 1 % of the mean of that half period's last four samples, at every corner. The function bench feeds 1 A and then 4 A through the shunt, each with the converter's 1 A peak-to-peak triangle, whose valleys fall on the rising CLK edges and whose peaks fall on the chopping edges. In the CI check of 2026-12-21 (10:07) the bench read the following, in % of the settled mean, for the first three samples after the chopping edge of each half period that the row judges.
 
 | Corner | 1 A, first, second, third | 4 A, first, second, third | Row |
 |---|---|---|---|
-| tt | -0.10, +2.88, +0.39 | +0.50, +2.91, +0.36 | 2.91 % |
-| slow_cold | -9.66, +5.12, +0.08 | -7.90, +5.94, +1.01 | 9.66 % |
-| fast_hot | +1.39, +0.51, +0.06 | +3.83, +1.42, +0.42 | 3.83 % |
+| tt | -7.89, +1.03, +0.20 | -1.22, +2.59, +0.29 | 7.89 % |
+| slow_cold | -16.62, +3.63, +1.06 | -10.00, +5.54, +0.93 | 16.62 % |
+| fast_hot | -3.46, -0.32, -0.06 | +2.35, +1.15, +0.23 | 3.46 % |
+
+The bench's ripple was first no triangle. Its source, `pulse(-0.5 0.5 0 250n 250n 0 500n)`, has a pulse width of zero, which ngspice reads as its default, the whole run, so the current rose for 250 ns, stayed flat for 250 ns and fell by 1 A in one step at each rising CLK edge, the sampling instant. The simulator stepped over that edge without stopping on it, so the samples also depended on the step length. With that source the row read 2.91 % at tt, 9.66 % at slow_cold and 3.83 % at fast_hot (`signoff run`, 2026-12-21, 09:01). The pulse width is now 1 ps. The triangle puts its peak, where the loop's error at 2 MHz is largest, on the chopping edge, and the first sample then reads two to three times the error it read with the ramp and step.
 
 The cause, found with a deck of one leg alone (far end stepped, J held by a source) and a stand-in of the divider (CHOP from a source through a kit buffer, exploration only): at each swap CH_FB moves the far end of each Rf line by the whole output, and the line must take a new charge profile. Of that charge, C_Rf/6 times the step (163 fC at 4 A) flows through J, beginning 10 to 20 ns after the edge and settling with about 50 ns. The bridge returns the same charge in one 0.1 ns spike, which lands on about 1.1 pF at J, mostly the OTA pair's gates, and makes J jump by 107 mV. The line's own charge then arrives over the next 100 ns, and the loop overshoots. The cap corner moves the bridge (cap_cmim) by 10 % against the line's rhigh capacitance, which has no corner, so slow_cold and fast_hot leave opposite residues at the first sample.
 
@@ -282,9 +313,9 @@ We made three attempts, none of which is in the landed core:
 2. A tap of cap_cmim at the same node. Tuned to 0.22 % at tt in the stand-in, it read -2.5 to -3.9 % at slow_cold and +1.8 to +2.8 % at fast_hot, because of the cap corner.
 3. CH_FB moved to the J end of each Rf, so that the lines never swing. In the stand-in it read -0.8 to -1.9 %, and each Rf would stay on one output, so that its mismatch would no longer be averaged by the chopping.
 
-What limits the tapped capacitor at 1 A is not the lines. The residual (2 to 4 mV on 0.2 V at the first sample) appears with the converter's ripple alone, almost vanishes with DC alone, and stays with an ideal compensated line and with no line swap at all. It comes from the 2 MHz ripple in the loop: the ripple peaks at the chopping edge, where the loop's error at J is several mV, and each swap of the legs must invert that error on J's capacitance.
+What limits the tapped capacitor at 1 A is not the lines. The residual (2 to 4 mV on 0.2 V at the first sample) appears with the converter's ripple alone, almost vanishes with DC alone, and stays with an ideal compensated line and with no line swap at all. It comes from the 2 MHz ripple in the loop: the ripple peaks at the chopping edge, where the loop's error at J is several mV, and each swap of the legs must invert that error on J's capacitance, 0.9 pF of it the pair's gates, through Rin and Rf in parallel. Until it has, the first stage integrates an error of the wrong sign onto Cc. Runs in the Icarus view that moved the ripple's phase against the chopping edge showed the output step following J1 - J2 at the edge, about -7 mV for each mV, and not the second stage's input. A smaller pair lowers the step per mV but filters the ripple at J less, and a switch that shares the gates' charge during the dead time injected more than it saved.
 
-The row stays in signoff/pending with the landed figure, 9.66 % at slow_cold.
+The attempts above were measured with the ramp-and-step ripple. With the triangle, the tapped capacitor read 8.4 % at tt in the Icarus view. The step that J's inversion leaves at the output scales with gm1/Cc, and a Miller capacitor of 2.0 pF in place of 1.4 pF took the tapped core to 6.05 %, at the cost of a crossover near 0.25 MHz. Neither is in the landed circuit. The row stays in signoff/pending with the landed figure, 16.62 % at slow_cold.
 
 ## Crossed corners
 
@@ -325,7 +356,7 @@ In the second run the function bench missed one row at one crossing: with ss tra
 
 ## Planted fault
 
-The fault that drives CH_FB from the other phase could not be judged in the first CI checks, because the cmrr row was not measured at slow_cold without the fault either, and signoff then refuses to count it. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure. The fault is now judged by the project's row cmrr_typical (see the cost of the CI check).
+The fault that drives CH_FB from the other phase could not be judged in the first CI checks, because the cmrr row was not measured at slow_cold without the fault either, and signoff then refuses to count it. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure. The fault is now judged by the project's row cmrr_typical (see the cost of the CI check). With the divider in Icarus that run takes about 2 minutes (1.9 minutes in the CI check of 2026-12-21 at 10:07), and the loop still latches under the fault.
 
 ## Layout of the matching core
 
