@@ -117,7 +117,7 @@ Two records of power-up are make targets outside the CI check. Each runs the sta
 
 While DVDD is absent or still ramping, and until reset is released, the choppers rest in phase 1 and the amplifier already holds 0.800 V across its outputs. The order runs and the 1 ms runs with reset held settle 11.25 us after the release of reset, as the startup bench does after its own.
 
-The 1 ms record with the reset pin pulled up still stops. In the Icarus view both common modes stopped at 516.4 us with "timestep too small". A copy of the run's deck cut to 500 to 516.5 us, with the clock, reset, supplies, CHOP and the phase lines saved, shows the sequence. The bridges' threshold is half the nominal DVDD, 0.6 V, which CLK's high level passes once DVDD is above about 0.6 V. RST_N passes it at 510.1 us, and the divider then counts its first half period. The first chopping edge leaves the kit buffer at 516.25 us with DVDD at 0.62 V, and 0.2 us later, with the phases still in phase 1, the run stops. The level shifter was shown to switch down to DVDD 0.8 V, and its input here swings 0.62 V. The transistor view stopped earlier, at DVDD 0.38 to 0.40 V, where its own logic begins to run. Both say that the divider must not run before DVDD is within its range, so the host holds RST_N low until both supplies are up, which the run with reset held covers.
+The 1 ms record with the reset pin pulled up still stops. In the Icarus view both common modes stopped at 516.4 us with "timestep too small", ngspice naming shp, the shunt node, as the trouble node. A copy of the run's deck cut to 500 to 516.5 us, with the clock, reset, supplies, CHOP and the phase lines saved, shows the sequence. The bridges' threshold is half the nominal DVDD, 0.6 V, which CLK's high level passes once DVDD is above about 0.6 V. RST_N passes it at 510.1 us, and the divider then counts its first half period. The first chopping edge leaves the kit buffer at 516.25 us with DVDD at 0.62 V, and 0.2 us later, with the phases still in phase 1, the run stops. The level shifter was shown to switch down to DVDD 0.8 V, and its input here swings 0.62 V. The transistor view stopped earlier, at DVDD 0.38 to 0.40 V, where its own logic begins to run. Both say that the divider must not run before DVDD is within its range, so the host holds RST_N low until both supplies are up, which the run with reset held covers.
 
 ## Standard cells in long transients
 
