@@ -6,15 +6,16 @@
 .include wimshunt_phasegen.spice
 
 .subckt wimshunt avdd dvdd vss inp inn outp outn ibias clk rst_n div0 div1 div2 div3
-xloop avdd dvdd vss inp inn outp outn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt_loop
+xclkdiv clk rst_n div0 div1 div2 div3 chop dvdd vss wimshunt_clkdiv
+xloop avdd dvdd vss inp inn outp outn outp outn ibias chop wimshunt_loop
 .ends wimshunt
 
 * The loop is its own level so that the stability bench can open it at the OTA outputs
-* (otap, otan), which the top level joins to outp and outn.
-.subckt wimshunt_loop avdd dvdd vss inp inn otap otan outp outn ibias clk rst_n div0 div1 div2 div3
+* (otap, otan), which the top level joins to outp and outn, and drive several copies of it
+* from one divider.
+.subckt wimshunt_loop avdd dvdd vss inp inn otap otan outp outn ibias chop
 
-* CHOPPING CLOCK
-xclkdiv clk rst_n div0 div1 div2 div3 chop dvdd vss wimshunt_clkdiv
+* PHASES
 xphasegen chop dvdd inph1 inph1b inph2 inph2b fbph1 fbph1b fbph2 fbph2b vgph1 vgph1b vgph2 vgph2b
 + c1ph1 c1ph1b c1ph2 c1ph2b c2ph1 c2ph1b c2ph2 c2ph2b avdd vss wimshunt_phasegen
 

@@ -69,9 +69,9 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | Icarus | met |
 | noise_high_common_mode (own) | 90 nV/rtHz max | 65.5 worst (slow_cold, 125 C) | three corners, -40 and 125 C, vcm 1.5 V | Icarus | met |
 | supply_current | 80 uA max | 50.7 uA | tt | transistors | met |
-| stability_dm | 60 deg min | 74.1 deg worst | three corners | transistors | met |
-| stability_cm | 50 deg min | 57.7 deg worst | three corners | transistors | met |
-| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 74.2 and 59.1 deg worst | three corners, vcm 1.5 V | transistors | met |
+| stability_dm | 60 deg min | 74.1 deg worst | three corners | Icarus | met |
+| stability_cm | 50 deg min | 57.7 deg worst | three corners | Icarus | met |
+| stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 74.2 and 59.1 deg worst | three corners, vcm 1.5 V | Icarus | met |
 | startup | 100 us max | 31.5 us | three corners, vcm 0.1 V | Icarus | met |
 | startup_high_common_mode (own) | 100 us max | 31.5 us | three corners, vcm 1.4 V | Icarus | met |
 | ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | | met |

@@ -246,8 +246,7 @@ The divider's 39 cells hold some 450 PSP transistors against about 150 in the an
 |---|---|---|
 | function | transistors | the main function, with the logic as it is built |
 | current | transistors | the logic's own supply current |
-| stability | transistors | Icarus runs once in an ngspice process, and the bench makes four AC analyses with the divider held in reset |
-| dc, cmrr, psrr, noise, startup | gate netlist in Icarus | |
+| dc, cmrr, psrr, noise, startup, stability | gate netlist in Icarus | |
 | function_digital (make function) | gate netlist in Icarus | the main job in about a minute |
 
 We ran dc, cmrr and psrr at tt once in each view on 2026-12-21, without mismatch, at reltol 3e-4 and the 20 ns print step. The transistor runs used copies of the decks, under build/, whose only change was the include of the transistor view and its forced CLK points. Every figure meets its row in both views.
@@ -265,7 +264,7 @@ The loaded CMRR differs by 11.6 dB at this tolerance. The design review read 109
 
 Design failures met on the way:
 
-- The stability bench in the digital view printed "This VVP simulation has already run and can not be reused" at its second AC analysis, and signoff voided the run on the warning. A deck with two instances of the digital view fails the same way, so Icarus runs once in each ngspice process. The stability bench keeps the transistor view, which costs it only the operating point. The startup bench ran its two common modes as two transients in one deck. It now runs one, at the parameter vcm, so the locked row takes 0.1 V and the project's row startup_high_common_mode 1.4 V.
+- The stability bench in the digital view printed "This VVP simulation has already run and can not be reused" at its second AC analysis, and signoff voided the run on the warning. A deck with two instances of the digital view fails the same way, so Icarus runs once in each ngspice process. The stability bench's four injections, voltage and current into the differential and the common-mode loop, now run in one AC analysis on four copies of the loop with their own fixtures, all driven by one divider held in reset. For that the top cell's divider moved out of the loop's own level, which now takes CHOP as a port. At three corners and two common modes the margins, crossovers and peaks match those of the transistor view with four analyses to the digits printed (`signoff sim`, 2026-12-21: 74.07 and 57.70 degrees worst). The startup bench ran its two common modes as two transients in one deck. It now runs one, at the parameter vcm, so the locked row takes 0.1 V and the project's row startup_high_common_mode 1.4 V.
 - Every bench released reset within a nanosecond of a rising CLK edge (design review, finding 21). We first moved the release to 1.25 us, midway between two rising edges, which put the first chopping edge at 7.25 us, off the forced time points at the phase changes. The measurement benches now release reset at 0.75 us, midway between the edges at 0.5 and 1.0 us, so the first chopping edge is again at 6.75 us in both views. The startup bench releases it at 20.25 us.
 - With an XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` gave a quarter fewer time points, but moved the loaded CMRR at tt and vcm 0.1 V by 2.4 dB against trtol 1 (102.5 and 105.0 dB, reltol 1e-4, runs of 2026-12-21 on a candidate core), so we kept trtol 1. A 50 ns step limit in place of the 20 ns print step saves 9 % of the time points, and the rejection benches take it (see the convergence of the rejection figures).
 - Without the forced CLK points the cmrr deck ran through at tt and at slow_cold in the digital view (`signoff sim`, 2026-12-21, four runs each), with the fixture's CLK buffer still in the analog netlist. No run of the CI check of 2026-12-21 at 10:07 stopped.
