@@ -40,7 +40,7 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of 070c0c2 with the locked files beside it), started on 2026-12-21 at 10:07. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of fe847bc with the locked files beside it), started on 2026-12-21 at 10:47. The check of 070c0c2 at 10:07, whose tree ran the stability bench with the divider's transistors, printed the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Divider | Status |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The main job runs the function bench at the typical corner with the divider's ga
 
     make function
 
-doc/function_tt.png is that plot from `make function` on 2026-12-21 at 10:39, on the circuit and benches of the CI check below: gain 20.044 V/V, sampled gain 20.089 V/V and a sample error of 8.26 % in the Icarus view (7.89 % with the divider's transistors in the CI check). The dots are the converter's samples at the rising CLK edges.
+doc/function_tt.png is that plot from `make function` on 2026-12-21 at 10:39, on the circuit and benches of the CI checks below: gain 20.044 V/V, sampled gain 20.089 V/V and a sample error of 8.26 % in the Icarus view (7.89 % with the divider's transistors in the CI check). The dots are the converter's samples at the rising CLK edges.
 
 ![Function bench at typical](doc/function_tt.png)
 
@@ -115,7 +115,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 070c0c2 with the locked files beside it on 2026-12-21 from 10:07, on 8 cores with nothing else running, with an empty HOME. It took 28.6 minutes (exit 0): 25.4 for the spec check's 115 runs, 1.9 for the planted fault's run, which the check caught, and the rest for building, the 95 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose run at slow_cold took 7.0 minutes. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (31 of 38 spec items passed, every failure on the pending list).
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of fe847bc with the locked files beside it on 2026-12-21 from 10:47, on 8 cores with nothing else running, with an empty HOME. It took 31.4 minutes (exit 0): 28.2 for the spec check's 115 runs, 1.9 for the planted fault's run, which the check caught, and the rest for building, the 95 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose run at slow_cold with AVDD 3.6 V took 7.7 minutes. The check of 070c0c2 at 10:07 took 28.6 minutes, every bench about a tenth faster (its stability bench still simulated the divider's transistors), so the machine's speed alone moves the check across the 30 minutes aimed at, and the CI time stays in signoff/pending. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (31 of 38 spec items passed, every failure on the pending list).
 
 ## Tree
 

@@ -205,6 +205,7 @@ The divider's standard cells take most of each Newton iteration (some 450 PSP tr
 | 2026-12-21 00:53, clone of 6401373 | as at 20:48, one parameter for the strings' starting guesses | 91.1 min | 12.2 min | 104.1 min | SIGNOFF OPEN, the same figures as at 20:48 |
 | 2026-12-21 02:38, clone of e7b3aa3 | as at 00:53, make ratios checked by a grep count | 79.2 min | 10.8 min | 90.8 min | SIGNOFF OPEN, the same figures |
 | 2026-12-21 10:07, clone of 070c0c2 | divider in Icarus in dc, cmrr, psrr, noise and startup, rejection tolerances from the convergence record, 115 runs | 25.4 min | 1.9 min | 28.6 min | SIGNOFF OPEN |
+| 2026-12-21 10:47, clone of fe847bc | as at 10:07, and the stability bench in Icarus with four copies of the loop | 28.2 min | 1.9 min | 31.4 min | SIGNOFF OPEN, the same figures |
 
 The check of 2026-12-21 ran the same circuit as the one at 20:48 and took 13 % longer, in every bench alike, so the machine's speed moves these times by that much. The 20:48 check took 61 % longer than the 19:41 check. In 12 us slices of the tt cmrr deck, four at a time on an otherwise idle machine (2026-12-20), KLU saved 8 % against Sparse with the same 19,234 Newton iterations, and CLK points every 0.2 ns over 2.4 ns saved 18 % of the time points and 19 % of the time against every 0.1 ns over 2 ns. The two together explain less than half of the difference between the two checks, and we have not found the rest. In the slice, 87 % of the time went to evaluating the devices, 7 % to factoring the matrix and 3 % to solving it.
 
@@ -232,7 +233,7 @@ With the divider in Icarus (see the digital view of the divider) the check of 20
 | stability (transistors) | 6 | 3.2 min | 0.9 min |
 | noise | 12 | 0.5 min | 0.1 min |
 
-The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
+The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The check of fe847bc at 10:47 ran the same benches but the stability bench's four copies (6 runs, 3.8 minutes of run time against 3.2) and took 31.4 minutes: every bench took about a tenth longer (cmrr 106.7 minutes of run time, psrr 44.4, dc 23.6, function 29.0), so the machine's speed moves the check across the 30 minutes aimed at. Two cuts are left, estimated and not tried in a check: the Icarus runs without the forced time points at the phase changes took about 3 % less time in four cmrr runs at slow_cold, and windows from 2 us instead of 4 us would shorten every measurement bench by 2 us, together about 2 minutes of the check. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
 
 ## Digital view of the divider
 
@@ -264,7 +265,7 @@ The loaded CMRR differs by 11.6 dB at this tolerance. The design review read 109
 
 Design failures met on the way:
 
-- The stability bench in the digital view printed "This VVP simulation has already run and can not be reused" at its second AC analysis, and signoff voided the run on the warning. A deck with two instances of the digital view fails the same way, so Icarus runs once in each ngspice process. The stability bench's four injections, voltage and current into the differential and the common-mode loop, now run in one AC analysis on four copies of the loop with their own fixtures, all driven by one divider held in reset. For that the top cell's divider moved out of the loop's own level, which now takes CHOP as a port. At three corners and two common modes the margins, crossovers and peaks match those of the transistor view with four analyses to the digits printed (`signoff sim`, 2026-12-21: 74.07 and 57.70 degrees worst). The startup bench ran its two common modes as two transients in one deck. It now runs one, at the parameter vcm, so the locked row takes 0.1 V and the project's row startup_high_common_mode 1.4 V.
+- The stability bench in the digital view printed "This VVP simulation has already run and can not be reused" at its second AC analysis, and signoff voided the run on the warning. A deck with two instances of the digital view fails the same way, so Icarus runs once in each ngspice process. The stability bench's four injections, voltage and current into the differential and the common-mode loop, now run in one AC analysis on four copies of the loop with their own fixtures, all driven by one divider held in reset. For that the top cell's divider moved out of the loop's own level, which now takes CHOP as a port. At three corners and two common modes the margins, crossovers and peaks match those of the transistor view with four analyses to the digits printed (`signoff sim`, 2026-12-21: 74.07 and 57.70 degrees worst). In the CI check of fe847bc signoff noted that an operating point of the stability bench converged only by ngspice's transient fallback, as it notes for the cmrr bench, and the margins were again those of the transistor view. The startup bench ran its two common modes as two transients in one deck. It now runs one, at the parameter vcm, so the locked row takes 0.1 V and the project's row startup_high_common_mode 1.4 V.
 - Every bench released reset within a nanosecond of a rising CLK edge (design review, finding 21). We first moved the release to 1.25 us, midway between two rising edges, which put the first chopping edge at 7.25 us, off the forced time points at the phase changes. The measurement benches now release reset at 0.75 us, midway between the edges at 0.5 and 1.0 us, so the first chopping edge is again at 6.75 us in both views. The startup bench releases it at 20.25 us.
 - With an XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` gave a quarter fewer time points, but moved the loaded CMRR at tt and vcm 0.1 V by 2.4 dB against trtol 1 (102.5 and 105.0 dB, reltol 1e-4, runs of 2026-12-21 on a candidate core), so we kept trtol 1. A 50 ns step limit in place of the 20 ns print step saves 9 % of the time points, and the rejection benches take it (see the convergence of the rejection figures).
 - Without the forced CLK points the cmrr deck ran through at tt and at slow_cold in the digital view (`signoff sim`, 2026-12-21, four runs each), with the fixture's CLK buffer still in the analog netlist. No run of the CI check of 2026-12-21 at 10:07 stopped.
