@@ -233,7 +233,7 @@ With the divider in Icarus (see the digital view of the divider) the check of 20
 | stability (transistors) | 6 | 3.2 min | 0.9 min |
 | noise | 12 | 0.5 min | 0.1 min |
 
-The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The check of fe847bc at 10:47 ran the same benches but the stability bench's four copies (6 runs, 3.8 minutes of run time against 3.2) and took 31.4 minutes: every bench took about a tenth longer (cmrr 106.7 minutes of run time, psrr 44.4, dc 23.6, function 29.0), so the machine's speed moves the check across the 30 minutes aimed at. Two cuts were estimated: the Icarus runs without the forced time points at the phase changes took about 3 % less time in four cmrr runs at slow_cold, and windows from 2 us instead of 4 us would shorten every measurement bench by 2 us, together about 2 minutes of the check. We tried both in a check of 56681b7 (2026-12-21 at 11:22), which was not landed. The spec check took 26.4 minutes, but the rejection rows failed: the loaded CMRR read 64 to 70 dB at every corner and sample, cmrr_mismatch 81.2 dB worst and psrr_mismatch_corners 78.3 dB, with an offset sample at -33.4 uV. The divider holds phase 1 until its first chopping edge at 6.75 us, and a window from 2 us holds 4.75 us of that, where the landed window from 4 us holds 2.75 us. The interval before chopping starts therefore weighs on the rejection figures. It stands in signoff/pending (rejection_window) until windows that start at the first chopping edge are measured. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
+The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The check of fe847bc at 10:47 ran the same benches but the stability bench's four copies (6 runs, 3.8 minutes of run time against 3.2) and took 31.4 minutes: every bench took about a tenth longer (cmrr 106.7 minutes of run time, psrr 44.4, dc 23.6, function 29.0), so the machine's speed moves the check across the 30 minutes aimed at. Two cuts were estimated: the Icarus runs without the forced time points at the phase changes took about 3 % less time in four cmrr runs at slow_cold, and windows from 2 us instead of 4 us would shorten every measurement bench by 2 us, together about 2 minutes of the check. We tried both in a check of 56681b7 (2026-12-21 at 11:22), which was not landed. The spec check took 26.4 minutes, but the rejection rows failed: the loaded CMRR read 64 to 70 dB at every corner and sample, cmrr_mismatch 81.2 dB worst and psrr_mismatch_corners 78.3 dB, with an offset sample at -33.4 uV. The divider holds phase 1 until its first chopping edge at 6.75 us, and a window from 2 us holds 4.75 us of that, where the landed window from 4 us holds 2.75 us. The same check also dropped the forced points, which change only the time steps, so the interval before chopping starts is the likely cause, not yet shown apart. It stands in signoff/pending (rejection_window) until windows that start at the first chopping edge are measured. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
 
 ## Digital view of the divider
 
