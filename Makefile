@@ -9,9 +9,6 @@ export PDK_ROOT
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-comma := ,
-space := $(empty) $(empty)
-
 .PHONY: all check venv clkdiv layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow tables
 
 all: clkdiv layout

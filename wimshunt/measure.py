@@ -325,13 +325,19 @@ def phase_timing(data, vdd, windows):
     }
 
 
+def clock_level(data):
+    """CLK threshold, half of the run's DVDD."""
+    level = data["dvdd"] / 2
+    if not math.isfinite(level) or level <= 0:
+        raise MeasureError(f"DVDD of {data['dvdd']:g} V gives no clock threshold")
+    return level
+
+
 def sampled_gain(data, bench, period=CHOP_PERIOD):
     """Gain seen by a converter that samples the differential output at each rising CLK edge,
     its samples averaged over the bench's windows."""
     t = data["time"]
-    level = data["dvdd"] / 2
-    if not math.isfinite(level) or level <= 0:
-        raise MeasureError(f"DVDD of {data['dvdd']:g} V gives no clock threshold")
+    level = clock_level(data)
     out = _differential(data)
     if not (np.all(np.isfinite(out)) and np.all(np.isfinite(data["v(clk)"]))):
         raise MeasureError("the outputs or CLK hold values that are not numbers")
@@ -353,9 +359,7 @@ def sample_error(data, bench, vdd, period=CHOP_PERIOD):
     is that of the half period's last four samples. Half periods are those whose two
     chopping edges lie inside one of the bench's windows."""
     t = data["time"]
-    level = data["dvdd"] / 2
-    if not math.isfinite(level) or level <= 0:
-        raise MeasureError(f"DVDD of {data['dvdd']:g} V gives no clock threshold")
+    level = clock_level(data)
     out = _differential(data)
     edges = np.sort(np.concatenate((rising_edges(t, data["ph1"], vdd / 2), falling_edges(t, data["ph1"], vdd / 2))))
     clock = rising_edges(t, data["v(clk)"], level)
