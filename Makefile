@@ -88,11 +88,13 @@ ratios: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --at vcm=0.75 --at divcode=0,8 --out build/records/ratios
 
 # Rejection against the solver's tolerance, and the floor with the tone at zero.
+# A run that finds no operating point at 1e-5 fails its bench, and the other bench still runs.
 convergence: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) cmrr --corner tt --samples 0 --at vcm=0.1,1.4 --at vshunt=0,0.04 \
-	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 --out build/records/convergence_cmrr
+	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 --out build/records/convergence_cmrr || status=1; \
 	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 \
-	  --out build/records/convergence_psrr
+	  --out build/records/convergence_psrr || status=1; \
+	exit $${status:-0}
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings: clkdiv layout $(PYTHON)

@@ -2,6 +2,7 @@ wimshunt cmrr: 100 mV peak 20 kHz common-mode tone, then the gain step
 .include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
+.include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
@@ -23,14 +24,14 @@ vcommon shn 0 dc {vcm} sin({vcm} {tone} 20k)
 * vshunt is held across the shunt through the tone window. The gain step then moves the
 * shunt voltage by 40 mV, up from zero or down from a held 40 mV.
 .param vshunt=0
-iload 0 shp pwl(0 {vshunt/10m} 54u {vshunt/10m} 55u {(0.04-vshunt)/10m})
+iload 0 shp pwl(0 {vshunt/10m} 56.25u {vshunt/10m} 57.25u {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1
 option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
 * A 50 ns step limit between CLK edges, where 20 ns moved no figure by more than 0.1 dB.
-tran 50n 68u
+tran 50n 70.25u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -2,6 +2,7 @@ wimshunt dc: offset at zero input, then gain from a +40 mV step
 .include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
+.include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
 
 * AMPLIFIER
@@ -12,12 +13,14 @@ vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
 
 * CHOPPING RATIO
-* N = 16 + 2 divcode, codes 9 to 15 give 32. The step comes one chopping period after the
-* first window starts at 4 us, and the run ends one period after the gain has settled, as
-* wimshunt.measure times its windows.
+* N = 16 + 2 divcode, codes 9 to 15 give 32. The first window starts on the first chopping
+* edge, two CLK periods and half a chopping period after the reset release at 0.25 us. The
+* step comes one chopping period later, and the run ends one period after the gain has
+* settled, as wimshunt.measure times its windows.
 .param divcode=2
 .param period={min(16+2*divcode,32)*0.5u}
-.param step={4u+period}
+.param chopping={period}
+.param step={1.25u+1.5*period}
 .csparam stop={step+4u+period}
 vdiv0 div0 0 {dvdd*(divcode-2*floor(divcode/2))}
 vdiv1 div1 0 {dvdd*(floor(divcode/2)-2*floor(divcode/4))}

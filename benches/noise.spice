@@ -2,6 +2,7 @@ wimshunt noise: input-referred density at 50 kHz, choppers held in phase 1 by re
 .include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
+.include wimshunt_clock.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt

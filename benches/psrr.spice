@@ -2,6 +2,7 @@ wimshunt psrr: 100 mV peak 20 kHz tone on AVDD, then the gain step
 .include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
+.include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
@@ -10,23 +11,23 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
 * TONE AND TOLERANCE
 * tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
-* moves with the solver's tolerance. 3e-5 is the loosest setting whose figures lie within
-* 1 dB of those at 1e-5 (design notes, convergence of the rejection figures).
-.param tone=0.1 tolerance=3e-5
+* moves with the solver's tolerance. 1e-4 is the loosest setting whose figure lies within
+* 1 dB of that at 1e-5 (design notes, convergence of the rejection figures).
+.param tone=0.1 tolerance=1e-4
 .csparam tolerance={tolerance}
 
 vavdd avddbase 0 {vdd}
 vtone avdd avddbase sin(0 {tone} 20k)
 vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
-iload 0 shp pwl(0 0 54u 0 55u 4)
+iload 0 shp pwl(0 0 56.25u 0 57.25u 4)
 
 .control
 set num_threads=1
 option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
 * A 50 ns step limit between CLK edges, where 20 ns moved no figure by more than 0.1 dB.
-tran 50n 68u
+tran 50n 70.25u
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

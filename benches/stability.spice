@@ -9,6 +9,7 @@ wimshunt stability: differential and common-mode loop gain with the choppers hel
 * ideal elements in the loop, all at 0 V DC. Each copy drives one of the four injections.
 .subckt stability_loop avdd dvdd chop clk vmag=0 vphase=0 imag=0 iphase=0
 .include wimshunt_fixture.spice
+.include wimshunt_clock.spice
 xdut avdd dvdd 0 inp inn otap otan outp outn ibias chop wimshunt_loop
 vinjectp otap yp dc 0 ac {vmag}
 vinjectn otan yn dc 0 ac {vmag} {vphase}

@@ -2,6 +2,7 @@ wimshunt startup: supplies ramp from zero with +40 mV applied, reset released at
 .include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
+.include wimshunt_clock.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt

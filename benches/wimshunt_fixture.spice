@@ -5,10 +5,6 @@ vsense shp shpsense 0
 rtracep shpsense inp 1
 rtracen shn inn 1
 
-* CONVERTER CLOCK THROUGH A KIT BUFFER
-vclock clocksource 0 pulse(0 {dvdd} 0.1n 1n 1n 249n 500n)
-xclockbuffer clk clocksource dvdd 0 sg13g2_buf_1
-
 * BIAS CURRENT FROM THE HOST
 vibias host 0 {vdd}
 iibias host ibias 1u

@@ -1,4 +1,5 @@
 .include wimshunt_fixture.spice
+.include wimshunt_clock.spice
 .include wimshunt_start.spice
 
 * AMPLIFIER, DIV = 2 FOR N = 20
@@ -13,7 +14,7 @@ vcommon shn 0 {vcm}
 * 1 A then 4 A, with a 1 A peak-to-peak triangle whose valleys fall on the rising CLK edges.
 * The pulse width is 1 ps, since ngspice reads a width of zero as its default, the whole run,
 * which gave a ramp, a flat top and a 1 A step at each rising CLK edge.
-iload 0 shp pwl(0 1 14u 1 15u 4)
+iload 0 shp pwl(0 1 16.25u 1 17.25u 4)
 iripple 0 shp pulse(-0.5 0.5 0 250n 250n 1p 500n)
 
 .control
@@ -21,7 +22,7 @@ set num_threads=1
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1) v(clk)
 + v(xdut.xloop.inph1) v(xdut.xloop.vgph1) v(xdut.xloop.c1ph1) v(xdut.xloop.c2ph1)
 + v(xdut.xloop.inph1b) v(xdut.xloop.inph2) v(xdut.xloop.inph2b) v(xdut.xloop.fbph1b) v(xdut.xloop.fbph2) v(xdut.xloop.fbph2b)
-tran 20n 28u
+tran 20n 30.25u
 let ph1 = v(xdut.xloop.fbph1)
 let in_ph1 = v(xdut.xloop.inph1)
 let vg_ph1 = v(xdut.xloop.vgph1)

@@ -105,7 +105,7 @@ The plan was reviewed before design work, a second review of the plan followed l
      - the project's rows ``cmrr_loaded_mismatch`` and ``cmrr_loaded_mismatch_corners``
    * - Every bench released reset within a nanosecond of a rising CLK edge, and the views of the divider resolved the race differently (finding 21).
      - moderate
-     - The measurement benches release reset at 0.75 us and the startup bench at 20.25 us, midway between two rising CLK edges.
+     - The measurement benches release reset at 0.25 us and the startup bench at 20.25 us, midway between two rising CLK edges, and every measurement window starts on the first chopping edge at 6.25 us.
      - every bench's timeline; pending: ``logic_bench`` for the divider's own bench
    * - make targets built deck variants with sed and configurations with printf, so a variant could not be read or run apart from the Makefile, and ``make function`` wrote over the committed plot (finding 22).
      - minor

@@ -208,9 +208,14 @@ def test_function_stopped_chopper_fails():
 SKEW_LINES = ("ph1", "ph1b", "ph2", "ph2b")
 
 
+# The phase generator switches a few ns after the falling CLK edge that moves CHOP.
+PHASE_DELAY = 6e-9
+
+
 def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, math.inf), sampled=0.0, lead=0.2e-9, base=0.01):
     """A function-bench run on piecewise-linear lines whose mid-level crossings fall exactly
-    on the given times. Phase 1 ends 0.25 us after each chopping-period midpoint. Each
+    on the given times. Phase 1 ends PHASE_DELAY after the first chopping edge and every
+    chopping period after it. Each
     chopper's phb lines lead its ph lines by lead, shift delays single lines, as
     {("fb", "ph2b"): 1e-9}, and stretch moves their rising edges earlier, both only for
     the chopping edges inside span. CH2 follows CH_IN and may be stretched as "c2". The output carries a 2 MHz ripple of sampled times the input
@@ -220,7 +225,7 @@ def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, m
     period, clock, ramp = measure.CHOP_PERIOD, measure.CLOCK_PERIOD, 0.4e-9
     step, stop = measure.step_times("function")
     step_at = step + 0.5e-6
-    ends = np.array([(k + 0.5) * period + 0.25e-6 for k in range(int(stop / period) + 1)])
+    ends = np.array([measure.FIRST_EDGE + PHASE_DELAY + k * period for k in range(int(stop / period) + 1)])
     starts = ends + period / 2
     inside = {"ends": (ends >= span[0]) & (ends < span[1]), "starts": (starts >= span[0]) & (starts < span[1])}
     events = {}
@@ -233,7 +238,7 @@ def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, m
         events[(switch, "ph1b")] = (list(starts + dead - lead + delay[("ph1b", "starts")]), list(ends - lead + early[("ph1b", "ends")]), 0)
         events[(switch, "ph2b")] = (list(ends + dead - lead + delay[("ph2b", "ends")]), list(starts - lead + early[("ph2b", "starts")]), 1)
     # the kit buffer delays every CLK edge, so none falls on a window boundary
-    instants = list(np.arange(1, round(stop / clock)) * clock + 1e-9)
+    instants = list(np.arange(1, math.ceil(stop / clock)) * clock + 1e-9)
     events["clk"] = ([i + clock / 2 for i in instants], instants, 0)
     corners = [np.linspace(0.0, stop, 13001)]
     for falls, rises, _ in events.values():
@@ -358,7 +363,7 @@ def bumped_run(sizes, which):
     t = data["time"]
     period, clock = measure.CHOP_PERIOD, measure.CLOCK_PERIOD
     windows = measure.step_windows("function")
-    chopping = [(k + 0.5) * period + 0.25e-6 for k in range(4)] + [(k + 1) * period + 0.25e-6 + 3e-9 for k in range(3)]
+    chopping = [measure.FIRST_EDGE + PHASE_DELAY + k * period / 2 + (k % 2) * 3e-9 for k in range(7)]
     scale = np.ones_like(t)
     for edge in chopping:
         for (t0, t1), size in zip(windows, sizes):

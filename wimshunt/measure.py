@@ -9,9 +9,12 @@ class MeasureError(Exception):
 
 
 # TIMELINES
-# The decks in benches/ release reset at 1 us and step their input over 1 us at the step
-# time. Windows are one chopping period, the first ending at the step and the second at the
-# end of the run. The rejection window is one tone period (five chopping periods at N = 20),
+# The decks in benches/ release reset at 0.25 us, midway between two rising CLK edges. The
+# divider's synchroniser takes two CLK periods and its count half a chopping period, so the
+# first chopping edge falls at 6.25 us for N = 20. Every window starts on that edge, so that
+# each holds whole half periods with their edges, and none the static phase before it.
+# Windows are one chopping period, the first ending at the step and the second at the end
+# of the run. The rejection window is one tone period (five chopping periods at N = 20),
 # and the gain's first window is its last chopping period.
 CLOCK_PERIOD = 500e-9
 CHOP_PERIOD = 20 * CLOCK_PERIOD
@@ -20,17 +23,25 @@ TONE_PEAK = 0.1
 STEP_VOLTS = 0.04
 RAIL_MARGIN = 0.3
 
-SETTLED = 4e-6  # first window after reset
+RESET_RELEASE = 0.25e-6
 STEP_RAMP = 1e-6
 STEP_SETTLED = 3e-6  # after the ramp, gain within 1e-5
-TONE_WINDOW = (SETTLED, SETTLED + 1 / TONE_HZ)
-CURRENT_WINDOW = (SETTLED, SETTLED + 2 * CHOP_PERIOD)
 STARTUP_RELEASE = 20e-6
+
+
+def first_edge(period=CHOP_PERIOD):
+    """First chopping edge after the reset release: synchroniser, then half a period of count."""
+    return RESET_RELEASE + 2 * CLOCK_PERIOD + period / 2
+
+
+FIRST_EDGE = first_edge()
+TONE_WINDOW = (FIRST_EDGE, FIRST_EDGE + 1 / TONE_HZ)
+CURRENT_WINDOW = (FIRST_EDGE, FIRST_EDGE + 2 * CHOP_PERIOD)
 
 
 def step_times(bench, period=CHOP_PERIOD):
     """Step time and end of run of a bench at a chopping period."""
-    step = TONE_WINDOW[1] if bench in ("cmrr", "psrr") else SETTLED + period
+    step = TONE_WINDOW[1] if bench in ("cmrr", "psrr") else first_edge(period) + period
     return step, step + STEP_RAMP + STEP_SETTLED + period
 
 

@@ -78,7 +78,7 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | model_agreement | 3 dB max | no model yet | | | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | | pending |
 
-The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.7 dB worst and offset_stretch (10 uV) 3.43 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods, referred to the gain of the same run. The cmrr rows without current in the shunt run at reltol 3e-4, the loaded rows at 1e-4 and the psrr rows at 3e-5, each the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran, 1e-5 or, where that found no operating point, 3e-5 (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.7 dB worst and offset_stretch (10 uV) 3.43 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows without current in the shunt run at reltol 3e-4, the loaded rows at 1e-4 and the psrr rows at 1e-4, each the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran, 1e-5 or, where that found no operating point, 3e-5 (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
 A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.6 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
 
@@ -94,7 +94,7 @@ The main job runs the function bench at the typical corner with the divider's ga
 
     make function
 
-doc/function_tt.png is that plot from `make function` on 2026-12-21 at 10:39, on the circuit and benches of the CI checks below: gain 20.044 V/V, sampled gain 20.089 V/V and a sample error of 8.26 % in the Icarus view (7.89 % with the divider's transistors in the CI check). The dots are the converter's samples at the rising CLK edges.
+doc/function_tt.png is that plot from `make function` on 2026-12-21 at 13:38, on the circuit and benches of the CI check below: gain 20.044 V/V, sampled gain 20.089 V/V and a sample error of 8.25 % in the Icarus view (7.89 % with the divider's transistors at tt). The dots are the converter's samples at the rising CLK edges.
 
 ![Function bench at typical](doc/function_tt.png)
 

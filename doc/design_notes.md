@@ -166,7 +166,7 @@ Reading ngspice's source gives a likely reason why a run never recovers once it 
 
 Every 0.2 ns over 1.8 ns was not enough once the replica strings were in the core. In the CI check of 2026-12-20 at 19:41 (strings, KLU, CLK points every 0.2 ns) three slow_cold transients stopped at CLK edges at the clock buffer: psrr at 36.0 us, and cmrr at vcm 1.4 V and psrr in mismatch sample 1, both at 51.75 us. Cuts of the first two with Sparse stopped as well, at 36.0 and 31.75 us. The same cuts ran through with the single-copy core, with points every 0.1 ns over 2 ns, and with points every 0.2 ns over 2.4 ns. The fixture now forces them every 0.1 ns over 2 ns, the densest of these. KLU left the start file: it did not cause the stops, the finer transient to the operating point finds every point with Sparse, and Sparse ran the earlier checks without a stop at an edge.
 
-The operating point is settled at t = 0 and chopping starts at 1.75 us. The first window now starts at 4 us, and the window after the gain step 3 us after the step's 1 us ramp. In the dc runs of the CI check of 2026-12-20 the offset over 4 to 14 us agrees with the offset over 10 to 20 us within 0.15 uV, and the gain over a window from 3 us after the ramp agrees with later windows within 1e-5. dc and function take 28 us, cmrr and psrr 68 us (one tone period from 4 to 54 us, the step, then one chopping period), current 24 us, and startup twice 50 us.
+The operating point is settled at t = 0 with reset held. The measurement benches release reset at 0.25 us, and the divider's synchroniser (two CLK periods) and half a chopping period of its count put the first chopping edge at 6.25 us for N = 20 (1.25 us plus half a chopping period for any N). Every window starts on that edge, so that it holds whole half periods, each with the settling that follows its edge, and none of the static phase before chopping (see the cost of the CI check for what a window that starts earlier reads). The window after the gain step starts 3 us after the step's 1 us ramp, and in the dc runs of the CI check of 2026-12-20 the gain over such a window agreed with later windows within 1e-5. dc and function take 30.25 us (one chopping period from 6.25 us, the step at 16.25 us, one chopping period), cmrr and psrr 70.25 us (one tone period from 6.25 to 56.25 us, the step, then one chopping period), current 26.25 us, and startup 50 us with its own release at 20.25 us.
 
 ## Cost of the CI check
 
@@ -235,13 +235,20 @@ With the divider in Icarus (see the digital view of the divider) the check of 20
 
 The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The check of fe847bc at 10:47 ran the same benches but the stability bench's four copies (6 runs, 3.8 minutes of run time against 3.2) and took 31.4 minutes: every bench took about a tenth longer (cmrr 106.7 minutes of run time, psrr 44.4, dc 23.6, function 29.0), so the machine's speed moves the check across the 30 minutes aimed at. Two cuts were estimated: the Icarus runs without the forced time points at the phase changes took about 3 % less time in four cmrr runs at slow_cold, and windows from 2 us instead of 4 us would shorten every measurement bench by 2 us, together about 2 minutes of the check. We tried both in a check of 56681b7 (2026-12-21 at 11:22), which was not landed. The spec check took 26.4 minutes, but the rejection rows failed: the loaded CMRR read 64 to 70 dB at every corner and sample, cmrr_mismatch 81.2 dB worst and psrr_mismatch_corners 78.3 dB, with an offset sample at -33.4 uV. The divider holds phase 1 until its first chopping edge at 6.75 us, and a window from 2 us holds 4.75 us of that, where the landed window from 4 us holds 2.75 us. The same check also dropped the forced points, which change only the time steps, so the interval before chopping starts is the likely cause, not yet shown apart. It stands in signoff/pending (rejection_window) until windows that start at the first chopping edge are measured. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
 
+We then measured the windows apart from the forced points (2026-12-21, `signoff sim` at tt, vcm 0.1 V, 40 mV held, reltol 1e-4, the windows recomputed from the same runs). Each chopping edge sets off a settling transient of the output (see the settling after the chopping edges), and its mean over the half period is part of the chopped output, 1.45 mV on 0.80 V in this run. A tone window of whole half periods that starts before the first edge puts the static phase 1 before chopping in place of the start of one half period, and the 20 kHz line reads the missing transient. One tone period read 110.46 dB from the first chopping edge, 110.09 dB from 2.75 us before it (the landed windows) and 66.47 dB from 4.75 us before it (the windows of 56681b7). Without the forced points at the phase changes the run read 111.48 dB. The interval before chopping caused the failed check, and every window now starts on the first chopping edge (see the starting point of the measurement benches).
+
+In dc, cmrr and psrr with the divider in Icarus, CLK reaches only the divider's input bridge, yet the square clock and its kit buffer still set about two thirds of a run's time points: the source's four corners in each CLK period restart the steps short, and the buffer switches within 1 ns. These benches now drive CLK with a sine through the bridge's threshold, which crosses it 1 ns after each edge of the square clock starts and has no corners, with one forced time point 0.1 ns after each falling crossing that turns CHOP (benches/wimshunt_clock_digital.spice). The chopping edges come 0.32 ns later than with the square clock and keep their 10 us period to 0.01 ns. A tt cmrr run with 40 mV held at reltol 1e-4 took 4,769 time points and 40 s, against 15,241 and 83 s with the square clock (convergence records of 2026-12-21, eight runs at a time), and at 1e-5 the two clocks read the same figures within 0.13 dB (convergence of the rejection figures). The dc bench read the same gain, 20.042 V/V, and offsets within 3 nV at vcm 0.75 V, and make ratios 20.051 and 20.029 V/V at N = 16 and 32. function, current and the main job keep the square clock through the kit buffer, and so do startup, whose CLK follows DVDD up, and the AC benches noise and stability, which take only its operating point.
+
+A first try put that forced point into the repeating PWL source of the phase-change points. In the Icarus view ngspice then skipped the source's points at 6.25 and 56.25 us, and those two chopping edges came 4 ns late. A pulse source of half the chopping period, whose corners ngspice sets anew each period, places every point, and the Icarus view now runs without the phase-change points.
+
 ## Digital view of the divider
 
 The divider's 39 cells hold some 450 PSP transistors against about 150 in the analog path, and their CLK edges set most time points of every transient (see the cost of the CI check). The benches that do not judge the logic itself now simulate the divider as its gate netlist in Icarus, inside ngspice through d_cosim:
 
 - `make clkdiv` compiles the gate netlist that Yosys writes, the same synthesis that rtl/clkdiv_spice.py turns into the transistor view, with the kit's Verilog cell models and the scalar-port shell rtl/wimshunt_clkdiv_cosim.sv into build/clkdiv/wimshunt_clkdiv.vvp.
 - spice/wimshunt_clkdiv_digital.spice defines the subcircuit wimshunt_clkdiv with the transistor view's ports. Its input bridges have a single threshold at DVDD/2, and its output bridge drives a kit sg13g2_buf_1 on DVDD whose output is CHOP, so the phase generator sees a real cell's edge.
-- The top cell no longer includes the divider, and each bench includes one of the two views. The forced time points at the CLK edges (benches/wimshunt_clock_points.spice) go with the transistor view only.
+- The top cell no longer includes the divider, and each bench includes one of the two views. The forced time points at the CLK edges and at the phase changes (benches/wimshunt_clock_points.spice) go with the transistor view only.
+- The transient benches with the divider in Icarus (dc, cmrr, psrr) drive CLK with a sine through the bridge's threshold and force one time point after each CLK edge that turns CHOP (benches/wimshunt_clock_digital.spice, see the cost of the CI check). The other benches drive CLK with the square clock through a kit buffer (benches/wimshunt_clock.spice).
 
 | Bench | View of the divider | Reason |
 |---|---|---|
@@ -266,32 +273,34 @@ The loaded CMRR differs by 11.6 dB at this tolerance. The design review read 109
 Design failures met on the way:
 
 - The stability bench in the digital view printed "This VVP simulation has already run and can not be reused" at its second AC analysis, and signoff voided the run on the warning. A deck with two instances of the digital view fails the same way, so Icarus runs once in each ngspice process. The stability bench's four injections, voltage and current into the differential and the common-mode loop, now run in one AC analysis on four copies of the loop with their own fixtures, all driven by one divider held in reset. For that the top cell's divider moved out of the loop's own level, which now takes CHOP as a port. At three corners and two common modes the margins, crossovers and peaks match those of the transistor view with four analyses to the digits printed (`signoff sim`, 2026-12-21: 74.07 and 57.70 degrees worst). In the CI check of fe847bc signoff noted that an operating point of the stability bench converged only by ngspice's transient fallback, as it notes for the cmrr bench, and the margins were again those of the transistor view. The startup bench ran its two common modes as two transients in one deck. It now runs one, at the parameter vcm, so the locked row takes 0.1 V and the project's row startup_high_common_mode 1.4 V.
-- Every bench released reset within a nanosecond of a rising CLK edge (design review, finding 21). We first moved the release to 1.25 us, midway between two rising edges, which put the first chopping edge at 7.25 us, off the forced time points at the phase changes. The measurement benches now release reset at 0.75 us, midway between the edges at 0.5 and 1.0 us, so the first chopping edge is again at 6.75 us in both views. The startup bench releases it at 20.25 us.
+- Every bench released reset within a nanosecond of a rising CLK edge (design review, finding 21). We first moved the release to 1.25 us, midway between two rising edges, which put the first chopping edge at 7.25 us, off the forced time points at the phase changes. The measurement benches then released reset at 0.75 us, midway between the edges at 0.5 and 1.0 us, so the first chopping edge was again at 6.75 us in both views. They now release it at 0.25 us, midway between the edges at 0 and 0.5 us, and the first chopping edge comes at 6.25 us, where every window starts. The startup bench releases it at 20.25 us.
 - With an XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` gave a quarter fewer time points, but moved the loaded CMRR at tt and vcm 0.1 V by 2.4 dB against trtol 1 (102.5 and 105.0 dB, reltol 1e-4, runs of 2026-12-21 on a candidate core), so we kept trtol 1. A 50 ns step limit in place of the 20 ns print step saves 9 % of the time points, and the rejection benches take it (see the convergence of the rejection figures).
 - Without the forced CLK points the cmrr deck ran through at tt and at slow_cold in the digital view (`signoff sim`, 2026-12-21, four runs each), with the fixture's CLK buffer still in the analog netlist. No run of the CI check of 2026-12-21 at 10:07 stopped.
 
 ## Convergence of the rejection figures
 
-The 20 kHz line of a rejection run is a few uV on a 0.8 V output, and it moved by up to 15 dB with the solver's settings in the transistor view (design review, finding 23). Before the rejection rows were signed off in the digital view we ran `make convergence` at tt, without mismatch (2026-12-21, from 07:50, the drawn core as landed). It runs the cmrr bench at vcm 0.1 and 1.4 V, with the shunt at zero and with 40 mV held across it, and the psrr bench, each at reltol 3e-4, 1e-4, 3e-5 and 1e-5 and each with the tone at zero for the bench's floor. The figures are in dB, and a floor is the line without a tone expressed against the 0.1 V tone.
+The 20 kHz line of a rejection run is a few uV on a 0.8 V output, and it moved by up to 15 dB with the solver's settings in the transistor view (design review, finding 23). `make convergence` runs at tt, without mismatch, the cmrr bench at vcm 0.1 and 1.4 V, with the shunt at zero and with 40 mV held across it, and the psrr bench, each at reltol 3e-4, 1e-4, 3e-5 and 1e-5 and each with the tone at zero for the bench's floor. The table is its run of 2026-12-21 from 13:28, on the benches as they are now: windows from the first chopping edge and the sine clock of the Icarus view (see the cost of the CI check). The figures are in dB, and a floor is the line without a tone expressed against the 0.1 V tone.
 
 | Figure | 3e-4 | 1e-4 | 3e-5 | 1e-5 | Floor, 3e-4 to 1e-5 |
 |---|---|---|---|---|---|
-| cmrr, vcm 0.1 V | 121.63 | 122.14 | 122.24 | 122.25 | 177.4 to 188.2 |
-| cmrr, vcm 1.4 V | 125.93 | 125.64 | 125.27 | 125.31 | 174.4 to 181.6 |
-| cmrr, vcm 0.1 V, 40 mV held | 109.46 | 110.24 | 110.23 | 109.95 | 136.7 to 140.4 |
-| cmrr, vcm 1.4 V, 40 mV held | 99.66 | 101.66 | 101.02 | operating point failed | 136.5 to 140.4 |
-| psrr | 141.78 | 141.07 | 139.06 | 138.41 | 177.4 to 187.8 |
-| Time points of one run | 13,900 | 16,400 | 20,100 | 25,100 | |
+| cmrr, vcm 0.1 V | 121.69 | 122.02 | 122.19 | 122.26 | 167.1 to 203.4 |
+| cmrr, vcm 1.4 V | 126.35 | 125.32 | 125.42 | 125.41 | 156.8 to 193.8 |
+| cmrr, vcm 0.1 V, 40 mV held | 111.51 | 110.88 | 110.82 | 110.25 | 148.4 to 196.1 |
+| cmrr, vcm 1.4 V, 40 mV held | 101.38 | 101.36 | 101.08 | operating point failed | 150.0 to 165.0 |
+| psrr | 137.25 | 138.41 | 138.43 | 138.46 | 167.1 to 202.6 |
+| Time points of the loaded cmrr run at vcm 0.1 V | 3,710 | 4,769 | 6,326 | 8,399 | |
 
 The rows take the loosest setting whose figures lie within 1 dB of the tightest that ran:
 
-- cmrr without current in the shunt at 3e-4, the default of the bench (0.6 dB from 1e-5 at either common mode).
-- The loaded rows at 1e-4, which they set as a parameter. At 3e-4 the loaded figure at vcm 1.4 V lies 1.4 dB from the one at 3e-5, where the run at 1e-5 failed its operating point at both tones.
-- psrr at 3e-5, the default of its bench. 3e-4 and 1e-4 lie 3.4 and 2.7 dB above 1e-5.
+- cmrr without current in the shunt at 3e-4, the default of the bench (0.6 and 0.9 dB from 1e-5).
+- The loaded rows at 1e-4, which they set as a parameter. At 3e-4 the loaded figure at vcm 0.1 V lies 1.3 dB from the one at 1e-5. At vcm 1.4 V the run at 1e-5 failed its operating point at both tones, and 3e-4 and 1e-4 lie within 0.3 dB of 3e-5.
+- psrr at 1e-4, the default of its bench (0.05 dB from 1e-5). 3e-4 lies 1.2 dB below.
 
-Every floor lies at least 26 dB below its figure. A run at 1e-5 takes about twice the time points and twice the CPU time of one at 3e-4.
+Every floor lies at least 30 dB below its figure.
 
-The table was made with the benches' 20 ns print step, which ngspice also takes as its largest step. The rejection benches now print every 50 ns, which saves 9 % of the time points, as the steps between CLK edges grow. On the landed core the loaded cmrr at 1e-4 read 101.67 and 110.21 dB at vcm 1.4 and 0.1 V with 50 ns (101.66 and 110.24 dB with 20 ns), and the psrr at 3e-5 138.96 dB (139.06 dB), in `signoff sim` runs of 2026-12-21. On the tapped-capacitor core of the settling attempts, six such pairs differed by 0.11 dB at most.
+Two earlier records led here. The first (07:50, windows from 4 us, square clock, 20 ns print step) set the loaded rows to 1e-4 and the psrr to 3e-5: its psrr at 3e-4 and 1e-4 lay 3.4 and 2.7 dB from 1e-5. The second (13:14, windows from the first chopping edge, square clock) read 122.25, 125.31 and 110.26 dB for the three cmrr figures at 1e-5 and 138.33 dB for the psrr, within 0.13 dB of the table above, but its psrr at 1e-4 still lay 2.8 dB from 1e-5. The square clock's corners restart the integration with a short first-order step four times in each CLK period, and without them the psrr settles at a looser tolerance. Its loaded runs took 15,241 time points at 1e-4.
+
+The rejection benches print every 50 ns, which ngspice also takes as its largest step. On the landed core of the first record the loaded cmrr at 1e-4 read 101.67 and 110.21 dB at vcm 1.4 and 0.1 V with 50 ns (101.66 and 110.24 dB with 20 ns), and the psrr at 3e-5 138.96 dB (139.06 dB), in `signoff sim` runs of 2026-12-21.
 
 ## Settling after the chopping edges
 
