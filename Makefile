@@ -88,12 +88,17 @@ ratios: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --at vcm=0.75 --at divcode=0,8 --out build/records/ratios
 
 # Rejection against the solver's tolerance, and the floor with the tone at zero.
-# A run that finds no operating point at 1e-5 fails its bench, and the other bench still runs.
+# Then two mismatch samples at each corner, cmrr at vcm 1.4 V. A run that finds no operating
+# point at 1e-5 fails its bench, and the other benches still run.
 convergence: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) cmrr --corner tt --samples 0 --at vcm=0.1,1.4 --at vshunt=0,0.04 \
 	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 --out build/records/convergence_cmrr || status=1; \
 	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 \
 	  --out build/records/convergence_psrr || status=1; \
+	signoff sim $(CONFIG) cmrr --corner tt,slow_cold,fast_hot --samples 2 --at vcm=1.4 --at vshunt=0,0.04 \
+	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --out build/records/convergence_cmrr_mismatch || status=1; \
+	signoff sim $(CONFIG) psrr --corner tt,slow_cold,fast_hot --samples 2 --at tolerance=3e-4,1e-4,3e-5,1e-5 \
+	  --out build/records/convergence_psrr_mismatch || status=1; \
 	exit $${status:-0}
 
 # Each block's shortest bench at the crossings of the specification's ranges.

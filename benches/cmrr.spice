@@ -10,10 +10,10 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
 * TONE AND TOLERANCE
 * tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
-* moves with the solver's tolerance. 3e-4 is the loosest setting whose figures without
-* current in the shunt lie within 1 dB of those at 1e-5, and the loaded rows set 1e-4
-* (design notes, convergence of the rejection figures).
-.param tone=0.1 tolerance=3e-4
+* moves with the solver's tolerance. 1e-4 is the loosest setting whose figures lie within
+* 1 dB of those at 1e-5 at every corner and sample of the convergence record, with and
+* without current in the shunt (design notes, convergence of the rejection figures).
+.param tone=0.1 tolerance=1e-4
 .csparam tolerance={tolerance}
 
 vavdd avdd 0 {vdd}

@@ -11,9 +11,11 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 
 * TONE AND TOLERANCE
 * tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
-* moves with the solver's tolerance. 1e-4 is the loosest setting whose figure lies within
-* 1 dB of that at 1e-5 (design notes, convergence of the rejection figures).
-.param tone=0.1 tolerance=1e-4
+* moves with the solver's tolerance. At 3e-5 every figure of the convergence record but one
+* lies within 0.5 dB of 1e-5, and that one within 1.4 dB, where 1e-4 leaves two samples 1.2
+* and 1.6 dB away and 1e-5 finds no operating point at fast_hot (design notes, convergence
+* of the rejection figures).
+.param tone=0.1 tolerance=3e-5
 .csparam tolerance={tolerance}
 
 vavdd avddbase 0 {vdd}

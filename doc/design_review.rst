@@ -113,5 +113,5 @@ The plan was reviewed before design work, a second review of the plan followed l
      - the Makefile, whose record targets edit no file; the README names the run of doc/function_tt.png
    * - Rejection figures move with the solver's settings by up to 15 dB, so a figure near 100 dB is no circuit figure until it is shown converged (finding 23).
      - serious
-     - ``make convergence`` records the loaded and unloaded CMRR and the PSRR at reltol 3e-4 to 1e-5 with the tone at zero for the floor, and each rejection row runs at the loosest setting within 1 dB of the tightest.
+     - ``make convergence`` records the loaded and unloaded CMRR and the PSRR at reltol 3e-4 to 1e-5 with the tone at zero for the floor, and two mismatch samples at each corner. The cmrr rows run at 1e-4, the loosest setting within 1 dB of the tightest in every case. The psrr rows run at 3e-5, where all cases but one lie within 0.44 dB and that one within 1.41 dB, since no setting that runs at every corner keeps all within 1 dB.
      - the convergence table in the design notes; the rejection rows at its settings

@@ -78,7 +78,7 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | model_agreement | 3 dB max | no model yet | | | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | | pending |
 
-The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.7 dB worst and offset_stretch (10 uV) 3.43 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows without current in the shunt run at reltol 3e-4, the loaded rows at 1e-4 and the psrr rows at 1e-4, each the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran, 1e-5 or, where that found no operating point, 3e-5 (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.7 dB worst and offset_stretch (10 uV) 3.43 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows run at reltol 1e-4, the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) at tt and in two mismatch samples at each corner. The psrr rows run at 3e-5, where every such figure but one lies within 0.44 dB of the tightest and that one within 1.41 dB, the closest of the settings that run at every corner (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
 A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.6 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
 

@@ -279,7 +279,7 @@ Design failures met on the way:
 
 ## Convergence of the rejection figures
 
-The 20 kHz line of a rejection run is a few uV on a 0.8 V output, and it moved by up to 15 dB with the solver's settings in the transistor view (design review, finding 23). `make convergence` runs at tt, without mismatch, the cmrr bench at vcm 0.1 and 1.4 V, with the shunt at zero and with 40 mV held across it, and the psrr bench, each at reltol 3e-4, 1e-4, 3e-5 and 1e-5 and each with the tone at zero for the bench's floor. The table is its run of 2026-12-21 from 13:28, on the benches as they are now: windows from the first chopping edge and the sine clock of the Icarus view (see the cost of the CI check). The figures are in dB, and a floor is the line without a tone expressed against the 0.1 V tone.
+The 20 kHz line of a rejection run is a few uV on a 0.8 V output, and it moved by up to 15 dB with the solver's settings in the transistor view (design review, finding 23). `make convergence` runs at tt, without mismatch, the cmrr bench at vcm 0.1 and 1.4 V, with the shunt at zero and with 40 mV held across it, and the psrr bench, each at reltol 3e-4, 1e-4, 3e-5 and 1e-5 and each with the tone at zero for the bench's floor. The table is its run of 2026-12-21 from 14:03 (the same figures as a run at 13:28), on the benches as they are now: windows from the first chopping edge and the sine clock of the Icarus view (see the cost of the CI check). The figures are in dB, and a floor is the line without a tone expressed against the 0.1 V tone.
 
 | Figure | 3e-4 | 1e-4 | 3e-5 | 1e-5 | Floor, 3e-4 to 1e-5 |
 |---|---|---|---|---|---|
@@ -290,15 +290,22 @@ The 20 kHz line of a rejection run is a few uV on a 0.8 V output, and it moved b
 | psrr | 137.25 | 138.41 | 138.43 | 138.46 | 167.1 to 202.6 |
 | Time points of the loaded cmrr run at vcm 0.1 V | 3,710 | 4,769 | 6,326 | 8,399 | |
 
-The rows take the loosest setting whose figures lie within 1 dB of the tightest that ran:
+The same target then runs two mismatch samples and the nominal circuit at each of the three corners, the cmrr at vcm 1.4 V with and without 40 mV held, at the same four settings (same run, until 14:17). The CI check of f89460f, with the unloaded cmrr at 3e-4, had read cmrr_mismatch_corners at 103.6 dB where 1e-5 reads 110.3 dB. The table gives the largest difference from the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) over the cases of each figure, with the tt cases of the table above.
 
-- cmrr without current in the shunt at 3e-4, the default of the bench (0.6 and 0.9 dB from 1e-5).
-- The loaded rows at 1e-4, which they set as a parameter. At 3e-4 the loaded figure at vcm 0.1 V lies 1.3 dB from the one at 1e-5. At vcm 1.4 V the run at 1e-5 failed its operating point at both tones, and 3e-4 and 1e-4 lie within 0.3 dB of 3e-5.
-- psrr at 1e-4, the default of its bench (0.05 dB from 1e-5). 3e-4 lies 1.2 dB below.
+| Figure | Cases | 3e-4 | 1e-4 | 3e-5 |
+|---|---|---|---|---|
+| cmrr without current in the shunt | 10 | 6.68 dB | 0.99 dB | 0.37 dB |
+| cmrr, 40 mV held | 10 | 1.36 dB | 0.66 dB | 0.57 dB |
+| psrr | 9 | 11.36 dB | 1.63 dB | 1.41 dB |
 
-Every floor lies at least 30 dB below its figure.
+The worst cases were the second mismatch sample at slow_cold: the unloaded cmrr read 103.61, 111.28, 110.13 and 110.29 dB at 3e-4, 1e-4, 3e-5 and 1e-5, and the psrr 109.11, 120.28, 119.07 and 120.47 dB. The psrr's second sample at fast_hot read 135.11, 132.98, 131.79 and 131.35 dB. The rows take these settings:
 
-Two earlier records led here. The first (07:50, windows from 4 us, square clock, 20 ns print step) set the loaded rows to 1e-4 and the psrr to 3e-5: its psrr at 3e-4 and 1e-4 lay 3.4 and 2.7 dB from 1e-5. The second (13:14, windows from the first chopping edge, square clock) read 122.25, 125.31 and 110.26 dB for the three cmrr figures at 1e-5 and 138.33 dB for the psrr, within 0.13 dB of the table above, but its psrr at 1e-4 still lay 2.8 dB from 1e-5. The square clock's corners restart the integration with a short first-order step four times in each CLK period, and without them the psrr settles at a looser tolerance. Its loaded runs took 15,241 time points at 1e-4.
+- Every cmrr row at 1e-4, the default of the bench, the loosest setting within 1 dB of the tightest in every case.
+- The psrr rows at 3e-5, the default of their bench. No setting that runs everywhere keeps every psrr case within 1 dB: at 3e-5 all lie within 0.44 dB but the slow_cold sample above, 1.41 dB off, where 1e-4 lies 0.19 dB off, and at 1e-4 two samples lie 1.17 and 1.63 dB off. At 1e-5 the nominal circuit at fast_hot finds no operating point. We take 3e-5, whose cases lie closest, and read the psrr figures, 115 to 147 dB on lines of 0.3 to 3 uV, as known to 1.5 dB, 35 dB and more above their row.
+
+Every floor of the tt record lies at least 30 dB below its figure.
+
+Two earlier records led here. The first (07:50, windows from 4 us, square clock, 20 ns print step) set the loaded rows to 1e-4 and the psrr to 3e-5: its psrr at 3e-4 and 1e-4 lay 3.4 and 2.7 dB from 1e-5. The second (13:14, windows from the first chopping edge, square clock) read 122.25, 125.31 and 110.26 dB for the three cmrr figures at 1e-5 and 138.33 dB for the psrr, within 0.13 dB of the table above, but its psrr at 1e-4 still lay 2.8 dB from 1e-5. The square clock's corners restart the integration with a short first-order step four times in each CLK period, and without them the psrr at tt settles at a looser tolerance. Its loaded runs took 15,241 time points at 1e-4.
 
 The rejection benches print every 50 ns, which ngspice also takes as its largest step. On the landed core of the first record the loaded cmrr at 1e-4 read 101.67 and 110.21 dB at vcm 1.4 and 0.1 V with 50 ns (101.66 and 110.24 dB with 20 ns), and the psrr at 3e-5 138.96 dB (139.06 dB), in `signoff sim` runs of 2026-12-21.
 
