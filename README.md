@@ -40,7 +40,7 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of fe847bc with the locked files beside it), started on 2026-12-21 at 10:47. The check of 070c0c2 at 10:07, whose tree ran the stability bench with the divider's transistors, printed the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of e1afce2 with the locked files beside it), started on 2026-12-21 at 14:24. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. In dc, cmrr and psrr CLK reaches only the Icarus view's input bridge, and there it is a sine through the bridge's threshold, with a forced time point at each CLK edge that turns CHOP. The other benches drive CLK with a square clock through a kit buffer. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Divider | Status |
 |---|---|---|---|---|---|
@@ -48,24 +48,24 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | function | 19.8 to 20.2 V/V | 19.993 to 20.064 | three corners | transistors | met |
 | function_shifter_worst (own) | 19.8 to 20.2 V/V | 19.990 | slow_cold, AVDD 3.6 V | transistors | met |
 | function_sampled_gain (own) | 19.8 to 20.2 V/V | 19.987 to 20.134 | three corners | transistors | met |
-| function_sample_error (own) | 1 % max | 3.46 to 16.62 % (slow_cold) | three corners | transistors | pending |
+| function_sample_error (own) | 1 % max | 3.46 to 16.63 % (slow_cold) | three corners | transistors | pending |
 | function_duty (own) | 5e-4 max | 3.3e-4 to 3.7e-4 | three corners | transistors | met |
 | function_skew (own) | 2 ns max | 0.046 to 0.062 ns | three corners | transistors | met |
 | function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.17 to 3.54 ns | three corners | transistors | met |
 | gain | 19.8 to 20.2 V/V | 19.980 to 20.072 | three corners, vcm 0, 0.75, 1.5 V | Icarus | met |
-| offset | +/-30 uV | -1.78 to -0.26 uV | three corners, three vcm | Icarus | met |
-| offset_mismatch | +/-30 uV | -3.43 to 2.33 uV | 6 samples at tt, vcm 0 and 1.5 V | Icarus | met |
-| offset_mismatch_corners (own) | +/-30 uV | -3.64 to -1.11 uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | Icarus | met |
-| cmrr | 90 dB min | 121.5 to 125.9 dB | three corners, vcm 0.1 and 1.4 V | Icarus | met |
-| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | 121.5 dB | tt, vcm 0.1 V | Icarus | met |
-| cmrr_mismatch | 90 dB min | 108.7 to 125.4 dB | 6 samples at tt, vcm 0.1 and 1.4 V | Icarus | met |
-| cmrr_mismatch_corners (own) | 90 dB min | 113.7 to 131.1 dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | Icarus | met |
-| cmrr_loaded (own) | 90 dB min | 95.6 to 111.2 dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
-| cmrr_loaded_mismatch (own) | 90 dB min | 98.0 to 116.4 dB | 6 samples at tt, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
-| cmrr_loaded_mismatch_corners (own) | 90 dB min | 95.4 to 111.8 dB | 2 samples at slow_cold and fast_hot, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
-| psrr | 80 dB min | 132.7 to 146.0 dB | three corners | Icarus | met |
-| psrr_mismatch | 80 dB min | 119.2 to 124.9 dB | 6 samples at tt | Icarus | met |
-| psrr_mismatch_corners (own) | 80 dB min | 117.5 to 126.7 dB | 2 samples at slow_cold and fast_hot | Icarus | met |
+| offset | +/-30 uV | -1.80 to -0.25 uV | three corners, three vcm | Icarus | met |
+| offset_mismatch | +/-30 uV | -2.71 to 1.75 uV | 6 samples at tt, vcm 0 and 1.5 V | Icarus | met |
+| offset_mismatch_corners (own) | +/-30 uV | -3.86 to -0.37 uV | 2 samples at slow_cold and fast_hot, vcm 1.5 V | Icarus | met |
+| cmrr | 90 dB min | 121.4 to 126.3 dB | three corners, vcm 0.1 and 1.4 V | Icarus | met |
+| cmrr_typical (own, judges the CH_FB fault) | 90 dB min | 122.0 dB | tt, vcm 0.1 V | Icarus | met |
+| cmrr_mismatch | 90 dB min | 111.9 to 128.6 dB | 6 samples at tt, vcm 0.1 and 1.4 V | Icarus | met |
+| cmrr_mismatch_corners (own) | 90 dB min | 109.4 to 114.9 dB | 2 samples at slow_cold and fast_hot, vcm 1.4 V | Icarus | met |
+| cmrr_loaded (own) | 90 dB min | 95.3 to 112.8 dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| cmrr_loaded_mismatch (own) | 90 dB min | 100.3 to 114.9 dB | 6 samples at tt, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| cmrr_loaded_mismatch_corners (own) | 90 dB min | 96.0 to 114.3 dB | 2 samples at slow_cold and fast_hot, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| psrr | 80 dB min | 132.6 to 147.3 dB | three corners | Icarus | met |
+| psrr_mismatch | 80 dB min | 115.3 to 131.0 dB | 6 samples at tt | Icarus | met |
+| psrr_mismatch_corners (own) | 80 dB min | 114.8 to 131.8 dB | 2 samples at slow_cold and fast_hot | Icarus | met |
 | noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | Icarus | met |
 | noise_high_common_mode (own) | 90 nV/rtHz max | 65.5 worst (slow_cold, 125 C) | three corners, -40 and 125 C, vcm 1.5 V | Icarus | met |
 | supply_current | 80 uA max | 50.7 uA | tt | transistors | met |
@@ -78,7 +78,7 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | model_agreement | 3 dB max | no model yet | | | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | | pending |
 
-The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 108.7 dB worst and offset_stretch (10 uV) 3.43 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows run at reltol 1e-4, the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) at tt and in two mismatch samples at each corner. The psrr rows run at 3e-5, where every such figure but one lies within 0.44 dB of the tightest and that one within 1.41 dB, the closest of the settings that run at every corner (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 111.9 dB worst and offset_stretch (10 uV) 2.71 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows run at reltol 1e-4, the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) at tt and in two mismatch samples at each corner. The psrr rows run at 3e-5, where every such figure but one lies within 0.44 dB of the tightest and that one within 1.41 dB, the closest of the settings that run at every corner (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
 A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.6 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
 
@@ -105,7 +105,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 | `make layout` | draws the matching core into build/layout |
 | `make picture` | renders the core to doc/wimshunt_core_layout.png |
 | `make ratios` | the dc bench at N = 16 and 32 (divcode 0 and 8) |
-| `make convergence` | cmrr and psrr at reltol 3e-4 to 1e-5, and their floors with the tone at zero |
+| `make convergence` | cmrr and psrr at reltol 3e-4 to 1e-5 at tt with their floors (tone at zero), then with two mismatch samples at each corner |
 | `make phasegen` | the phase generator's own deck at the three corners |
 | `make startup-order` | start-up with DVDD 20 us behind AVDD |
 | `make startup-slow` | start-up over a 1 ms ramp, with reset held until both supplies are up, then with the reset pin pulled up to DVDD |
@@ -115,7 +115,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of fe847bc with the locked files beside it on 2026-12-21 from 10:47, on 8 cores with nothing else running, with an empty HOME. It took 31.4 minutes (exit 0): 28.2 for the spec check's 115 runs, 1.9 for the planted fault's run, which the check caught, and the rest for building, the 95 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose run at slow_cold with AVDD 3.6 V took 7.7 minutes. The check of 070c0c2 at 10:07 took 28.6 minutes, every bench about a tenth faster (its stability bench still simulated the divider's transistors), so the machine's speed alone moves the check across the 30 minutes aimed at, and the CI time stays in signoff/pending. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (31 of 38 spec items passed, every failure on the pending list).
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of e1afce2 with the locked files beside it on 2026-12-21 from 14:24, on 8 cores with nothing else running, with an empty HOME. It took 13.2 minutes (793 s, exit 0): 11.5 for the spec check's 115 runs, 0.9 for the planted fault's run, which the check caught, and the rest for building, the 95 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose four runs took 6.0 to 6.2 minutes each, the longest at slow_cold. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (31 of 38 spec items passed, every failure on the pending list). The check took 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold (design notes, cost of the CI check).
 
 ## Tree
 

@@ -206,6 +206,8 @@ The divider's standard cells take most of each Newton iteration (some 450 PSP tr
 | 2026-12-21 02:38, clone of e7b3aa3 | as at 00:53, make ratios checked by a grep count | 79.2 min | 10.8 min | 90.8 min | SIGNOFF OPEN, the same figures |
 | 2026-12-21 10:07, clone of 070c0c2 | divider in Icarus in dc, cmrr, psrr, noise and startup, rejection tolerances from the convergence record, 115 runs | 25.4 min | 1.9 min | 28.6 min | SIGNOFF OPEN |
 | 2026-12-21 10:47, clone of fe847bc | as at 10:07, and the stability bench in Icarus with four copies of the loop | 28.2 min | 1.9 min | 31.4 min | SIGNOFF OPEN, the same figures |
+| 2026-12-21 13:44, clone of f89460f | windows from the first chopping edge, sine clock in the Icarus transients, unloaded cmrr at 3e-4, psrr at 1e-4 | 9.9 min | 0.5 min | 11.4 min | SIGNOFF OPEN |
+| 2026-12-21 14:24, clone of e1afce2 | as at 13:44, every cmrr row at 1e-4 and psrr at 3e-5 | 11.5 min | 0.9 min | 13.2 min | SIGNOFF OPEN |
 
 The check of 2026-12-21 ran the same circuit as the one at 20:48 and took 13 % longer, in every bench alike, so the machine's speed moves these times by that much. The 20:48 check took 61 % longer than the 19:41 check. In 12 us slices of the tt cmrr deck, four at a time on an otherwise idle machine (2026-12-20), KLU saved 8 % against Sparse with the same 19,234 Newton iterations, and CLK points every 0.2 ns over 2.4 ns saved 18 % of the time points and 19 % of the time against every 0.1 ns over 2 ns. The two together explain less than half of the difference between the two checks, and we have not found the rest. In the slice, 87 % of the time went to evaluating the devices, 7 % to factoring the matrix and 3 % to solving it.
 
@@ -233,13 +235,28 @@ With the divider in Icarus (see the digital view of the divider) the check of 20
 | stability (transistors) | 6 | 3.2 min | 0.9 min |
 | noise | 12 | 0.5 min | 0.1 min |
 
-The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The check of fe847bc at 10:47 ran the same benches but the stability bench's four copies (6 runs, 3.8 minutes of run time against 3.2) and took 31.4 minutes: every bench took about a tenth longer (cmrr 106.7 minutes of run time, psrr 44.4, dc 23.6, function 29.0), so the machine's speed moves the check across the 30 minutes aimed at. Two cuts were estimated: the Icarus runs without the forced time points at the phase changes took about 3 % less time in four cmrr runs at slow_cold, and windows from 2 us instead of 4 us would shorten every measurement bench by 2 us, together about 2 minutes of the check. We tried both in a check of 56681b7 (2026-12-21 at 11:22), which was not landed. The spec check took 26.4 minutes, but the rejection rows failed: the loaded CMRR read 64 to 70 dB at every corner and sample, cmrr_mismatch 81.2 dB worst and psrr_mismatch_corners 78.3 dB, with an offset sample at -33.4 uV. The divider holds phase 1 until its first chopping edge at 6.75 us, and a window from 2 us holds 4.75 us of that, where the landed window from 4 us holds 2.75 us. The same check also dropped the forced points, which change only the time steps, so the interval before chopping starts is the likely cause, not yet shown apart. It stands in signoff/pending (rejection_window) until windows that start at the first chopping edge are measured. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
+The planted fault's single cmrr run took 1.9 minutes, and building, the unit tests and the core's configuration the rest. The check of fe847bc at 10:47 ran the same benches but the stability bench's four copies (6 runs, 3.8 minutes of run time against 3.2) and took 31.4 minutes: every bench took about a tenth longer (cmrr 106.7 minutes of run time, psrr 44.4, dc 23.6, function 29.0), so the machine's speed moves the check across the 30 minutes aimed at. Two cuts were estimated: the Icarus runs without the forced time points at the phase changes took about 3 % less time in four cmrr runs at slow_cold, and windows from 2 us instead of 4 us would shorten every measurement bench by 2 us, together about 2 minutes of the check. We tried both in a check of 56681b7 (2026-12-21 at 11:22), which was not landed. The spec check took 26.4 minutes, but the rejection rows failed: the loaded CMRR read 64 to 70 dB at every corner and sample, cmrr_mismatch 81.2 dB worst and psrr_mismatch_corners 78.3 dB, with an offset sample at -33.4 uV. The divider holds phase 1 until its first chopping edge at 6.75 us, and a window from 2 us holds 4.75 us of that, where the landed window from 4 us holds 2.75 us. The same check also dropped the forced points, which change only the time steps, so the interval before chopping starts is the likely cause, not yet shown apart. It stood in signoff/pending (rejection_window) until the measurement below showed it apart. The rows with current in the shunt (reltol 1e-4) and the psrr rows (3e-5) run at the settings that the convergence record requires, each about a third slower than at 3e-4.
 
 We then measured the windows apart from the forced points (2026-12-21, `signoff sim` at tt, vcm 0.1 V, 40 mV held, reltol 1e-4, the windows recomputed from the same runs). Each chopping edge sets off a settling transient of the output (see the settling after the chopping edges), and its mean over the half period is part of the chopped output, 1.45 mV on 0.80 V in this run. A tone window of whole half periods that starts before the first edge puts the static phase 1 before chopping in place of the start of one half period, and the 20 kHz line reads the missing transient. One tone period read 110.46 dB from the first chopping edge, 110.09 dB from 2.75 us before it (the landed windows) and 66.47 dB from 4.75 us before it (the windows of 56681b7). Without the forced points at the phase changes the run read 111.48 dB. The interval before chopping caused the failed check, and every window now starts on the first chopping edge (see the starting point of the measurement benches).
 
 In dc, cmrr and psrr with the divider in Icarus, CLK reaches only the divider's input bridge, yet the square clock and its kit buffer still set about two thirds of a run's time points: the source's four corners in each CLK period restart the steps short, and the buffer switches within 1 ns. These benches now drive CLK with a sine through the bridge's threshold, which crosses it 1 ns after each edge of the square clock starts and has no corners, with one forced time point 0.1 ns after each falling crossing that turns CHOP (benches/wimshunt_clock_digital.spice). The chopping edges come 0.32 ns later than with the square clock and keep their 10 us period to 0.01 ns. A tt cmrr run with 40 mV held at reltol 1e-4 took 4,769 time points and 40 s, against 15,241 and 83 s with the square clock (convergence records of 2026-12-21, eight runs at a time), and at 1e-5 the two clocks read the same figures within 0.13 dB (convergence of the rejection figures). The dc bench read the same gain, 20.042 V/V, and offsets within 3 nV at vcm 0.75 V, and make ratios 20.051 and 20.029 V/V at N = 16 and 32. function, current and the main job keep the square clock through the kit buffer, and so do startup, whose CLK follows DVDD up, and the AC benches noise and stability, which take only its operating point.
 
 A first try put that forced point into the repeating PWL source of the phase-change points. In the Icarus view ngspice then skipped the source's points at 6.25 and 56.25 us, and those two chopping edges came 4 ns late. A pulse source of half the chopping period, whose corners ngspice sets anew each period, places every point, and the Icarus view now runs without the phase-change points.
+
+The check of e1afce2 (2026-12-21 at 14:24) took 13.2 minutes, on 8 cores with nothing else running. Its 115 runs took about 78 minutes of run time between them, from the time each run's deck was written to the end of its log:
+
+| Bench | Runs | Run time | Longest run |
+|---|---|---|---|
+| cmrr | 48 | 26.5 min | 0.7 min (tt, vcm 0.1 V, sample 2) |
+| function (transistors) | 4 | 24.2 min | 6.2 min (slow_cold) |
+| psrr | 13 | 8.8 min | 0.9 min (tt, sample 3) |
+| dc | 25 | 6.1 min | 0.4 min |
+| startup | 6 | 4.5 min | 0.8 min |
+| current (transistors) | 1 | 4.2 min | 4.2 min |
+| stability | 6 | 3.2 min | 1.2 min |
+| noise | 12 | 0.3 min | 0.04 min |
+
+The function bench's four runs start first and end within the spec check's 11.5 minutes, so the benches with the divider's transistors now set the check's length. The check of f89460f at 13:44, with the unloaded cmrr rows at 3e-4 and the psrr at 1e-4, took 11.4 minutes. Its cmrr_mismatch_corners read 103.6 dB where 1e-5 reads 110.3 dB, which sent the rejection settings back to the convergence record, now with mismatch samples at each corner (see the convergence of the rejection figures). In both checks signoff noted that operating points of the dc and stability benches (and at 13:44 the psrr bench) converged only by ngspice's transient fallback, as it noted for the cmrr bench before. The fallback is the sign-off's own optran setting, and every such run met its row.
 
 ## Digital view of the divider
 
