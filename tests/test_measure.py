@@ -215,8 +215,7 @@ PHASE_DELAY = 6e-9
 def timed_run(dead_in=3e-9, dead_fb=3e-9, shift=None, stretch=None, span=(0.0, math.inf), sampled=0.0, lead=0.2e-9, base=0.01):
     """A function-bench run on piecewise-linear lines whose mid-level crossings fall exactly
     on the given times. Phase 1 ends PHASE_DELAY after the first chopping edge and every
-    chopping period after it. Each
-    chopper's phb lines lead its ph lines by lead, shift delays single lines, as
+    chopping period after it. Each chopper's phb lines lead its ph lines by lead, shift delays single lines, as
     {("fb", "ph2b"): 1e-9}, and stretch moves their rising edges earlier, both only for
     the chopping edges inside span. CH2 follows CH_IN and may be stretched as "c2". The output carries a 2 MHz ripple of sampled times the input
     step that peaks on the rising CLK edges and averages to zero between them, and the input
