@@ -9,7 +9,7 @@ export PDK_ROOT
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow tables
+.PHONY: all check venv clkdiv flow layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow tables
 
 all: clkdiv layout
 
@@ -40,6 +40,10 @@ $(CLKDIV_DIGITAL): build/clkdiv/wimshunt_clkdiv.v rtl/wimshunt_clkdiv_cosim.sv
 	iverilog -g2012 -s wimshunt_clkdiv_cosim -o $@ rtl/wimshunt_clkdiv_cosim.sv build/clkdiv/wimshunt_clkdiv.v \
 	  $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v > build/clkdiv/iverilog.log 2>&1 \
 	  || { cat build/clkdiv/iverilog.log; rm -f $@; exit 1; }
+
+# The stock OpenROAD flow on the divider, timed at the slow and fast corners.
+flow:
+	flow/run_flow.sh
 
 # LAYOUT
 # The matching core, drawn by one script from the kit's PCells.
