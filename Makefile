@@ -9,7 +9,7 @@ export PDK_ROOT
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow tables
+.PHONY: all check venv clkdiv logic layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow tables
 
 all: clkdiv layout
 
@@ -40,6 +40,39 @@ $(CLKDIV_DIGITAL): build/clkdiv/wimshunt_clkdiv.v rtl/wimshunt_clkdiv_cosim.sv
 	iverilog -g2012 -s wimshunt_clkdiv_cosim -o $@ rtl/wimshunt_clkdiv_cosim.sv build/clkdiv/wimshunt_clkdiv.v \
 	  $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v > build/clkdiv/iverilog.log 2>&1 \
 	  || { cat build/clkdiv/iverilog.log; rm -f $@; exit 1; }
+
+# LOGIC BENCHES
+# The divider's self-checking bench in Verilator, and its reset test in Icarus on the RTL and on
+# the gate netlist with the kit's cell models. The figures are printed only when every build and
+# run has ended with its summary line. Build output goes to the sign-off run's folder.
+LOGIC := $(or $(SIGNOFF_DIR),build/logic)
+CELL_MODELS := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
+FIGURE_LINES := '^[a-z_]* = '
+
+logic: build/clkdiv/wimshunt_clkdiv.v
+	@mkdir -p $(LOGIC)
+	@verilator --binary --timing --sched-zero-delay -j 2 --Mdir $(LOGIC)/bench -o wimshunt_clkdiv_bench \
+	  --top-module wimshunt_clkdiv_bench logic/wimshunt_clkdiv_bench.sv rtl/wimshunt_clkdiv.sv \
+	  > $(LOGIC)/verilator.log 2>&1 || { cat $(LOGIC)/verilator.log; exit 1; }
+	@$(LOGIC)/bench/wimshunt_clkdiv_bench > $(LOGIC)/bench.log 2>&1 \
+	  || { grep -v $(FIGURE_LINES) $(LOGIC)/bench.log; echo "logic: the bench crashed"; exit 1; }
+	@iverilog -g2012 -s wimshunt_clkdiv_reset -o $(LOGIC)/reset_rtl.vvp logic/wimshunt_clkdiv_reset.sv \
+	  rtl/wimshunt_clkdiv.sv > $(LOGIC)/iverilog_rtl.log 2>&1 || { cat $(LOGIC)/iverilog_rtl.log; exit 1; }
+	@iverilog -g2012 -s wimshunt_clkdiv_reset -o $(LOGIC)/reset_gates.vvp logic/wimshunt_clkdiv_reset.sv \
+	  build/clkdiv/wimshunt_clkdiv.v $(CELL_MODELS) > $(LOGIC)/iverilog_gates.log 2>&1 \
+	  || { cat $(LOGIC)/iverilog_gates.log; exit 1; }
+	@vvp -n $(LOGIC)/reset_rtl.vvp > $(LOGIC)/reset_rtl.log 2>&1 || { cat $(LOGIC)/reset_rtl.log; exit 1; }
+	@vvp -n $(LOGIC)/reset_gates.vvp > $(LOGIC)/reset_gates.log 2>&1 || { cat $(LOGIC)/reset_gates.log; exit 1; }
+	@failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(LOGIC)/bench.log); \
+	summary='s/^reset test: \([0-9][0-9]*\) unknown outputs in [1-9][0-9]* samples$$/\1/p'; \
+	rtl=$$(sed -n "$$summary" $(LOGIC)/reset_rtl.log); gates=$$(sed -n "$$summary" $(LOGIC)/reset_gates.log); \
+	if [ -z "$$failures" ] || [ -z "$$rtl" ] || [ -z "$$gates" ]; then \
+	  grep -v $(FIGURE_LINES) $(LOGIC)/bench.log; echo "logic: a run ended without its summary line"; exit 1; \
+	fi; \
+	grep '^FAIL' $(LOGIC)/bench.log; \
+	echo "reset test: $$rtl unknown outputs on the RTL, $$gates on the gate netlist"; \
+	echo "failures = $$failures"; \
+	echo "unknown_outputs = $$((rtl + gates))"
 
 # LAYOUT
 # The matching core, drawn by one script from the kit's PCells.
