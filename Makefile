@@ -69,7 +69,7 @@ logic: build/clkdiv/wimshunt_clkdiv.v
 	if [ -z "$$failures" ] || [ -z "$$rtl" ] || [ -z "$$gates" ]; then \
 	  grep -v $(FIGURE_LINES) $(LOGIC)/bench.log; echo "logic: a run ended without its summary line"; exit 1; \
 	fi; \
-	grep '^FAIL' $(LOGIC)/bench.log; \
+	grep -E '^(FAIL|chopping periods checked)' $(LOGIC)/bench.log; \
 	echo "reset test: $$rtl unknown outputs on the RTL, $$gates on the gate netlist"; \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$((rtl + gates))"
