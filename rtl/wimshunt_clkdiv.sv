@@ -18,20 +18,27 @@ module wimshunt_clkdiv (
 
   // UP AND DOWN COUNTER
   // COUNT rises while CHOP is low and falls back to zero while it is high,
-  // so the second half of a period always repeats the first. DIV is read
-  // only while the count rises, and a change there sets the turning point
-  // of that period; no register holds it.
+  // so the second half of a period always repeats the first. CODE takes DIV
+  // at the first rising edge of each period, so that a change of DIV gives
+  // a whole period at the old ratio or at the new one. Read at every edge,
+  // a code lowered late in the low half would turn it at the count reached,
+  // between the two ratios.
   logic [4:0] count;
+  logic [3:0] code;    // DIV of the running period
   logic [4:0] top;     // half period in CLK periods, codes 9 to 15 as 8
   logic       turn;
 
-  assign top  = div[3] ? 5'd16 : 5'd8 + {2'b00, div[2:0]};
+  assign top  = code[3] ? 5'd16 : 5'd8 + {2'b00, code[2:0]};
   assign turn = chop ? (count == 5'd0) : (count >= top);
 
   always_ff @(posedge clk or negedge running)
     if (!running)  count <= 5'd0;
     else if (chop) count <= count - 5'd1;
     else           count <= count + 5'd1;
+
+  always_ff @(posedge clk or negedge running)
+    if (!running)                    code <= 4'd0;
+    else if (!chop && count == 5'd0) code <= div;
 
   // CHOP RETIMING
   // Toggles on the falling edge inside the turning count, so every CHOP
