@@ -1,15 +1,16 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON := build/venv/bin/python
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CLKDIV := build/clkdiv/wimshunt_clkdiv.spice
 CLKDIV_DIGITAL := build/clkdiv/wimshunt_clkdiv.vvp
 CONFIG := signoff/wimshunt.toml
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv logic flow layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow tables
+.PHONY: all check venv clkdiv logic flow model layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow sweeps noise-density datasheet tables
 
 all: clkdiv layout
 
@@ -78,6 +79,18 @@ logic: build/clkdiv/wimshunt_clkdiv.v
 flow:
 	flow/run_flow.sh
 
+# MODEL
+# The real-number model with the divider's RTL, in Verilator.
+MODEL := build/model/Vwimshunt_model
+
+model: $(MODEL)
+
+$(MODEL): model/wimshunt_model.sv rtl/wimshunt_clkdiv.sv
+	mkdir -p build/model
+	verilator --binary --timing -O3 -j 2 --top-module wimshunt_model -Mdir build/model/obj -o ../Vwimshunt_model \
+	  model/wimshunt_model.sv rtl/wimshunt_clkdiv.sv > build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
+
 # LAYOUT
 # The matching core, drawn by one script from the kit's PCells.
 LAYOUT := build/layout/wimshunt_core.gds
@@ -102,7 +115,7 @@ pending:
 	@cat signoff/pending
 
 # The drawn core is signed off alone first, then the whole circuit on its extraction.
-check: clkdiv layout test
+check: clkdiv layout model test
 	signoff run signoff/wimshunt_core.toml; core=$$?; \
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; \
 	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
@@ -117,7 +130,7 @@ CROSSINGS := cross_slow_cold_high,cross_fast_hot_low,cross_slow_fast_passives,cr
 # The main job: the function bench at typical with the divider's gate netlist in Icarus.
 function: clkdiv layout $(PYTHON)
 	signoff sim $(RECORDS) function_digital --corner tt --samples 0 --out build/function
-	$(PYTHON) -m wimshunt.plot build/function/spec/function_digital/tt/function.data build/function/function_tt.png
+	$(PYTHON) -m wimshunt.plot function build/function/spec/function_digital/tt/function.data build/function/function_tt.png
 	@echo "plot: build/function/function_tt.png"
 
 # Gain at N = 16 and 32 (DIV = 0 and 8).
@@ -173,6 +186,31 @@ shunt-compare: clkdiv layout $(PYTHON)
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/records/shunt_*.log; exit $${status:-0}
+
+# The model's rejection over 20 Hz to 20 kHz at every N, fitted at each corner and at the
+# typical corner's mismatch samples, then its curves and table in doc/.
+sweeps: clkdiv layout model $(PYTHON)
+	signoff sim $(RECORDS) model_sweeps --corner tt,slow_cold,fast_hot --samples 0 --out build/records/sweeps_corners || status=1; \
+	signoff sim $(RECORDS) model_sweeps --corner tt --samples 3 --out build/records/sweeps_samples || status=1; \
+	$(PYTHON) -m wimshunt.plot sweeps build/records "doc" "$$(date -u '+%Y-%m-%d %H:%M')" || status=1; \
+	exit $${status:-0}
+
+# The input-referred noise density with the choppers held, at each corner and both ends of
+# the temperature range, and its curve in doc/.
+noise-density: clkdiv layout $(PYTHON)
+	signoff sim $(RECORDS) noise_density --corner tt,slow_cold,fast_hot --samples 0 --at temp=-40,125 \
+	  --out build/records/noise_density
+	$(PYTHON) -m wimshunt.plot noise build/records/noise_density doc/noise_density.png
+
+# The datasheet's table of rows and its gain and start-up curves, from the last make check.
+# RUN names that check, for example RUN="the CI check of abc1234 on 2026-12-21".
+CHECK_SPEC := build/signoff/wimshunt/spec
+
+datasheet: $(PYTHON)
+	@test -n "$(RUN)" || { echo "datasheet: RUN must name the check that made $(CHECK_SPEC)"; exit 1; }
+	$(PYTHON) -m wimshunt.datasheet $(CHECK_SPEC)/values.csv doc/datasheet.md "$(RUN)" signoff/wimshunt.limits.toml signoff/wimshunt.toml
+	$(PYTHON) -m wimshunt.plot gain $(CHECK_SPEC)/values.csv doc/gain_common_mode.png
+	$(PYTHON) -m wimshunt.plot startup $(CHECK_SPEC)/startup/tt/startup.data doc/startup_tt.png
 
 # SIZING TABLES
 tables: $(PYTHON)

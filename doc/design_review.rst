@@ -21,16 +21,16 @@ The plan was reviewed before design work, a second review of the plan followed l
      - stability_dm row at every corner; the stability bench prints the largest loop gain above crossover (peak_above_dm)
    * - A model that carries only resistor and switch mismatch predicts about 128 dB, where the transistors give 92 to 110 dB, so the 3 dB agreement row cannot be met.
      - serious
-     - The model also takes each chopper's injected charge against common mode and AVDD, the OTA's common-mode transfer and the line capacitances, from decks of the same sample.
-     - pending: ``model``
+     - The model also takes each chopper's injected charge against common mode and AVDD, the OTA's common-mode transfer and the line capacitances, from decks of the same sample. The charge per edge, the OTA's input error in each phase and its terms in the rate of change of the common mode and AVDD are fitted so that the model's settled outputs, edge integrals and stopped-clock tone response equal the top cell's.
+     - the locked row ``model_agreement`` (model bench, three samples at tt, cmrr at vcm 0.1 and 1.4 V); ``tests/test_model.py``; the design notes, real-number model
    * - Rejection read from per-period averages folds the DEM residue at f_chop - 20 kHz back onto 20 kHz and keeps only about 10 dB of the DEM gain at N = 20.
      - serious
      - Rejection is the 20 kHz line over a window of whole chopping and tone periods, where the residue at k f_chop +/- 20 kHz is orthogonal. The datasheet states the host's decimation filter.
-     - cmrr and psrr benches; ``tests/test_measure.py`` line amplitude cases; pending: ``model`` for the sweep after the host's filter
+     - cmrr and psrr benches; ``tests/test_measure.py`` line amplitude cases; ``make sweeps`` (the model's CMRR and PSRR at every N from 20 Hz to 20 kHz as the spectral line and after sinc1 and sinc3 decimation, in the datasheet); the decimation cases of ``tests/test_model.py``
    * - A start-up bench at zero input passes a circuit stuck with both outputs at VSS.
      - serious
      - The bench applies +40 mV at vcm 0.1 V and 1.4 V and requires the period mean within 1 % of 0.8 V, the output common mode within 50 mV of AVDD/2 and ph1 toggling.
-     - startup row at every corner; ``tests/test_measure.py`` start-up cases; pending: ``startup_records`` for AVDD before DVDD and the 1 ms ramp
+     - startup row at every corner; ``tests/test_measure.py`` start-up cases; ``make startup-order`` and ``make startup-slow``, recorded in the design notes (the 1 ms ramp with the reset pin pulled up stops at 516.4 us, which the datasheet's power-up sequence rules out)
    * - A start-up run that never settles prints its end time, which is below the 100 us limit, so a latched circuit passes (second review, case 1).
      - serious
      - A run that never meets every start-up condition prints a fixed failing figure of 1000 us.
@@ -58,7 +58,7 @@ The plan was reviewed before design work, a second review of the plan followed l
    * - The model's injected charge, skews and dead time cannot be measured in decks whose clock is stopped, and without them the model misses the transistors by about 8 dB (second review, case 3).
      - serious
      - Resistances and OTA parameters come from the stopped-clock decks. Charge, skew and dead time come from the same top cell and seed run through one chopping edge in each direction at each common mode and AVDD.
-     - pending: ``model``
+     - the model bench (benches/model_edges.spice and benches/model_tone.spice through the sign-off's header and netlist); the locked row ``model_agreement``
    * - With 40 mV held across the shunt, the 100 mV common-mode tone moves CH_IN's on-resistance (87.5 to 108.2 Ohm over 1.3 to 1.5 V at tt), which changes the gain of both legs alike, and chopping cannot remove a common change. CMRR read 85.3 dB at tt, vcm 1.4 V (review of the first whole circuit, case 10).
      - serious
      - A string of seven NMOS in series, each one finger of CH_IN and gated from AVDD as CH_IN is, sits at the J end of each Rf. Its on-resistance is 21 times CH_IN's, because the common mode at J is 20/21 of the input's, so the ratio of the legs no longer follows the common mode. (A single 1/20 copy held tt but read 82.1 dB at slow_cold.) CH_FB is six times wider, so that its on-resistance adds only 0.04 % to Rf.
@@ -106,7 +106,7 @@ The plan was reviewed before design work, a second review of the plan followed l
    * - Every bench released reset within a nanosecond of a rising CLK edge, and the views of the divider resolved the race differently (finding 21).
      - moderate
      - The measurement benches release reset at 0.25 us and the startup bench at 20.25 us, midway between two rising CLK edges, and every measurement window starts on the first chopping edge at 6.25 us.
-     - every bench's timeline; pending: ``logic_bench`` for the divider's own bench
+     - every bench's timeline; the divider's own bench (``make logic``, locked rows ``logic_bench`` and ``logic_reset``), which releases reset at every point of a period
    * - make targets built deck variants with sed and configurations with printf, so a variant could not be read or run apart from the Makefile, and ``make function`` wrote over the committed plot (finding 22).
      - minor
      - Variants are deck parameters set with ``signoff sim --at`` (divcode, ramp, dvdddelay, release, resetrise, stop, tolerance, tone), the crossed corners and the extra benches are in records/wimshunt_records.toml, and the main job writes its plot under build/function.

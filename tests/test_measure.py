@@ -570,3 +570,21 @@ def test_function_main_without_dvdd_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.main(["function", str(tmp_path)])
+
+
+def test_noise_density_known_answer():
+    frequency = np.logspace(3, 7, 41)
+    # 40 nV/rtHz white with a 1/f corner at 10 kHz
+    density = 40e-9 * np.sqrt(1 + 1e4 / frequency)
+    figures, failures = measure.figures_noise_density({"time": frequency, "inoise_spectrum": density})
+    assert not failures
+    assert figures["density_50k_nv"] == pytest.approx(40 * math.sqrt(1.2), rel=2e-3)
+    assert figures["density_1k_nv"] == pytest.approx(40 * math.sqrt(11), rel=1e-6)
+    assert figures["density_1meg_nv"] == pytest.approx(40 * math.sqrt(1.01), rel=1e-6)
+
+
+def test_noise_density_refuses_a_short_or_empty_spectrum():
+    with pytest.raises(measure.MeasureError):
+        measure.figures_noise_density({"time": np.array([1e4, 1e5]), "inoise_spectrum": np.array([1e-8, 1e-8])})
+    with pytest.raises(measure.MeasureError):
+        measure.figures_noise_density({"time": np.logspace(3, 7, 5), "inoise_spectrum": np.zeros(5)})

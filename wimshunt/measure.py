@@ -481,6 +481,19 @@ def figures_noise(values, rin_units):
     return {"noise_nv": values["inoise_spectrum"] * 1e9, "rin_nv": rin_input * 1e9}, []
 
 
+def figures_noise_density(data):
+    """Input-referred density at three frequencies of a .noise sweep, interpolated in log f."""
+    frequency, density = data["time"], data["inoise_spectrum"]
+    if len(frequency) < 2 or np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("no usable noise spectrum")
+    figures = {}
+    for name, at in (("density_1k_nv", 1e3), ("density_50k_nv", 50e3), ("density_1meg_nv", 1e6)):
+        if not frequency[0] <= at <= frequency[-1]:
+            raise MeasureError(f"the spectrum does not reach {at:g} Hz")
+        figures[name] = 1e9 * float(np.interp(math.log10(at), np.log10(frequency), density))
+    return figures, []
+
+
 def input_units(path):
     """Instance names of the rhigh units between ina and j1 or inb and j2 in the core that the
     run simulated, schematic or extraction, from the cells file of the run folder."""
@@ -557,6 +570,8 @@ def main(argv):
         data = read_wrdata(path, ["dm_real", "dm_imag", "cm_real", "cm_imag"])
         data["frequency"] = data["time"]
         figures, failures = figures_stability(data)
+    elif bench == "noise_density":
+        figures, failures = figures_noise_density(read_wrdata(os.path.join(folder, "noise_density.data"), ["inoise_spectrum"]))
     elif bench == "noise":
         units = input_units(os.path.join(folder, "cells.spice"))
         figures, failures = figures_noise(read_noise(os.path.join(folder, "noise.data")), units)

@@ -75,12 +75,25 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | startup | 100 us max | 31.5 us | three corners, vcm 0.1 V | Icarus | met |
 | startup_high_common_mode (own) | 100 us max | 31.5 us | three corners, vcm 1.4 V | Icarus | met |
 | ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | | met |
-| model_agreement | 3 dB max | no model yet | | | pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built yet | | | pending |
+| cmrr_loaded_typical (own, judges the CH_IN width fault) | 90 dB min | @@CI@@ dB | tt, vcm 1.4 V, 40 mV across the shunt | Icarus | met |
+| model_agreement | 3 dB max | @@CI@@ dB worst | 3 samples at tt, cmrr at vcm 0.1 and 1.4 V | Icarus | met |
+| logic_bench | 0 failures | @@CI@@ | RTL in Verilator | | met |
+| logic_reset | 0 unknown outputs | @@CI@@ | RTL and gate netlist in Icarus | | met |
+| flow_setup | 0 ns min | @@CI@@ ns | routed divider, slow and fast Liberty, 5 % derate | | met |
+| flow_hold | 0 ns min | @@CI@@ ns | same | | met |
+| flow_route | 0 violations | @@CI@@ | same | | met |
 
 The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 111.9 dB worst and offset_stretch (10 uV) 2.71 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows run at reltol 1e-4, the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) at tt and in two mismatch samples at each corner. The psrr rows run at 3e-5, where every such figure but one lies within 0.44 dB of the tightest and that one within 1.41 dB, the closest of the settings that run at every corner (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
 A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.6 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
+
+## Model, divider and datasheet
+
+The real-number model (model/wimshunt_model.sv, in Verilator) contains the divider's RTL and solves each leg of the DEM network at every time step, with every unit resistor, the switches' on-resistances against their voltages, the line and J capacitances and the bridge, and the OTA as an integrator with its gain, unity-gain frequency and input error in each phase. Its parameters are fitted at the corner and mismatch sample of each run from decks of the complete top cell, through the sign-off's own header and netlist: the common mode, shunt voltage and AVDD held through four chopping edges (resistances, settled outputs, charge per edge, each chopper's delays, the loop's time constant), and a 20 kHz tone with the clock stopped in each phase (the OTA's input error against the rate of change of the common mode). The model bench then runs the cmrr bench's timeline in the model and the transistors' cmrr deck on the same sample, and model_agreement holds the difference. The design notes (real-number model) give the fit and the records. `make sweeps` runs the model over 20 Hz to 20 kHz at every N from 16 to 32, for CMRR at vcm 0.1 and 1.4 V and PSRR, at the three corners and the typical corner's three samples, as the spectral line and after the host's decimation filters.
+
+The divider has a self-checking Verilator bench against a reference written apart from the RTL, and a reset test in Icarus on the RTL and the gate netlist (`make logic`). Its routed view comes from the kit's stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5 % derate (`make flow`). The bench found that the first RTL turned a half period between two ratios when DIV was lowered late in it; the divider now takes DIV once per chopping period.
+
+The datasheet is doc/datasheet.md.
 
 ## Building and checking
 
@@ -112,6 +125,12 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 | `make crossings` | each block's shortest bench at the crossed corners |
 | `make shunt-compare` | tt figures with and without the 1 Tohm node shunt of the sign-off options |
 | `make tables` | regenerates the gm/ID and inverter delay tables under sizing/tables |
+| `make model` | builds the real-number model in Verilator |
+| `make logic` | the divider's Verilator bench and its reset test in Icarus |
+| `make flow` | the stock OpenROAD flow on the divider, with its slacks and violations |
+| `make sweeps` | the model's CMRR and PSRR sweeps at every N, written to doc/model_cmrr.png, doc/model_psrr.png and doc/model_sweeps.md |
+| `make noise-density` | the noise bench's density from 1 kHz to 10 MHz at each corner and temperature, written to doc/noise_density.png |
+| `make datasheet` | the datasheet's table of rows and its gain and start-up curves from the last `make check` |
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
@@ -123,11 +142,14 @@ The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran
 |---|---|
 | spice/ | one block a file: core, chopper, ota, cmfb, bias, phasegen, the top cell wimshunt, and the divider's view in Icarus |
 | rtl/ | the divider in SystemVerilog, its Yosys script, the netlist writer and the shell of the gate netlist for Icarus |
-| benches/ | the ngspice decks of the sign-off and their shared fixture |
-| wimshunt/ | the error budget, the measurements that the benches print, the plot |
+| logic/ | the divider's Verilator bench and its reset test |
+| flow/ | the OpenROAD flow script, its configuration, SDC and timing scripts |
+| model/ | the real-number model |
+| benches/ | the ngspice decks of the sign-off, the model's fit decks and their shared fixtures |
+| wimshunt/ | the error budget, the measurements that the benches print, the model's fit and sweeps, the plots and the datasheet's table |
 | sizing/ | the gm/ID and delay tables and the unit and switch sizing, with their generators |
 | layout/ | the script that draws the matching core, and its picture's renderer |
 | signoff/ | the sign-off configurations (whole circuit, drawn core), the copy of the locked limits and the pending list |
-| records/ | the configuration of the record targets: crossed corners, the phase generator's deck, the main job's bench and the slow ramp |
-| doc/ | design notes, the design review, the error budget |
+| records/ | the configuration of the record targets: crossed corners, the phase generator's deck, the main job's bench, the slow ramp, the model's sweeps and the noise density |
+| doc/ | the datasheet, design notes, the design review, the error budget, and the plots with the record that made each |
 | tests/ | unit tests, test inputs (cases) and planted faults |

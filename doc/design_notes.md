@@ -69,6 +69,7 @@ The string's six inner nodes touch nothing but the string's own channels. The fi
 
 - The kit's Liberty lists the pins of a cell in another order than its SPICE subcircuit (sg13g2_dfrbpq_1 has CLK D Q RESET_B against Q CLK D RESET_B), and `write_spice` puts a 0 V source on aliased nets. The netlist is written from Yosys's JSON by rtl/clkdiv_spice.py, which maps every pin by name onto the kit's SPICE order.
 - A counter with a DIV register took 11 flops and 576 transistors, and the divider set the cost of every transient. The counter now runs up while CHOP is low and back down while it is high, so the second half repeats the first without a register: 8 flops and about 440 transistors.
+- That counter read DIV at every rising CLK edge of the low half. The divider's own bench (see below) found that a code lowered by more than one step late in the low half turned that half at the count already reached, a ratio between the old and the new one (DIV from 7 to 0 at counts 9 to 13 gave half periods of 10 to 14 CLK periods, 50 failures in all). A 4-bit register now takes DIV at the first rising edge of each chopping period, as the architecture says, and a change gives a whole period at the old ratio or at the new one. The divider grew from 8 to 12 flops and from 39 to 48 cells (695 to 974 um2 in the kit's Liberty). With DIV held, CHOP is the same edge for edge, including the first period after reset.
 - The operating point failed at ss and -40 C with the divider in the deck. The phase generator decks ramp the supplies from 0 V over 0.2 us.
 - The first level shifter (4 um NMOS against a 0.3 um / 1 um PMOS) did not switch at DVDD 0.9 V at the worst supply pair. It now has 8 um NMOS and 0.3 um / 2 um PMOS, and still switches at DVDD 0.8 V there.
 - The first delay cell (L 2 um) gave 0.8 ns of dead time at tt. It now has L 7 um, which gives 2.7 to 3.5 ns over the corners.
@@ -99,6 +100,12 @@ The function bench now also prints the timing of the chopping phases over its tw
 The duty-cycle error is mostly the dead time itself, since each ph line is high for half a period less the dead time and each phb line for half a period more: 3.1 ns in 10 us is 3.1e-4 of the 5e-4 limit, and a dead time much beyond 4.5 ns would break that row at N = 20. The sampled gain lies 0.3 % above the continuous mean at both corners, as the design review of the first whole circuit expected from the dip and overshoot after each chopping edge, and leaves 0.4 % to the limit at fast_hot.
 
 At slow_cold both function runs (AVDD 3.0 V and 3.6 V) stopped with "timestep too small" at the clock buffer's internal node, 0.52 us (AVDD 3.0 V) and 0.46 us (AVDD 3.6 V) into the supply ramp, as every transient at slow_cold has so far, so the five new rows stand in signoff/pending for that corner. The last row of the table comes from a variant of the function deck, built under build/scratch and run with `signoff sim` on 2026-12-20, that holds both supplies at their full value from t = 0 with reset released at 1 us and sets rshunt to 1e12, as the benches will start. It ran through at slow_cold, and every timing figure holds there too.
+
+## Divider's own verification and flow
+
+The divider has its own bench in Verilator (logic/wimshunt_clkdiv_bench.sv), `make logic`, which the sign-off runs as the command bench logic. Its reference is written apart from the RTL: it counts falling CLK edges between CHOP edges against N/2 = min(16 + 2 DIV, 32)/2, and after a DIV change accepts only the half period of a code that has stood since the start of the previous high half. It checks that both halves of each period are equal, that every CHOP edge lies on a falling CLK edge, that CHOP is low 1 ps after RST_N falls and stays low in reset, and that the first low half starts on the falling edge after the synchroniser's two rising edges. It drives every code 0 to 15, 14 pairs of codes changed at every CLK period of a chopping period in both CLK phases, reset at every point of a period for three codes, held 0 to 3 CLK periods and released either 1 ns before a falling edge or at a drawn instant, and CLK stopped at every point for 1 to 20 us, some stops with a reset pulse or a DIV change inside. Its own random draws have a fixed seed. It checks 3,494 chopping periods and prints failures. The reset test (logic/wimshunt_clkdiv_reset.sv) runs in Icarus on the RTL and on the gate netlist with the kit's cell models, starting with every pin and flop unknown, asserts reset with CLK unknown, stopped low, running and stopped high, and samples CHOP every 37 ns at times that never meet an edge, 8,036 samples in each view. It prints unknown_outputs. The bench found the DIV fault of the counter described above. By hand, on copies of the tree, three more slips were caught: one synchroniser flop (513 failures), codes 9 to 15 not held at 32 (1,872), and the CHOP flop without its reset (8,046 unknown outputs). One run of `make logic` takes 12 to 15 s, almost all of it Verilator's build.
+
+The flow script, flow/run_flow.sh (`make flow`, the sign-off's command bench flow), runs the stock OpenROAD flow on the divider's RTL with the kit's own Liberty (typical for synthesis, slow at 1.08 V and 125 C and fast at 1.32 V and -40 C for repair), then times the routed design with its extracted parasitics at each corner alone, with a 5 % derate on cells and nets, and counts the router's violations with OpenROAD's own check on the final layout, fill included. It prints the worst slack of the two corners, and fails when a figure is missing or unparsed. The SDC (flow/wimshunt_clkdiv.sdc) has the 500 ns clock, 0.2 ns setup and 0.05 ns hold uncertainty, a kit buffer driving every input and 20 fF on CHOP (the phase generator's inverter and shifter gate with the wire). DIV comes from a host register on the rising CLK edge (0 to 100 ns), CHOP must settle 125 ns before the next rising edge, and RST_N, asserted asynchronously and released through two flops, has no removal check and a 10 ns bound on its path from the pin. The settings from the kit's known traps are in flow/config.mk: a 140 um die with a 100 um core for the power ring, clock tree clusters of 8, timing repair after the tree is built, the tracks on the cells' grid and fill cells without decap cells. On the 12-flop divider (`make flow`, 2026-12-21, 15:38) the setup slack was 9.309 ns at slow and 9.711 ns at fast, the hold slack 0.377 and 0.129 ns, and the router left no violation. The worst setup path is the 10 ns bound on RST_N; the clocked paths have 124 ns and more. The flow took about a minute on two cores.
 
 ## Start-up records
 
@@ -387,9 +394,45 @@ In the second run the function bench missed one row at one crossing: with ss tra
 - The first sizing gave 2.16 mV of OTA offset at 3 sigma. The pair grew to 200 um / 2 um and the sinks to 87.5 um / 10 um, which gives 1.68 mV, and Cc went to 1.4 pF to restore the crossover.
 - The pair had 0.07 V of saturation margin at fast_hot with its gates at 0 V. A narrower vcn diode lowers the folding nodes by 30 mV, and the pair and sinks now both keep about 0.09 V.
 
-## Planted fault
+## Planted faults
 
 The fault that drives CH_FB from the other phase could not be judged in the first CI checks, because the cmrr row was not measured at slow_cold without the fault either, and signoff then refuses to count it. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure. The fault is now judged by the project's row cmrr_typical (see the cost of the CI check). With the divider in Icarus that run takes about 2 minutes (1.9 minutes in the CI check of 2026-12-21 at 10:07), and the loop still latches under the fault.
+
+The fault that moves a figure of the model draws CH_IN's NMOS with its finger width (9.53 um) as the PCell's total width, a slip between the two meanings of w, so that the drawn switch is three times narrower than the schematic's (tests/faults/core_input_finger_width.patch, rebuilt by `make layout`). The replica strings keep their one-finger devices, so they make up for only a third of CH_IN's on-resistance slope. The core's own configuration would refuse it by LVS. In the whole circuit it is judged by the project's row cmrr_loaded_typical, one run of the loaded cmrr bench at tt and vcm 1.4 V. Applied to a copy of the tree on 2026-12-21, `signoff sim` of that run read 78.75 dB and a gain of 19.973 (101.36 dB and 20.046 without it). The model bench on the same copy (tt, 16:02) fitted CH_IN's on-resistance at 153.2 and 276.6 Ohm at vcm 0.1 and 1.4 V, against 50.0 and 95.5 Ohm without the fault, and its loaded CMRR at vcm 1.4 V read 78.74 dB against the transistors' 78.75 dB. Its unloaded figures still agreed within 0.06 dB, so model_agreement does not catch the fault, and is not meant to.
+
+The logic fault clocks the CHOP flop on the rising CLK edge, as if its retiming had been left out (tests/faults/clkdiv_chop_rising_edge.patch). The divider's bench then counts every chopping edge off the falling CLK edge: 28,222 failures in a copy of the tree on 2026-12-21.
+
+## Real-number model
+
+The model (model/wimshunt_model.sv, built by `make model` in Verilator) holds the divider's RTL and drives it with the converter's clock. Each leg of the DEM network is solved at every time step by backward Euler on its nodal equations: the input node behind CH_IN, J, the node behind the replica string, the nine inner nodes of the Rf line and its far end, with every unit resistor, each switch's on-resistance against its own source voltage (CH_IN) or the common mode (the others), the line's capacitance, J's capacitance and the bridge. The OTA is an integrator with its unity-gain frequency and open-loop gain, driven by J1 - J2 less its input error in each phase. CH2 turns its sign over, so the loop keeps its polarity, and in CH2's dead time the second stage holds. Each chopper opens and closes at its own measured delay from the chopping edge, and at each edge a charge, one for rising and one for falling CHOP, goes onto J as CH_IN opens. The output common mode is a fitted function of the input common mode and AVDD.
+
+Every fitted quantity is a polynomial in the common mode about the fit's centre (quadratic), in the shunt voltage (its coefficients linear in it) and in AVDD (linear). The model bench (`python -m wimshunt.model bench`, a command bench of the sign-off) fits one parameter set at each of the cmrr rows' common modes, 0.1 and 1.4 V, from decks of the complete top cell with the sign-off's header and netlist, so with the corner and mismatch sample of the run:
+
+- benches/model_edges.spice holds the common mode (the centre and 0.1 V either side), the shunt voltage (0 and 40 mV) and AVDD static and runs through four chopping edges. Its settled half periods give every resistance from the drops along each leg, scaled by INP's current through the bench's sense source, and the settled outputs in each phase. The phase lines give each chopper's delays, and the tails after the edges with 40 mV held give the loop's time constant, to which the model's unity-gain frequency is matched.
+- The OTA's input error in each phase and the two charges are then found so that the model's settled outputs and its integral of the output over each half period, less the settled value, equal the transistors' at every fit point. Both enter linearly. Each is corrected three times from the model's error and its sensitivity at the centre, and the residue printed by the bench is below 1e-6 uV.
+- benches/model_tone.spice stops the clock in one phase and applies the 20 kHz tone. With the clock stopped the output's line holds a part in quadrature with the tone that no settled figure shows, and half of it is the same in both phases, so chopping does not remove it. The model's input error carries a term in the rate of change of the common mode (and of AVDD, for the sweeps) in each phase, fitted to it.
+
+The bench then runs the cmrr bench's timeline in the model, reads it with the cmrr bench's own measurement, runs the transistors' cmrr deck on the same sample, and prints the difference as cmrr_delta_db. At vcm 1.4 V it also prints both figures with 40 mV held, unjudged.
+
+The first fit had neither the rate terms nor the repeated corrections. In a `signoff sim` run of the model bench at tt with its three samples (2026-12-21, 15:51) it agreed with the transistors within 0.03 dB on the nominal circuit and within 0.5 and 1.5 dB on samples 1 and 2, but read 126.5 dB for sample 3 at vcm 1.4 V where the transistors read 120.6 dB. A quasi-static estimate from the transistors alone, the slope of the mean output over two chopping periods against the static common mode, gave 126.8 dB for that case, so the model had reproduced what the static decks could show. The transistors' figure was no solver artefact: 120.6, 121.5 and 121.4 dB at reltol 1e-4, 3e-5 and 1e-5. The difference between the transistors' and the model's 20 kHz phasors lay in quadrature with the tone in every case (-0.58 to +1.84 uV), and the mean of the two phases' phasors with the clock stopped gave the same quadrature part (-1.50 to +1.56 uV over the six cases). With the rate terms and the corrected fit, the same run (2026-12-21, from 15:55) read the figures below.
+
+| Case | vcm 0.1 V, model / transistors (dB) | vcm 1.4 V, model / transistors (dB) | vcm 1.4 V, 40 mV held, model / transistors (dB) | cmrr_delta_db |
+|---|---|---|---|---|
+| nominal | 122.00 / 122.02 | 125.39 / 125.32 | 100.81 / 101.36 | 0.07 |
+| sample 1 | 117.74 / 117.75 | 112.02 / 111.91 | 104.23 / 103.81 | 0.11 |
+| sample 2 | 127.33 / 127.05 | 113.84 / 113.32 | 103.14 / 102.45 | 0.52 |
+| sample 3 | 125.93 / 125.89 | 120.73 / 120.57 | 100.85 / 100.38 | 0.16 |
+
+The model's gain matched the transistors' to 1e-4 V/V in every case. One run of the bench took 3.5 minutes for each sample, with two of its 19 ngspice runs of the top cell at a time and the four runs side by side on the 8 cores.
+
+## Rejection sweeps of the model
+
+`make sweeps` fits the model at each corner without mismatch and at the typical corner's three samples, at vcm 0.1 V with AVDD (edges at AVDD 0.1 V either side, and the stopped-clock tone on AVDD) and at vcm 1.4 V, and then runs it for the CMRR at both common modes and the PSRR at 0.1 V, at every N from 16 to 32 and at 20, 63.2, 200, 632, 2000, 6320 and 20000 Hz. Each run's window holds whole chopping periods and one to a few whole tone periods, with the tone's frequency moved by at most 0.2 % to fit (at 20 kHz and N = 18 the window is 450 us). Each point gives three figures: the spectral line of the continuous output, as the transistor rows read it, and the line after each of the two decimation filters of the datasheet, computed from the converter's samples at the rising CLK edges and referred to the gain of the same filter at the tone's frequency. Its run of 2026-12-21 from 16:08 took 12 minutes on the 8 cores. doc/model_sweeps.md, doc/model_cmrr.png and doc/model_psrr.png come from it.
+
+- Without mismatch the model reads what the transistor rows read at N = 20 and 20 kHz within 0.7 dB: CMRR 121.99 and 125.38 dB at tt (the CI check of 2026-12-21 at 14:24 read 122.0 and 125.3 dB), 121.37 dB at slow_cold and vcm 0.1 V (121.4 dB), PSRR 138.46, 131.97 and 147.48 dB at tt, slow_cold and fast_hot (138.4, 132.6 and 147.3 dB).
+- The spectral line gains about 4 dB from N = 16 to 32, because the charge injected at each edge varies with the common mode and the edges come less often. It hardly moves with frequency: the worst case over the runs lies between 110.3 dB (N = 16) and 115.3 dB (N = 32), within 1 dB of it from 20 Hz to 20 kHz.
+- After the mean of each chopping period (sinc1) the residue at f_chop - f folds onto f, and the worst CMRR at 20 kHz falls to 92.8 dB at N = 16 and 85.0 dB at N = 32, as the design review's finding 4 foresaw. After the third-order sinc it is 100.8 dB at N = 32 and 108.1 to 109.2 dB from N = 16 to 24. At 20 Hz both filters read between 3.5 dB above and 6.6 dB below the spectral line over the runs (1.8 dB below at tt without mismatch), because the converter's samples see each edge's injected charge otherwise than the continuous mean does.
+- The PSRR's spectral line at 20 kHz is 116.0 to 116.3 dB worst at every N, set by its part in quadrature with the tone, which the stopped-clock decks show; at 20 Hz it is 126.3 dB worst. After sinc1 it is 91.1 to 98.6 dB at 20 kHz, after sinc3 106.6 to 114.5 dB.
 
 ## Layout of the matching core
 
