@@ -94,7 +94,7 @@ The plan was reviewed before design work, a second review of the plan followed l
    * - The check took 85 to 103 minutes, close to CI's limit, because the divider's 39 cells (about 450 PSP transistors against some 150 in the analog path) and their CLK edges set most time points of every transient (finding 18).
      - serious
      - The benches other than function and current run the divider's gate netlist, from the same synthesis, with the kit's Verilog cell models in Icarus through d_cosim, and CHOP leaves it through a kit buffer. Forced time points at the CLK edges stay with the transistor view. The transient benches in the Icarus view drive CLK with a sine through the bridge's threshold, with one forced time point at each CLK edge that turns CHOP.
-     - CI time in the README (13.2 minutes in the check of e1afce2, 2026-12-21, after a sine clock through the bridge's threshold in the Icarus transients)
+     - CI time in the README (13.2 minutes in the check of e1afce2, 2026-12-21, after a sine clock through the bridge's threshold in the Icarus transients; 16.1 minutes in the check of ed10cd1 with the model, logic and flow benches)
    * - After each chopping edge the output dips 13 to 15 % and overshoots, and the second sample that a converter takes at a rising CLK edge reads 2.7 to 3.0 % above the half period's settled mean. The bridge returns the swapped line's charge at once, while the line's own charge arrives through its distributed RC (finding 19).
      - serious
      - Three attempts, recorded in the design notes: a tapped capacitor along the line met 0.72 % at 4 A but lost 4.6 dB of loaded CMRR at slow_cold and left a ripple-driven 1 % at 1 A, a MIM tap moved with the cap corner, and CH_FB at the J side gave up the averaging of Rf mismatch. The bridge stays.

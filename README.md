@@ -40,18 +40,18 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of e1afce2 with the locked files beside it), started on 2026-12-21 at 14:24. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. In dc, cmrr and psrr CLK reaches only the Icarus view's input bridge, and there it is a sine through the bridge's threshold, with a forced time point at each CLK edge that turns CHOP. The other benches drive CLK with a square clock through a kit buffer. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of ed10cd1 with the locked files beside it), started on 2026-12-21 at 16:21. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. In dc, cmrr and psrr CLK reaches only the Icarus view's input bridge, and there it is a sine through the bridge's threshold, with a forced time point at each CLK edge that turns CHOP. The other benches drive CLK with a square clock through a kit buffer. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Divider | Status |
 |---|---|---|---|---|---|
-| function_tt | 19.8 to 20.2 V/V | 20.046 | tt | transistors | met |
-| function | 19.8 to 20.2 V/V | 19.993 to 20.064 | three corners | transistors | met |
-| function_shifter_worst (own) | 19.8 to 20.2 V/V | 19.990 | slow_cold, AVDD 3.6 V | transistors | met |
-| function_sampled_gain (own) | 19.8 to 20.2 V/V | 19.987 to 20.134 | three corners | transistors | met |
-| function_sample_error (own) | 1 % max | 3.46 to 16.63 % (slow_cold) | three corners | transistors | pending |
+| function_tt | 19.8 to 20.2 V/V | 20.045 | tt | transistors | met |
+| function | 19.8 to 20.2 V/V | 19.993 to 20.063 | three corners | transistors | met |
+| function_shifter_worst (own) | 19.8 to 20.2 V/V | 19.989 | slow_cold, AVDD 3.6 V | transistors | met |
+| function_sampled_gain (own) | 19.8 to 20.2 V/V | 19.986 to 20.133 | three corners | transistors | met |
+| function_sample_error (own) | 1 % max | 3.51 to 16.67 % (slow_cold) | three corners | transistors | pending, out of reach |
 | function_duty (own) | 5e-4 max | 3.3e-4 to 3.7e-4 | three corners | transistors | met |
-| function_skew (own) | 2 ns max | 0.046 to 0.062 ns | three corners | transistors | met |
-| function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.17 to 3.54 ns | three corners | transistors | met |
+| function_skew (own) | 2 ns max | 0.046 to 0.065 ns | three corners | transistors | met |
+| function_dead_min, function_dead_max (own) | 1 to 5 ns | 3.17 to 3.53 ns | three corners | transistors | met |
 | gain | 19.8 to 20.2 V/V | 19.980 to 20.072 | three corners, vcm 0, 0.75, 1.5 V | Icarus | met |
 | offset | +/-30 uV | -1.80 to -0.25 uV | three corners, three vcm | Icarus | met |
 | offset_mismatch | +/-30 uV | -2.71 to 1.75 uV | 6 samples at tt, vcm 0 and 1.5 V | Icarus | met |
@@ -68,24 +68,24 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | psrr_mismatch_corners (own) | 80 dB min | 114.8 to 131.8 dB | 2 samples at slow_cold and fast_hot | Icarus | met |
 | noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | Icarus | met |
 | noise_high_common_mode (own) | 90 nV/rtHz max | 65.5 worst (slow_cold, 125 C) | three corners, -40 and 125 C, vcm 1.5 V | Icarus | met |
-| supply_current | 80 uA max | 50.7 uA | tt | transistors | met |
+| supply_current | 80 uA max | 50.8 uA | tt | transistors | met |
 | stability_dm | 60 deg min | 74.1 deg worst | three corners | Icarus | met |
 | stability_cm | 50 deg min | 57.7 deg worst | three corners | Icarus | met |
 | stability_dm_high_common_mode, stability_cm_high_common_mode (own) | 60 and 50 deg min | 74.2 and 59.1 deg worst | three corners, vcm 1.5 V | Icarus | met |
 | startup | 100 us max | 31.5 us | three corners, vcm 0.1 V | Icarus | met |
 | startup_high_common_mode (own) | 100 us max | 31.5 us | three corners, vcm 1.4 V | Icarus | met |
 | ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | | met |
-| cmrr_loaded_typical (own, judges the CH_IN width fault) | 90 dB min | @@CI@@ dB | tt, vcm 1.4 V, 40 mV across the shunt | Icarus | met |
-| model_agreement | 3 dB max | @@CI@@ dB worst | 3 samples at tt, cmrr at vcm 0.1 and 1.4 V | Icarus | met |
-| logic_bench | 0 failures | @@CI@@ | RTL in Verilator | | met |
-| logic_reset | 0 unknown outputs | @@CI@@ | RTL and gate netlist in Icarus | | met |
-| flow_setup | 0 ns min | @@CI@@ ns | routed divider, slow and fast Liberty, 5 % derate | | met |
-| flow_hold | 0 ns min | @@CI@@ ns | same | | met |
-| flow_route | 0 violations | @@CI@@ | same | | met |
+| cmrr_loaded_typical (own, judges the CH_IN width fault) | 90 dB min | 101.4 dB | tt, vcm 1.4 V, 40 mV across the shunt | Icarus | met |
+| model_agreement | 3 dB max | 0.11 to 0.52 dB | 3 samples at tt, cmrr at vcm 0.1 and 1.4 V | Icarus | met |
+| logic_bench | 0 failures | 0 | RTL in Verilator | | met |
+| logic_reset | 0 unknown outputs | 0 | RTL and gate netlist in Icarus | | met |
+| flow_setup | 0 ns min | 9.309 ns (slow; 9.711 ns fast) | routed divider, slow and fast Liberty, 5 % derate | | met |
+| flow_hold | 0 ns min | 0.129 ns (fast; 0.377 ns slow) | same | | met |
+| flow_route | 0 violations | 0 | same | | met |
 
 The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 111.9 dB worst and offset_stretch (10 uV) 2.71 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows run at reltol 1e-4, the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) at tt and in two mismatch samples at each corner. The psrr rows run at 3e-5, where every such figure but one lies within 0.44 dB of the tightest and that one within 1.41 dB, the closest of the settings that run at every corner (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
-A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.6 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure.
+A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.7 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure, which the row lists as out of reach; it stays printed as unmet and in signoff/pending.
 
 ## Model, divider and datasheet
 
@@ -134,7 +134,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of e1afce2 with the locked files beside it on 2026-12-21 from 14:24, on 8 cores with nothing else running, with an empty HOME. It took 13.2 minutes (793 s, exit 0): 11.5 for the spec check's 115 runs, 0.9 for the planted fault's run, which the check caught, and the rest for building, the 95 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose four runs took 6.0 to 6.2 minutes each, the longest at slow_cold. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (31 of 38 spec items passed, every failure on the pending list). The check took 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold (design notes, cost of the CI check).
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of ed10cd1 with the locked files beside it on 2026-12-21 from 16:21, on 8 cores with nothing else running, with an empty HOME. It took 16.1 minutes (963 s, exit 0): 14.1 for the spec check's 120 runs (the model bench's three among them, 3.3 to 3.6 minutes each, the flow 1.3 minutes and the logic bench 0.2), 0.8 for the three planted faults' runs, all caught, and the rest for building, the 123 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose four runs took 7.1 to 7.4 minutes each, the longest at slow_cold, against 6.0 to 6.2 before the divider took its DIV register. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (38 of 39 spec items passed, the one failure on the pending list). The check took 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
 
 ## Tree
 

@@ -265,6 +265,24 @@ The check of e1afce2 (2026-12-21 at 14:24) took 13.2 minutes, on 8 cores with no
 
 The function bench's four runs start first and end within the spec check's 11.5 minutes, so the benches with the divider's transistors now set the check's length. The check of f89460f at 13:44, with the unloaded cmrr rows at 3e-4 and the psrr at 1e-4, took 11.4 minutes. Its cmrr_mismatch_corners read 103.6 dB where 1e-5 reads 110.3 dB, which sent the rejection settings back to the convergence record, now with mismatch samples at each corner (see the convergence of the rejection figures). In both checks signoff noted that operating points of the dc and stability benches (and at 13:44 the psrr bench) converged only by ngspice's transient fallback, as it noted for the cmrr bench before. The fallback is the sign-off's own optran setting, and every such run met its row.
 
+The check of ed10cd1 (2026-12-21 from 16:21) added the model, logic and flow benches and the divider's DIV register, and took 16.1 minutes (963 s): 14.1 for the spec check's 120 runs and 0.8 for the three planted faults. Its run times:
+
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| function (transistors) | 4 | 28.5 min | 7.4 min (slow_cold) |
+| cmrr | 48 | 26.2 min | 0.7 min |
+| model | 3 | 10.8 min | 3.6 min (sample 2) |
+| psrr | 13 | 8.8 min | 0.9 min |
+| current (transistors) | 1 | 6.3 min | 6.3 min |
+| dc | 25 | 6.0 min | 0.4 min |
+| startup | 6 | 3.9 min | 0.8 min |
+| stability | 6 | 2.7 min | 0.9 min |
+| flow | 1 | 1.3 min | 1.3 min |
+| noise | 12 | 0.3 min | 0.04 min |
+| logic | 1 | 0.2 min | 0.2 min |
+
+The divider's 48 cells in place of 39 made the two benches with its transistors 20 to 50 % slower (function 7.1 to 7.4 minutes a run, current 6.3), and they still end within the spec check.
+
 ## Digital view of the divider
 
 The divider's 39 cells hold some 450 PSP transistors against about 150 in the analog path, and their CLK edges set most time points of every transient (see the cost of the CI check). The benches that do not judge the logic itself now simulate the divider as its gate netlist in Icarus, inside ngspice through d_cosim:
