@@ -190,9 +190,9 @@ shunt-compare: clkdiv layout $(PYTHON)
 # The model's rejection over 20 Hz to 20 kHz at every N, fitted at each corner and at the
 # typical corner's mismatch samples, then its curves and table in doc/.
 sweeps: clkdiv layout model $(PYTHON)
-	signoff sim $(RECORDS) model_sweeps --corner tt,slow_cold,fast_hot --samples 0 --out build/records/sweeps_corners || status=1; \
-	signoff sim $(RECORDS) model_sweeps --corner tt --samples 3 --out build/records/sweeps_samples || status=1; \
-	$(PYTHON) -m wimshunt.plot sweeps build/records "doc" "$$(date -u '+%Y-%m-%d %H:%M')" || status=1; \
+	signoff sim $(RECORDS) model_sweeps --corner tt,slow_cold,fast_hot --samples 0 --out build/records/sweeps/corners || status=1; \
+	signoff sim $(RECORDS) model_sweeps --corner tt --samples 3 --out build/records/sweeps/samples || status=1; \
+	$(PYTHON) -m wimshunt.plot sweeps build/records/sweeps "doc" "$$(date -u '+%Y-%m-%d %H:%M')" || status=1; \
 	exit $${status:-0}
 
 # The input-referred noise density with the choppers held, at each corner and both ends of

@@ -207,7 +207,7 @@ module wimshunt_model;
     real   tone, supply_tone, freq, vd_held, vd_step, step_at, stop, print_step;
     real   coarse, fine, fine_window, next_print, next_clock, wu, a0, dt, t_next, u, charge, sign;
     real   window_start, window_stop, omega, line_cos, line_sin, y_last, a_from, a_to;
-    real   tone_start, clock_stop, slope, supply_slope, rate [2], supply_rate [2];
+    real   tone_start, clock_stop, slope, supply_slope, rate [2], supply_rate [2], switch_at;
     int    fd, divcode;
     bit    clock_high;
 
@@ -364,7 +364,8 @@ module wimshunt_model;
       t_next = t + dt;
       if (t_next > next_print) t_next = next_print;
       if (t_next > next_clock) t_next = next_clock;
-      if (t_next > next_switch(t)) t_next = next_switch(t);
+      switch_at = next_switch(t);
+      if (t_next > switch_at) t_next = switch_at;
       if (t_next > stop) t_next = stop;
       dt = t_next - t;
       if (dt <= 0) dt = 1e-15;

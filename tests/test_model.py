@@ -78,15 +78,13 @@ def test_static_values_of_each_phase():
 
 def test_settling_time_known_answer():
     t, y = edge_run(tau=0.35e-6)
-    data = {"time": t, "outp": 1.65 + y / 2, "outn": 1.65 - y / 2}
-    assert model.settling_time(data) == pytest.approx(0.35e-6, rel=1e-3)
+    assert model.settling_time(t, y) == pytest.approx(0.35e-6, rel=1e-3)
 
 
 def test_settling_time_of_a_flat_output_fails():
     t = np.linspace(0.0, model.STOP, 1001)
-    flat = np.full_like(t, 1.65)
     with pytest.raises(model.ModelError):
-        model.settling_time({"time": t, "outp": flat, "outn": flat})
+        model.settling_time(t, np.zeros_like(t))
 
 
 def phase_lines(delays):

@@ -110,11 +110,15 @@ def mean_over(t, y, t0, t1):
     return np.trapezoid(yw, tw) / (t1 - t0)
 
 
+def line_phasor(t, y, freq, t0, t1):
+    """Complex peak amplitude of the component at freq over [t0, t1], phase against t = 0."""
+    tw, yw = _window(t, y, t0, t1)
+    return 2.0 * np.trapezoid(yw * np.exp(-2j * math.pi * freq * tw), tw) / (t1 - t0)
+
+
 def line_amplitude(t, y, freq, t0, t1):
     """Peak amplitude of the component at freq over [t0, t1], as a spectrum analyser's line."""
-    tw, yw = _window(t, y, t0, t1)
-    phasor = np.exp(-2j * math.pi * freq * tw)
-    return abs(2.0 * np.trapezoid(yw * phasor, tw) / (t1 - t0))
+    return abs(line_phasor(t, y, freq, t0, t1))
 
 
 def rising_edges(t, y, level, t0=None, t1=None):

@@ -10,11 +10,10 @@ import numpy as np
 from wimshunt import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL = os.environ.get("WIMSHUNT_MODEL_BINARY") or os.path.join(ROOT, "build", "model", "Vwimshunt_model")
+MODEL = os.path.join(ROOT, "build", "model", "Vwimshunt_model")
 EDGES_DECK = os.path.join(ROOT, "benches", "model_edges.spice")
 TONE_DECK = os.path.join(ROOT, "benches", "model_tone.spice")
 CMRR_DECK = os.path.join(ROOT, "benches", "cmrr.spice")
-PSRR_DECK = os.path.join(ROOT, "benches", "psrr.spice")
 
 
 class ModelError(Exception):
@@ -177,28 +176,32 @@ def read_edges(folder, chains):
     return data
 
 
-def static_windows(phase):
-    """Windows before each edge that end a half period of the phase."""
-    ends = list(EDGES) + [STOP]
-    if phase == 1:
-        return [(end - STATIC, end - 50e-9) for end in (ends[0], ends[2], ends[4])]
-    return [(end - STATIC, end - 50e-9) for end in (ends[1], ends[3])]
+HALF_ENDS = EDGES[1:] + (STOP,)  # end of the half period after each edge
+
+
+def settled_before(t, y, end):
+    """Mean of the last microsecond of a half period."""
+    return measure.mean_over(t, y, end - STATIC, end - 50e-9)
 
 
 def static_value(t, y, phase):
-    return float(np.mean([measure.mean_over(t, y, a, b) for a, b in static_windows(phase)]))
+    """Settled value of a phase, over the ends of its half periods."""
+    ends = (EDGES[0], EDGES[2], STOP) if phase == 1 else (EDGES[1], EDGES[3])
+    return float(np.mean([settled_before(t, y, end) for end in ends]))
 
 
 def edge_integrals(t, y):
     """Integral over each half period after an edge of the output less its settled value."""
-    ends = list(EDGES) + [STOP]
     rise, fall = [], []
-    for index, edge in enumerate(EDGES):
-        end = ends[index + 1]
-        settled = measure.mean_over(t, y, end - STATIC, end - 50e-9)
-        integral = (measure.mean_over(t, y, edge, end) - settled) * (end - edge)
+    for index, (edge, end) in enumerate(zip(EDGES, HALF_ENDS)):
+        integral = (measure.mean_over(t, y, edge, end) - settled_before(t, y, end)) * (end - edge)
         (rise if index % 2 == 0 else fall).append(integral)
     return float(np.mean(rise)), float(np.mean(fall))
+
+
+def outputs(t, y):
+    """Settled output in phases 1 and 2, and the edge integrals, rising CHOP first."""
+    return static_value(t, y, 1), static_value(t, y, 2), edge_integrals(t, y)
 
 
 def leg_statics(data, phase):
@@ -267,17 +270,12 @@ def phase_timing(data, vdd):
     return timing
 
 
-def settling_time(data, output_key=None):
+def settling_time(t, y):
     """Time constant of the loop, from the tail of the output after each edge."""
-    t = data["time"]
-    y = data["outp"] - data["outn"]
-    ends = list(EDGES) + [STOP]
     taus = []
-    for index, edge in enumerate(EDGES):
-        end = ends[index + 1]
-        settled = measure.mean_over(t, y, end - STATIC, end - 50e-9)
+    for edge, end in zip(EDGES, HALF_ENDS):
         inside = (t > edge + 0.8e-6) & (t < edge + 2.0e-6)
-        deviation = np.abs(y[inside] - settled)
+        deviation = np.abs(y[inside] - settled_before(t, y, end))
         if np.count_nonzero(inside) < 5 or np.min(deviation) <= 0:
             continue
         slope = np.polyfit(t[inside], np.log(deviation), 1)[0]
@@ -333,6 +331,11 @@ def run_model(folder, name, params, settings):
     return measure.read_wrdata(os.path.join(folder, f"{name}.data"), measure.TRANSIENT_COLUMNS)
 
 
+def differential(data):
+    """OUTP - OUTN of a model run."""
+    return data["v(outp)"] - data["v(outn)"]
+
+
 def static_settings(vcm, vd, supply, vdd):
     return {"vcm": vcm, "avdd": vdd + supply, "tone": 0.0, "supply_tone": 0.0, "frequency": 20e3,
             "vd_held": vd, "vd_step": vd, "step_at": 1.0, "stop": STOP, "print_step": 10e-9, "divcode": 2,
@@ -350,15 +353,13 @@ def tone_settings(vcm, phase, kind, vdd):
 
 def tone_phasor(t, y):
     """Complex 20 kHz line of y over the fit window, against a sine that starts at TONE_START."""
-    tw, yw = measure._window(t, y, *TONE_FIT_WINDOW)
-    span = TONE_FIT_WINDOW[1] - TONE_FIT_WINDOW[0]
-    return 2.0 * np.trapezoid(yw * np.exp(-2j * math.pi * measure.TONE_HZ * (tw - TONE_START)), tw) / span
+    shift = np.exp(2j * math.pi * measure.TONE_HZ * TONE_START)
+    return measure.line_phasor(t, y, measure.TONE_HZ, *TONE_FIT_WINDOW) * shift
 
 
-def model_statics(data):
-    t = data["time"]
-    y = data["v(outp)"] - data["v(outn)"]
-    return static_value(t, y, 1), static_value(t, y, 2), edge_integrals(t, y)
+def model_outputs(folder, name, params, settings):
+    data = run_model(folder, name, params, settings)
+    return outputs(data["time"], differential(data))
 
 
 def fit_centre(folder, centre, runs, tones, vdd, with_supply):
@@ -411,7 +412,8 @@ def fit_centre(folder, centre, runs, tones, vdd, with_supply):
 
     # UNITY-GAIN FREQUENCY
     # The model's loop time constant is matched to the transistors' after the edges with 40 mV held.
-    measured_tau = settling_time(runs[(0.0, HELD, 0.0)])
+    loaded = runs[(0.0, HELD, 0.0)]
+    measured_tau = settling_time(loaded["time"], loaded["outp"] - loaded["outn"])
     params["unity_gain"] = UNITY_GAIN_GUESS
     for name in ("offset_1", "offset_2", "charge_rise", "charge_fall"):
         params[name] = [0.0] * 7
@@ -419,7 +421,7 @@ def fit_centre(folder, centre, runs, tones, vdd, with_supply):
         params[name] = 0.0
     for iteration in range(2):
         data = run_model(folder, f"tau_{iteration}", params, static_settings(centre, HELD, 0.0, vdd))
-        model_tau = settling_time({"time": data["time"], "outp": data["v(outp)"], "outn": data["v(outn)"]})
+        model_tau = settling_time(data["time"], differential(data))
         params["unity_gain"] *= model_tau / measured_tau
 
     # OFFSETS AND CHARGES
@@ -427,11 +429,7 @@ def fit_centre(folder, centre, runs, tones, vdd, with_supply):
     # point and its sensitivity at the centre, three times over, so that the model's settled
     # outputs and edge integrals equal the transistors'.
     keys = [(dx, vd, 0.0) for dx, vd in points] + ([(0.0, 0.0, -SPAN), (0.0, 0.0, SPAN)] if with_supply else [])
-    measured = {}
-    for key, data in runs.items():
-        y = data["outp"] - data["outn"]
-        measured[key] = (static_value(data["time"], y, 1), static_value(data["time"], y, 2),
-                         edge_integrals(data["time"], y))
+    measured = {key: outputs(data["time"], data["outp"] - data["outn"]) for key, data in runs.items()}
     units = {"offset": 1e-4, "charge": 1e-15}
     names = {"offset": ("offset_1", "offset_2"), "charge": ("charge_rise", "charge_fall")}
 
@@ -440,12 +438,12 @@ def fit_centre(folder, centre, runs, tones, vdd, with_supply):
 
     for iteration in range(3):
         for stage in ("offset", "charge"):
-            base = {key: model_statics(run_model(folder, f"{stage}_base", params, static_settings(centre + key[0], key[1], key[2], vdd)))
+            base = {key: model_outputs(folder, f"{stage}_base", params, static_settings(centre + key[0], key[1], key[2], vdd))
                     for key in keys}
             trial = dict(params)
             for name in names[stage]:
                 trial[name] = [params[name][0] + units[stage]] + list(params[name][1:])
-            moved = model_statics(run_model(folder, f"{stage}_unit", trial, static_settings(centre, 0.0, 0.0, vdd)))
+            moved = model_outputs(folder, f"{stage}_unit", trial, static_settings(centre, 0.0, 0.0, vdd))
             gain = [(a - b) / units[stage] for a, b in zip(figures_of(moved, stage), figures_of(base[(0.0, 0.0, 0.0)], stage))]
             wanted = {key: figures_of(measured[key], stage) for key in keys}
             for index, name in enumerate(names[stage]):
@@ -462,23 +460,24 @@ def fit_centre(folder, centre, runs, tones, vdd, with_supply):
     for kind in tone_kinds:
         for phase in (1, 2):
             name = f"{'offset' if kind == 'cm' else 'supply'}_rate_{phase}"
-            data = run_model(folder, "tone_base", params, tone_settings(centre, phase, kind, vdd))
-            base = tone_phasor(data["time"], data["v(outp)"] - data["v(outn)"])
-            trial = dict(params)
-            trial[name] = 1e-9
-            data = run_model(folder, "tone_unit", trial, tone_settings(centre, phase, kind, vdd))
-            unit = tone_phasor(data["time"], data["v(outp)"] - data["v(outn)"]) - base
+            settings = tone_settings(centre, phase, kind, vdd)
+
+            def phasor(values, run):
+                data = run_model(folder, run, values, settings)
+                return tone_phasor(data["time"], differential(data))
+
+            base = phasor(params, "tone_base")
+            unit = phasor(dict(params, **{name: 1e-9}), "tone_unit") - base
             wanted = tones[(kind, phase)] - base
             params[name] = 1e-9 * float(np.real(np.conj(unit) * wanted) / abs(unit) ** 2)
-            data = run_model(folder, "tone_check", params, tone_settings(centre, phase, kind, vdd))
-            quadrature[(kind, phase)] = abs(tone_phasor(data["time"], data["v(outp)"] - data["v(outn)"]) - tones[(kind, phase)])
+            quadrature[(kind, phase)] = abs(phasor(params, "tone_check") - tones[(kind, phase)])
 
     # RESIDUE
     # The fitted model run once more at every fit point, against the transistors.
     static_error, edge_error = 0.0, 0.0
     for key in keys:
         dx, vd, supply = key
-        result = model_statics(run_model(folder, "check", params, static_settings(centre + dx, vd, supply, vdd)))
+        result = model_outputs(folder, "check", params, static_settings(centre + dx, vd, supply, vdd))
         static_error = max(static_error, abs(result[0] - measured[key][0]), abs(result[1] - measured[key][1]))
         edge_error = max(edge_error, *(abs(result[2][k] - measured[key][2][k]) for k in (0, 1)))
     return params, {"static_error_uv": static_error * 1e6, "edge_error_fvs": edge_error * 1e15,
@@ -528,39 +527,33 @@ def tone_runs(folder, header, netlist, centre, with_supply, workers):
         held = data["ph1"][data["time"] > TONE_START]
         if key[1] == 1 and np.min(held) < 0.9 * np.max(held) or key[1] == 2 and np.max(held) > 0.1 * np.max(data["ph1"]):
             raise ModelError(f"{run_folder}: the phase did not hold with the clock stopped")
-        phasors[key] = tone_phasor(data["time"], data["v(outp)"] - data["v(outn)"])
+        phasors[key] = tone_phasor(data["time"], differential(data))
     return phasors
 
 
-def transistor_rejection(folder, header, netlist, bench, centre, vdd, held=0.0):
-    run_folder = os.path.join(folder, f"{bench}_{centre:.2f}_{held:.2f}")
+def transistor_cmrr(folder, header, netlist, centre, vdd, held=0.0):
+    run_folder = os.path.join(folder, f"cmrr_{centre:.2f}_{held:.2f}")
     os.makedirs(run_folder, exist_ok=True)
-    deck = CMRR_DECK if bench == "cmrr" else PSRR_DECK
-    parameters = {"vcm": centre, "vshunt": held} if bench == "cmrr" else {"vcm": centre}
-    write_deck(run_folder, bench, deck, parameters, header, netlist)
-    run_spice(run_folder, bench)
-    data = measure.read_wrdata(os.path.join(run_folder, f"{bench}.data"), measure.TRANSIENT_COLUMNS)
-    return rejection(data, vdd, bench)
+    write_deck(run_folder, "cmrr", CMRR_DECK, {"vcm": centre, "vshunt": held}, header, netlist)
+    run_spice(run_folder, "cmrr")
+    return cmrr_of(measure.read_wrdata(os.path.join(run_folder, "cmrr.data"), measure.TRANSIENT_COLUMNS), vdd)
 
 
-def rejection(data, vdd, bench):
-    figures, failures = measure.figures_rejection(data, vdd, bench)
+def cmrr_of(data, vdd):
+    figures, failures = measure.figures_rejection(data, vdd, "cmrr")
     if failures:
-        raise ModelError(f"{bench} run failed its checks: {', '.join(failures)}")
-    return figures[f"{bench}_db"], figures["gain_vv"]
+        raise ModelError(f"cmrr run failed its checks: {', '.join(failures)}")
+    return figures["cmrr_db"], figures["gain_vv"]
 
 
-def model_rejection(folder, params, bench, centre, vdd, held=0.0):
-    """The rejection bench's run in the model: the shunt voltage held through the tone window,
+def model_cmrr(folder, params, centre, vdd, held=0.0):
+    """The cmrr bench's run in the model: the shunt voltage held through the tone window,
     then moved by 40 mV, up from zero or down from a held 40 mV."""
-    settings = {"vcm": centre, "avdd": vdd, "tone": 0.1 if bench == "cmrr" else 0.0,
-                "supply_tone": 0.1 if bench == "psrr" else 0.0, "frequency": measure.TONE_HZ,
-                "vd_held": held, "vd_step": HELD - held, "step_at": measure.TONE_WINDOW[1],
-                "stop": measure.step_times(bench)[1], "print_step": 10e-9, "divcode": 2,
-                "window_start": measure.TONE_WINDOW[0], "window_stop": measure.TONE_WINDOW[1],
-                "tone_start": 0.0, "clock_stop": 1.0}
-    data = run_model(folder, f"model_{bench}_{centre:.2f}_{held:.2f}", params, settings)
-    return rejection(data, vdd, bench)
+    settings = static_settings(centre, held, 0.0, vdd)
+    settings.update({"tone": measure.TONE_PEAK, "vd_step": HELD - held, "step_at": measure.TONE_WINDOW[1],
+                     "stop": measure.step_times("cmrr")[1], "window_start": measure.TONE_WINDOW[0],
+                     "window_stop": measure.TONE_WINDOW[1]})
+    return cmrr_of(run_model(folder, f"model_cmrr_{centre:.2f}_{held:.2f}", params, settings), vdd)
 
 
 # SWEEPS
@@ -620,7 +613,7 @@ def model_gain(folder, params, ratio, centre, vdd):
         settings.update({"divcode": (ratio - 16) // 2, "stop": start + 2 * period, "print_step": 10e-9,
                          "window_start": start, "window_stop": start + 2 * period})
         data = run_model(folder, f"gain_{ratio}_{centre:.2f}", params, settings)
-        means.append(measure.mean_over(data["time"], data["v(outp)"] - data["v(outn)"], start, start + 2 * period))
+        means.append(measure.mean_over(data["time"], differential(data), start, start + 2 * period))
     return (means[1] - means[0]) / HELD
 
 
@@ -631,15 +624,15 @@ def sweep_point(folder, params, bench, centre, ratio, freq, gain, vdd):
     window = periods * period
     # two more periods ahead of the decimated window fill the sinc3 filter
     stop = first + 2 * period + window
-    settings = {"vcm": centre, "avdd": vdd, "tone": measure.TONE_PEAK if bench == "cmrr" else 0.0,
-                "supply_tone": measure.TONE_PEAK if bench == "psrr" else 0.0, "frequency": actual,
-                "vd_held": 0.0, "vd_step": 0.0, "step_at": 1.0, "stop": stop, "print_step": measure.CLOCK_PERIOD,
-                "divcode": (ratio - 16) // 2, "window_start": first, "window_stop": first + window,
-                "tone_start": 0.0, "clock_stop": 1.0}
+    settings = static_settings(centre, 0.0, 0.0, vdd)
+    settings.update({"tone": measure.TONE_PEAK if bench == "cmrr" else 0.0,
+                     "supply_tone": measure.TONE_PEAK if bench == "psrr" else 0.0, "frequency": actual,
+                     "stop": stop, "print_step": measure.CLOCK_PERIOD, "divcode": (ratio - 16) // 2,
+                     "window_start": first, "window_stop": first + window})
     name = f"sweep_{bench}_{centre:.2f}_{ratio}_{freq:g}"
     line = run_model_line(folder, name, params, settings)
     data = measure.read_wrdata(os.path.join(folder, f"{name}.data"), measure.TRANSIENT_COLUMNS)
-    samples = data["v(outp)"] - data["v(outn)"]
+    samples = differential(data)
     # samples at the rising CLK edges; the first after the decimated window's start
     start = int(round((first + 2 * period) / measure.CLOCK_PERIOD + 0.5))
     rows = {"bench": bench, "vcm": centre, "ratio": ratio, "frequency": freq, "tone_hz": actual,
@@ -716,13 +709,13 @@ def bench(workers=2):
         tones = tone_runs(folder, header, netlist, centre, False, workers)
         params, residue = fit_centre(folder, centre, runs, tones, vdd, False)
         write_values(os.path.join(folder, f"fit_{centre:.2f}.params"), params)
-        model_db, model_gain = model_rejection(folder, params, "cmrr", centre, vdd)
-        spice_db, spice_gain = transistor_rejection(folder, header, netlist, "cmrr", centre, vdd)
+        model_db, model_vv = model_cmrr(folder, params, centre, vdd)
+        spice_db, spice_vv = transistor_cmrr(folder, header, netlist, centre, vdd)
         tag = f"{centre:.1f}".replace(".", "p")
         figures[f"cmrr_model_db_{tag}"] = model_db
         figures[f"cmrr_transistor_db_{tag}"] = spice_db
-        figures[f"gain_model_vv_{tag}"] = model_gain
-        figures[f"gain_transistor_vv_{tag}"] = spice_gain
+        figures[f"gain_model_vv_{tag}"] = model_vv
+        figures[f"gain_transistor_vv_{tag}"] = spice_vv
         figures[f"ron_in_ohm_{tag}"] = float(np.mean([params[f"ron_in_{leg}{phase}"][0] for leg in "ab" for phase in (1, 2)]))
         figures[f"fit_static_uv_{tag}"] = residue["static_error_uv"]
         figures[f"fit_tone_uv_{tag}"] = residue["tone_error_uv"]
@@ -730,8 +723,8 @@ def bench(workers=2):
         # With 40 mV held at the higher common mode, CH_IN's on-resistance against the common
         # mode sets the figure; printed beside the judged figure, and not judged.
         if centre == max(CENTRES):
-            loaded_model, _ = model_rejection(folder, params, "cmrr", centre, vdd, HELD)
-            loaded_spice, _ = transistor_rejection(folder, header, netlist, "cmrr", centre, vdd, HELD)
+            loaded_model, _ = model_cmrr(folder, params, centre, vdd, HELD)
+            loaded_spice, _ = transistor_cmrr(folder, header, netlist, centre, vdd, HELD)
             figures[f"cmrr_loaded_model_db_{tag}"] = loaded_model
             figures[f"cmrr_loaded_transistor_db_{tag}"] = loaded_spice
     figures["cmrr_delta_db"] = max(deltas)
