@@ -107,7 +107,7 @@ The main job runs the function bench at the typical corner with the divider's ga
 
     make function
 
-doc/function_tt.png is that plot from `make function` on 2026-12-21 at 13:38, on the circuit and benches of the CI check below: gain 20.044 V/V, sampled gain 20.089 V/V and a sample error of 8.25 % in the Icarus view (7.89 % with the divider's transistors at tt). The dots are the converter's samples at the rising CLK edges.
+doc/function_tt.png is that plot from `make function` on 2026-12-21 at 17:03, on the circuit and benches of the CI check below: gain 20.044 V/V, sampled gain 20.089 V/V and a sample error of 8.25 % in the Icarus view (7.87 % with the divider's transistors at tt in the check). The dots are the converter's samples at the rising CLK edges.
 
 ![Function bench at typical](doc/function_tt.png)
 

@@ -5,7 +5,7 @@ wimshunt is a current-sense amplifier IP for a ground-side shunt on IHP SG13G2. 
 - Gain 20 V/V within 1 % over 0 to 1.5 V common mode, every corner.
 - CMRR at 20 kHz of at least 90 dB with mismatch, PSRR at 20 kHz of at least 80 dB.
 - Input offset after chopping within 30 uV, untrimmed.
-- 50.8 uA at typical, logic included.
+- At most 80 uA at typical, logic included (50.8 uA in the CI check of ed10cd1).
 - Analog blocks on AVDD (3.0 to 3.6 V), sg13_hv devices and rhigh resistors; the chopping clock divided from the host's 2 MHz converter clock by N = 16 to 32 in the kit's standard cells on DVDD.
 
 ## Block diagram
@@ -105,7 +105,7 @@ From the CI check of ed10cd1 (.ci/run on a clean clone, 2026-12-21 from 16:21).
 | cmrr_loaded_typical | min 90 | 101.36 | 101.36 | 101.36 | dB | extracted core, divider in Icarus |
 <!-- end of rows -->
 
-function_sample_error is not met: the first sample that a converter takes after each chopping edge lies up to 16.7 % from the half period's settled output at slow_cold (see Sampling the output). Stretch rows (marked) gate nothing.
+function_sample_error is not met: the first sample that a converter takes after each chopping edge lies up to 16.7 % from the half period's settled output at slow_cold in the same check (see Sampling the output). Stretch rows (marked) gate nothing.
 
 ## Rejection against frequency and chopping ratio
 
@@ -131,7 +131,7 @@ Both see the output at the converter's instants, not its continuous mean. At low
 1. Apply AVDD and DVDD in either order. While DVDD is absent the phase generator holds phase 1, and the outputs already follow the input.
 2. Hold RST_N low until both supplies are within their ranges. CHOP is low in reset and the choppers stay in phase 1.
 3. Release RST_N at any time. Its release is retimed by two flops; the first chopping edge comes 2 CLK periods plus N/2 CLK periods later, on a falling CLK edge.
-4. The output settles within 1 % over whole chopping periods 11.25 us after the release in the records, and the start-up row (supplies over 10 us, release at 20.25 us) reads 31.5 us from power-up.
+4. The output settles within 1 % over whole chopping periods 11.25 us after the release in the start-up records of 2026-12-21 (design notes, start-up records), and the start-up row (supplies over 10 us, release at 20.25 us) reads 31.5 us from power-up in the CI check of ed10cd1.
 
 A reset pin that rises with DVDD (a pull-up to DVDD) lets the divider run while DVDD is below its range. The slow-ramp record with such a pin did not complete (design notes, start-up records), so the host must hold RST_N until DVDD is up.
 
@@ -145,7 +145,7 @@ DIV sets N = 16 + 2 DIV, so 16 to 32; codes 9 to 15 give 32. The divider takes D
 
 ## Sampling the output
 
-The converter samples OUTP - OUTN at each rising CLK edge. After each chopping edge the output dips and recovers within a few CLK periods, so the first sample of each half period is off the settled output (by up to 16.7 % of it at slow_cold, 7.9 % at typical, with the converter's 1 A ripple in the shunt), while the average of the samples holds the gain within 1 %. A host that uses single samples should discard the first sample after each chopping edge.
+The converter samples OUTP - OUTN at each rising CLK edge. After each chopping edge the output dips and recovers within a few CLK periods, so the first sample of each half period is off the settled output (by up to 16.7 % of it at slow_cold, 7.9 % at typical, with the converter's 1 A ripple in the shunt, in the CI check of ed10cd1), while the average of the samples holds the gain within 1 %. A host that uses single samples should discard the first sample after each chopping edge.
 
 ## Gain against common mode
 

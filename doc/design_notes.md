@@ -107,6 +107,9 @@ The divider has its own bench in Verilator (logic/wimshunt_clkdiv_bench.sv), `ma
 
 The flow script, flow/run_flow.sh (`make flow`, the sign-off's command bench flow), runs the stock OpenROAD flow on the divider's RTL with the kit's own Liberty (typical for synthesis, slow at 1.08 V and 125 C and fast at 1.32 V and -40 C for repair), then times the routed design with its extracted parasitics at each corner alone, with a 5 % derate on cells and nets, and counts the router's violations with OpenROAD's own check on the final layout, fill included. It prints the worst slack of the two corners, and fails when a figure is missing or unparsed. The SDC (flow/wimshunt_clkdiv.sdc) has the 500 ns clock, 0.2 ns setup and 0.05 ns hold uncertainty, a kit buffer driving every input and 20 fF on CHOP (the phase generator's inverter and shifter gate with the wire). DIV comes from a host register on the rising CLK edge (0 to 100 ns), CHOP must settle 125 ns before the next rising edge, and RST_N, asserted asynchronously and released through two flops, has no removal check and a 10 ns bound on its path from the pin. The settings from the kit's known traps are in flow/config.mk: a 140 um die with a 100 um core for the power ring, clock tree clusters of 8, timing repair after the tree is built, the tracks on the cells' grid and fill cells without decap cells. On the 12-flop divider (`make flow`, 2026-12-21, 15:38) the setup slack was 9.309 ns at slow and 9.711 ns at fast, the hold slack 0.377 and 0.129 ns, and the router left no violation. The worst setup path is the 10 ns bound on RST_N; the clocked paths have 124 ns and more. The flow took about a minute on two cores.
 
+- The first SDC gave RST_N a 100 ns input delay beside its 10 ns bound. OpenSTA counts the input delay in a max-delay path, so the setup slack read -90.6 ns and the repair gave up (RSZ-0062). RST_N's input delay is now 0.
+- The logic bench first counted a CHOP event that Verilator raises at time zero as a failure. It now starts in reset.
+
 ## Start-up records
 
 Two records of power-up are make targets outside the CI check. Each runs the startup bench with `signoff sim` at tt, at vcm 0.1 and 1.4 V with +40 mV applied, and sets the bench's sequence by its parameters: the supply ramp (ramp), DVDD's delay behind AVDD (dvdddelay), the reset release (release) and its rise (resetrise), and the end of the run (stop). The settle figure is the time from t = 0 until the chopping-period average stays within 1 % of 0.8 V, the output common mode within 50 mV of AVDD/2 and ph1 toggles.
@@ -432,6 +435,8 @@ Every fitted quantity is a polynomial in the common mode about the fit's centre 
 
 The bench then runs the cmrr bench's timeline in the model, reads it with the cmrr bench's own measurement, runs the transistors' cmrr deck on the same sample, and prints the difference as cmrr_delta_db. At vcm 1.4 V it also prints both figures with 40 mV held, unjudged.
 
+Two slips of the model's first build are worth keeping. A parameter name built from a conditional between string literals of unequal length ("in" or "ota") came out space-padded in Verilator, and the run stopped on a missing value; the names now come from arrays of strings. The first fit's offsets and charges took their sensitivity at the centre alone and left up to 2.4 uV of error in the settled outputs at vcm 1.4 V; three corrections over every fit point now leave under 1e-6 uV.
+
 The first fit had neither the rate terms nor the repeated corrections. In a `signoff sim` run of the model bench at tt with its three samples (2026-12-21, 15:51) it agreed with the transistors within 0.03 dB on the nominal circuit and within 0.5 and 1.5 dB on samples 1 and 2, but read 126.5 dB for sample 3 at vcm 1.4 V where the transistors read 120.6 dB. A quasi-static estimate from the transistors alone, the slope of the mean output over two chopping periods against the static common mode, gave 126.8 dB for that case, so the model had reproduced what the static decks could show. The transistors' figure was no solver artefact: 120.6, 121.5 and 121.4 dB at reltol 1e-4, 3e-5 and 1e-5. The difference between the transistors' and the model's 20 kHz phasors lay in quadrature with the tone in every case (-0.58 to +1.84 uV), and the mean of the two phases' phasors with the clock stopped gave the same quadrature part (-1.50 to +1.56 uV over the six cases). With the rate terms and the corrected fit, the same run (2026-12-21, from 15:55) read the figures below.
 
 | Case | vcm 0.1 V, model / transistors (dB) | vcm 1.4 V, model / transistors (dB) | vcm 1.4 V, 40 mV held, model / transistors (dB) | cmrr_delta_db |
@@ -442,6 +447,10 @@ The first fit had neither the rate terms nor the repeated corrections. In a `sig
 | sample 3 | 125.93 / 125.89 | 120.73 / 120.57 | 100.85 / 100.38 | 0.16 |
 
 The model's gain matched the transistors' to 1e-4 V/V in every case. One run of the bench took 3.5 minutes for each sample, with two of its 19 ngspice runs of the top cell at a time and the four runs side by side on the 8 cores.
+
+## Noise density record
+
+The noise bench's density from 1 kHz to 10 MHz could not come from a second .noise in the noise bench's own run: the divider's Icarus view runs once in an ngspice process, and the second analysis stopped with "This VVP simulation has already run and can not be reused". The record has its own deck (benches/noise_density.spice), which shares the held-reset fixture with the noise bench.
 
 ## Rejection sweeps of the model
 
