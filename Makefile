@@ -138,7 +138,8 @@ ratios: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --at vcm=0.75 --at divcode=0,8 --out build/records/ratios
 
 # Rejection against the solver's tolerance, and the floor with the tone at zero.
-# Then two mismatch samples at each corner, cmrr at vcm 1.4 V. A run that finds no operating
+# Then two mismatch samples at each corner, cmrr at vcm 1.4 V, and the psrr with 40 mV held
+# across the shunt, at both common modes at tt and at 1.4 V in the mismatch samples. A run that finds no operating
 # point at 1e-5 fails its bench, and the other benches still run.
 convergence: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) cmrr --corner tt --samples 0 --at vcm=0.1,1.4 --at vshunt=0,0.04 \
@@ -149,6 +150,10 @@ convergence: clkdiv layout $(PYTHON)
 	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --out build/records/convergence_cmrr_mismatch || status=1; \
 	signoff sim $(CONFIG) psrr --corner tt,slow_cold,fast_hot --samples 2 --at tolerance=3e-4,1e-4,3e-5,1e-5 \
 	  --out build/records/convergence_psrr_mismatch || status=1; \
+	signoff sim $(CONFIG) psrr --corner tt --samples 0 --at vcm=0.1,1.4 --at vshunt=0.04 \
+	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --out build/records/convergence_psrr_loaded || status=1; \
+	signoff sim $(CONFIG) psrr --corner tt,slow_cold,fast_hot --samples 2 --at vcm=1.4 --at vshunt=0.04 \
+	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --out build/records/convergence_psrr_loaded_mismatch || status=1; \
 	exit $${status:-0}
 
 # Each block's shortest bench at the crossings of the specification's ranges.
@@ -202,13 +207,14 @@ noise-density: clkdiv layout $(PYTHON)
 	  --out build/records/noise_density
 	$(PYTHON) -m wimshunt.plot noise build/records/noise_density doc/noise_density.png
 
-# The datasheet's table of rows and its gain and start-up curves, from the last make check.
+# The datasheet's table of rows, its table of the samples after the chopping edges from the
+# function bench's runs, and its gain and start-up curves, from the last make check.
 # RUN names that check, for example RUN="the CI check of abc1234 on 2026-12-21".
 CHECK_SPEC := build/signoff/wimshunt/spec
 
 datasheet: $(PYTHON)
 	@test -n "$(RUN)" || { echo "datasheet: RUN must name the check that made $(CHECK_SPEC)"; exit 1; }
-	$(PYTHON) -m wimshunt.datasheet $(CHECK_SPEC)/values.csv doc/datasheet.md "$(RUN)" signoff/wimshunt.limits.toml signoff/wimshunt.toml
+	$(PYTHON) -m wimshunt.datasheet $(CHECK_SPEC)/values.csv $(CHECK_SPEC)/function doc/datasheet.md "$(RUN)" signoff/wimshunt.limits.toml signoff/wimshunt.toml
 	$(PYTHON) -m wimshunt.plot gain $(CHECK_SPEC)/values.csv doc/gain_common_mode.png
 	$(PYTHON) -m wimshunt.plot startup $(CHECK_SPEC)/startup/tt/startup.data doc/startup_tt.png
 

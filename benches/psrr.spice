@@ -22,7 +22,12 @@ vavdd avddbase 0 {vdd}
 vtone avdd avddbase sin(0 {tone} 20k)
 vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
-iload 0 shp pwl(0 0 56.25u 0 57.25u 4)
+
+* SHUNT CURRENT
+* vshunt is held across the shunt through the tone window. The gain step then moves the
+* shunt voltage by 40 mV, up from zero or down from a held 40 mV.
+.param vshunt=0
+iload 0 shp pwl(0 {vshunt/10m} 56.25u {vshunt/10m} 57.25u {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1

@@ -54,3 +54,53 @@ def test_section_is_replaced_in_place(tmp_path):
     text = sheet.read_text()
     assert text.startswith("before\n") and text.endswith("after\n") and "old" not in text
     assert "From the test run." in text and "| gain | min 19.8 | 20 | 20 | 20 |" in text
+
+
+# SAMPLES AFTER THE CHOPPING EDGES
+def function_runs(tmp_path, runs):
+    folder = tmp_path / "function"
+    for where, (low, high, off) in runs.items():
+        (folder / where).mkdir(parents=True)
+        lines = ["gain_vv = 20.0"]
+        for label, values in (("low", low), ("high", high)):
+            lines += [f"{name}_sample_{label}_pct = {value}" for name, value in zip(("first", "second", "third"), values)]
+        lines.append(f"samples_off = {off}")
+        (folder / where / "post.log").write_text("\n".join(lines) + "\n")
+    return str(folder)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sample_advice_follows_the_worst_run(tmp_path, order):
+    runs = dict(list({"tt": ((-7.89, 1.03, 0.2), (-1.22, 2.59, 0.29), 2),
+                      "slow_cold": ((-16.62, 3.63, 1.06), (-10.0, 5.54, 0.93), 3)}.items())[::order])
+    text = datasheet.sample_table(datasheet.read_samples(function_runs(tmp_path, runs)))
+    assert "| slow_cold | -16.62, +3.63, +1.06 | -10.00, +5.54, +0.93 | 3 |" in text
+    assert "| tt | -7.89, +1.03, +0.20 | -1.22, +2.59, +0.29 | 2 |" in text
+    assert "discard the first 3 samples" in text and "at slow_cold" in text
+
+
+def test_sample_run_names_its_supply(tmp_path):
+    folder = function_runs(tmp_path, {"slow_cold_vdd_3.6": ((0.5, 0.1, 0.0), (0.4, 0.1, 0.0), 0)})
+    text = datasheet.sample_table(datasheet.read_samples(folder))
+    assert "| slow_cold, AVDD 3.6 | +0.50, +0.10, +0.00 |" in text and "Every sample lies within 1 %" in text
+
+
+def test_sample_run_without_its_figures_fails(tmp_path):
+    folder = function_runs(tmp_path, {"tt": ((1, 1, 1), (1, 1, 1), 1)})
+    path = tmp_path / "function" / "tt" / "post.log"
+    path.write_text(path.read_text().replace("samples_off", "samples_of"))
+    with pytest.raises(MeasureError):
+        datasheet.read_samples(folder)
+
+
+def test_sample_run_that_failed_its_checks_fails(tmp_path):
+    folder = function_runs(tmp_path, {"tt": ((1, 1, 1), (1, 1, 1), 1)})
+    path = tmp_path / "function" / "tt" / "post.log"
+    path.write_text("check failed: an output within 0.3 V of a rail\n" + path.read_text())
+    with pytest.raises(MeasureError):
+        datasheet.read_samples(folder)
+
+
+def test_missing_function_runs_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.read_samples(str(tmp_path / "function"))

@@ -248,6 +248,7 @@ def figures_function(data, vdd):
     figures = {"gain_vv": gain, "sampled_gain_vv": sampled_gain(data, "function"),
                "sample_error_pct": sample_error(data, "function", vdd), "ph1_edges": len(ph1),
                "chop_ratio": min(per_period), "chop_ratio_max": max(per_period), "choppers_switching": switching}
+    figures.update(sample_positions(data, "function", vdd))
     figures.update(phase_timing(data, vdd, step_windows("function")))
     if failures:
         figures["gain_vv"] = FAILING["gain_vv"]
@@ -368,20 +369,21 @@ def sampled_gain(data, bench, period=CHOP_PERIOD):
     return (means[1] - means[0]) / step_input(data, bench, period)
 
 
-def sample_error(data, bench, vdd, period=CHOP_PERIOD):
-    """Worst |sample / settled mean - 1|, in percent, of a converter that samples the
-    differential output at each rising CLK edge of a half chopping period. The settled mean
-    is that of the half period's last four samples. Half periods are those whose two
-    chopping edges lie inside one of the bench's windows."""
+def sample_errors(data, bench, vdd, period=CHOP_PERIOD):
+    """Signed sample / settled mean - 1 of a converter that samples the differential output at
+    each rising CLK edge of a half chopping period, one array (half periods by samples) for
+    each of the bench's windows. The settled mean is that of the half period's last four
+    samples. Half periods are those whose two chopping edges lie inside the window."""
     t = data["time"]
     level = clock_level(data)
     out = _differential(data)
     edges = np.sort(np.concatenate((rising_edges(t, data["ph1"], vdd / 2), falling_edges(t, data["ph1"], vdd / 2))))
     clock = rising_edges(t, data["v(clk)"], level)
     due = int(round(period / 2 / CLOCK_PERIOD))
-    worst = None
+    errors = []
     for t0, t1 in step_windows(bench, period):
         inside = edges[(edges >= t0) & (edges <= t1)]
+        rows = []
         for start, end in zip(inside[:-1], inside[1:]):
             instants = clock[(clock > start) & (clock < end)]
             if len(instants) != due:
@@ -390,11 +392,38 @@ def sample_error(data, bench, vdd, period=CHOP_PERIOD):
             settled = np.mean(samples[-4:])
             if abs(settled) < 1e-3:
                 raise MeasureError(f"settled output of {settled:g} V from {start:g} to {end:g} s is too small to compare")
-            error = float(np.max(np.abs(samples / settled - 1.0)))
-            worst = error if worst is None else max(worst, error)
-    if worst is None:
-        raise MeasureError("no half chopping period lies inside the windows")
-    return worst * 100
+            rows.append(samples / settled - 1.0)
+        if not rows:
+            raise MeasureError(f"no half chopping period lies inside the window from {t0:g} to {t1:g} s")
+        errors.append(np.array(rows))
+    return errors
+
+
+def sample_error(data, bench, vdd, period=CHOP_PERIOD):
+    """Worst |sample / settled mean - 1|, in percent, over every half period of the windows."""
+    return float(max(np.max(np.abs(window)) for window in sample_errors(data, bench, vdd, period))) * 100
+
+
+# Samples after each chopping edge that the datasheet tables, and the limit that a host's
+# single samples are held to.
+TABLED_SAMPLES = ("first", "second", "third")
+SAMPLE_LIMIT = 0.01
+
+
+def sample_positions(data, bench, vdd, period=CHOP_PERIOD):
+    """The first three samples after the chopping edges, in percent, each the signed error of
+    largest size over the half periods of a window (low before the step, high after it), and
+    samples_off, how many samples from each chopping edge on must be discarded so that every
+    later one lies within SAMPLE_LIMIT of the settled mean."""
+    errors = sample_errors(data, bench, vdd, period)
+    figures = {}
+    for label, window in zip(("low", "high"), errors):
+        for position, name in enumerate(TABLED_SAMPLES):
+            column = window[:, position]
+            figures[f"{name}_sample_{label}_pct"] = float(column[np.argmax(np.abs(column))]) * 100
+    off = np.nonzero(np.max(np.abs(np.vstack(errors)), axis=0) > SAMPLE_LIMIT)[0]
+    figures["samples_off"] = 0 if len(off) == 0 else int(off[-1]) + 1
+    return figures
 
 
 def figures_current(data, vdd):
