@@ -43,9 +43,10 @@ $(CLKDIV_DIGITAL): build/clkdiv/wimshunt_clkdiv.v rtl/wimshunt_clkdiv_cosim.sv
 	  || { cat build/clkdiv/iverilog.log; rm -f $@; exit 1; }
 
 # LOGIC BENCHES
-# The divider's self-checking bench in Verilator, and its reset test in Icarus on the RTL and on
-# the gate netlist with the kit's cell models. The figures are printed only when every build and
-# run has ended with its summary line. Build output goes to the sign-off run's folder.
+# The divider's self-checking bench in two views, the RTL in Verilator and the gate netlist with
+# the kit's cell models in Icarus, and its reset test in Icarus on both. The failures are the sum
+# of the two views. The figures are printed only when every build and run has ended with its
+# summary line (wimshunt/logic.py reads them). Build output goes to the sign-off run's folder.
 LOGIC := $(or $(SIGNOFF_DIR),build/logic)
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
 FIGURE_LINES := '^[a-z_]* = '
@@ -57,6 +58,11 @@ logic: build/clkdiv/wimshunt_clkdiv.v
 	  > $(LOGIC)/verilator.log 2>&1 || { cat $(LOGIC)/verilator.log; exit 1; }
 	@$(LOGIC)/bench/wimshunt_clkdiv_bench > $(LOGIC)/bench.log 2>&1 \
 	  || { grep -v $(FIGURE_LINES) $(LOGIC)/bench.log; echo "logic: the bench crashed"; exit 1; }
+	@iverilog -g2012 -s wimshunt_clkdiv_bench -o $(LOGIC)/bench_gates.vvp logic/wimshunt_clkdiv_bench.sv \
+	  build/clkdiv/wimshunt_clkdiv.v $(CELL_MODELS) > $(LOGIC)/iverilog_bench_gates.log 2>&1 \
+	  || { cat $(LOGIC)/iverilog_bench_gates.log; exit 1; }
+	@vvp -n $(LOGIC)/bench_gates.vvp > $(LOGIC)/bench_gates.log 2>&1 \
+	  || { grep -v $(FIGURE_LINES) $(LOGIC)/bench_gates.log; echo "logic: the bench crashed on the gate netlist"; exit 1; }
 	@iverilog -g2012 -s wimshunt_clkdiv_reset -o $(LOGIC)/reset_rtl.vvp logic/wimshunt_clkdiv_reset.sv \
 	  rtl/wimshunt_clkdiv.sv > $(LOGIC)/iverilog_rtl.log 2>&1 || { cat $(LOGIC)/iverilog_rtl.log; exit 1; }
 	@iverilog -g2012 -s wimshunt_clkdiv_reset -o $(LOGIC)/reset_gates.vvp logic/wimshunt_clkdiv_reset.sv \
@@ -64,16 +70,10 @@ logic: build/clkdiv/wimshunt_clkdiv.v
 	  || { cat $(LOGIC)/iverilog_gates.log; exit 1; }
 	@vvp -n $(LOGIC)/reset_rtl.vvp > $(LOGIC)/reset_rtl.log 2>&1 || { cat $(LOGIC)/reset_rtl.log; exit 1; }
 	@vvp -n $(LOGIC)/reset_gates.vvp > $(LOGIC)/reset_gates.log 2>&1 || { cat $(LOGIC)/reset_gates.log; exit 1; }
-	@failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(LOGIC)/bench.log); \
-	summary='s/^reset test: \([0-9][0-9]*\) unknown outputs in [1-9][0-9]* samples$$/\1/p'; \
-	rtl=$$(sed -n "$$summary" $(LOGIC)/reset_rtl.log); gates=$$(sed -n "$$summary" $(LOGIC)/reset_gates.log); \
-	if [ -z "$$failures" ] || [ -z "$$rtl" ] || [ -z "$$gates" ]; then \
-	  grep -v $(FIGURE_LINES) $(LOGIC)/bench.log; echo "logic: a run ended without its summary line"; exit 1; \
-	fi; \
-	grep -E '^(FAIL|chopping periods checked)' $(LOGIC)/bench.log; \
-	echo "reset test: $$rtl unknown outputs on the RTL, $$gates on the gate netlist"; \
-	echo "failures = $$failures"; \
-	echo "unknown_outputs = $$((rtl + gates))"
+	@$(PYTHON) -m wimshunt.logic $(LOGIC)/bench.log $(LOGIC)/bench_gates.log $(LOGIC)/reset_rtl.log \
+	  $(LOGIC)/reset_gates.log > $(LOGIC)/summary.log 2>&1 \
+	  || { grep -hv $(FIGURE_LINES) $(LOGIC)/bench.log $(LOGIC)/bench_gates.log $(LOGIC)/summary.log; exit 1; }
+	@cat $(LOGIC)/summary.log
 
 # The stock OpenROAD flow on the divider, timed at the slow and fast corners.
 flow:

@@ -274,10 +274,17 @@ module wimshunt_clkdiv_bench;
   endtask
 
   // SEQUENCE
-  localparam logic [3:0] PAIRS[14][2] = '{
-      '{4'd0, 4'd1}, '{4'd1, 4'd0}, '{4'd2, 4'd3}, '{4'd3, 4'd2}, '{4'd0, 4'd7}, '{4'd7, 4'd0},
-      '{4'd0, 4'd8}, '{4'd8, 4'd0}, '{4'd2, 4'd15}, '{4'd15, 4'd2}, '{4'd4, 4'd12}, '{4'd12, 4'd4},
-      '{4'd6, 4'd3}, '{4'd9, 4'd15}};
+  // DIV pairs as from and to digits, first pair leftmost; a flat vector, since Icarus takes
+  // no array parameter.
+  localparam int PAIR_COUNT = 14;
+  localparam logic [8*PAIR_COUNT-1:0] PAIRS = {
+      8'h01, 8'h10, 8'h23, 8'h32, 8'h07, 8'h70, 8'h08, 8'h80, 8'h2F, 8'hF2, 8'h4C, 8'hC4, 8'h63, 8'h9F};
+
+  function automatic logic [7:0] pair_codes(int pair);
+    return PAIRS[8*(PAIR_COUNT-1-pair)+:8];
+  endfunction
+
+  logic [7:0] codes;
 
   initial begin
     #110;
@@ -286,7 +293,10 @@ module wimshunt_clkdiv_bench;
     leave_reset(1'b1);
 
     every_code();
-    for (int pair = 0; pair < 14; pair++) change_everywhere(PAIRS[pair][0], PAIRS[pair][1]);
+    for (int pair = 0; pair < PAIR_COUNT; pair++) begin
+      codes = pair_codes(pair);
+      change_everywhere(codes[7:4], codes[3:0]);
+    end
     reset_everywhere(4'd0);
     reset_everywhere(4'd2);
     reset_everywhere(4'd11);

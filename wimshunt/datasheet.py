@@ -14,7 +14,7 @@ VIEWS = {
     "function": "extracted core, divider transistors",
     "current": "extracted core, divider transistors",
     "model": "model against extracted core",
-    "logic": "RTL and gate netlist",
+    "logic": "RTL in Verilator and Icarus, gate netlist in Icarus",
     "flow": "routed divider",
 }
 DEFAULT_VIEW = "extracted core, divider in Icarus"

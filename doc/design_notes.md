@@ -103,12 +103,23 @@ At slow_cold both function runs (AVDD 3.0 V and 3.6 V) stopped with "timestep to
 
 ## Divider's own verification and flow
 
-The divider has its own bench in Verilator (logic/wimshunt_clkdiv_bench.sv), `make logic`, which the sign-off runs as the command bench logic. Its reference is written apart from the RTL: it counts falling CLK edges between CHOP edges against N/2 = min(16 + 2 DIV, 32)/2, and after a DIV change accepts only the half period of a code that has stood since the start of the previous high half. It checks that both halves of each period are equal, that every CHOP edge lies on a falling CLK edge, that CHOP is low 1 ps after RST_N falls and stays low in reset, and that the first low half starts on the falling edge after the synchroniser's two rising edges. It drives every code 0 to 15, 14 pairs of codes changed at every CLK period of a chopping period in both CLK phases, reset at every point of a period for three codes, held 0 to 3 CLK periods and released either 1 ns before a falling edge or at a drawn instant, and CLK stopped at every point for 1 to 20 us, some stops with a reset pulse or a DIV change inside. Its own random draws have a fixed seed. It checks 3,494 chopping periods and prints failures. The reset test (logic/wimshunt_clkdiv_reset.sv) runs in Icarus on the RTL and on the gate netlist with the kit's cell models, starting with every pin and flop unknown, asserts reset with CLK unknown, stopped low, running and stopped high, and samples CHOP every 37 ns at times that never meet an edge, 8,036 samples in each view. It prints unknown_outputs. The bench found the DIV fault of the counter described above. By hand, on copies of the tree, three more slips were caught: one synchroniser flop (513 failures), codes 9 to 15 not held at 32 (1,872), and the CHOP flop without its reset (8,046 unknown outputs). One run of `make logic` takes 12 to 15 s, almost all of it Verilator's build.
+The divider has its own self-checking bench (logic/wimshunt_clkdiv_bench.sv), `make logic`, which the sign-off runs as the command bench logic. Its reference is written apart from the RTL: it counts falling CLK edges between CHOP edges against N/2 = min(16 + 2 DIV, 32)/2, and after a DIV change accepts only the half period of a code that has stood since the start of the previous high half. It checks that both halves of each period are equal, that every CHOP edge lies on a falling CLK edge, that CHOP is low 1 ps after RST_N falls and stays low in reset, and that the first low half starts on the falling edge after the synchroniser's two rising edges. It drives every code 0 to 15, 14 pairs of codes changed at every CLK period of a chopping period in both CLK phases, reset at every point of a period for three codes, held 0 to 3 CLK periods and released either 1 ns before a falling edge or at a drawn instant, and CLK stopped at every point for 1 to 20 us, some stops with a reset pulse or a DIV change inside. Its own random draws have a fixed seed. It checks 3,494 chopping periods in each view and prints failures. The reset test (logic/wimshunt_clkdiv_reset.sv) runs in Icarus on the RTL and on the gate netlist with the kit's cell models, starting with every pin and flop unknown, asserts reset with CLK unknown, stopped low, running and stopped high, and samples CHOP every 37 ns at times that never meet an edge, 8,036 samples in each view. It prints unknown_outputs. The bench found the DIV fault of the counter described above. By hand, on copies of the tree, three more slips were caught: one synchroniser flop (513 failures), codes 9 to 15 not held at 32 (1,872), and the CHOP flop without its reset (8,046 unknown outputs). One run of `make logic` took 12 to 15 s with the RTL view alone, almost all of it Verilator's build.
+
+The datasheet gives logic_bench the view "RTL and gate netlist", while the bench ran only the RTL. It now runs in two views from the same file: the RTL in Verilator, and Yosys's gate netlist (build/clkdiv/wimshunt_clkdiv.v, the synthesis of every transistor bench) with the kit's Verilog cell models in Icarus (`iverilog -g2012`, `vvp`). The cell models' specify blocks are not elaborated, so the gate view runs at zero delay like the RTL. wimshunt/logic.py reads the summary lines of the two bench runs and the two reset runs, prints each view's failures and chopping periods, and prints failures as the sum of both views, so logic_bench fails if either view fails. A view whose build or run stopped, or whose log has no summary line, a garbled one or two of them, fails the target, and no figure is printed. We ran it on 2026-12-21 at 20:36 (UTC) in this tree, and through `signoff sim signoff/wimshunt.toml logic --corner tt --samples 0` at 20:39, which read failures = 0 and unknown_outputs = 0 with both rows met.
+
+| Run | RTL in Verilator | Gate netlist in Icarus | failures |
+|---|---|---|---|
+| Clean tree | 0 failures in 3,494 periods | 0 failures in 3,494 periods | 0 |
+| CHOP flop on the rising edge (tests/faults/clkdiv_chop_rising_edge.patch) | 28,222 failures in 9,141 periods | 28,222 failures in 9,141 periods | 56,444 |
+| One NAND2 of the gate netlist made a NOR2 (by hand, gate netlist only) | 0 failures in 3,494 periods | 3,869 failures in 0 periods | 3,869 |
+
+The two views agree on every period of the clean bench and in the count of the planted fault, so the bench finds no difference between the gate netlist and the RTL. The fault runs were made on copies of the tree under /tmp with its build, the patch applied there, on 2026-12-21 at 20:37 and 20:38. `make logic` took 11.2 to 12.2 s before (three runs on 2026-12-21 from 20:33, netlist built) and 11.1 to 14.0 s with the gate view (four runs from 20:34), on a machine shared with other runs (load 4 to 5). Timed alone at 20:38, the gate view's own steps take 2.0 to 2.6 s: its Icarus build under 0.1 s, its vvp run 1.8 to 2.4 s and the summary 0.2 s. The spread of Verilator's build under that load is as large.
 
 The flow script, flow/run_flow.sh (`make flow`, the sign-off's command bench flow), runs the stock OpenROAD flow on the divider's RTL with the kit's own Liberty (typical for synthesis, slow at 1.08 V and 125 C and fast at 1.32 V and -40 C for repair), then times the routed design with its extracted parasitics at each corner alone, with a 5 % derate on cells and nets, and counts the router's violations with OpenROAD's own check on the final layout, fill included. It prints the worst slack of the two corners, and fails when a figure is missing or unparsed. The SDC (flow/wimshunt_clkdiv.sdc) has the 500 ns clock, 0.2 ns setup and 0.05 ns hold uncertainty, a kit buffer driving every input and 20 fF on CHOP (the phase generator's inverter and shifter gate with the wire). DIV comes from a host register on the rising CLK edge (0 to 100 ns), CHOP must settle 125 ns before the next rising edge, and RST_N, asserted asynchronously and released through two flops, has no removal check and a 10 ns bound on its path from the pin. The settings from the kit's known traps are in flow/config.mk: a 140 um die with a 100 um core for the power ring, clock tree clusters of 8, timing repair after the tree is built, the tracks on the cells' grid and fill cells without decap cells. On the 12-flop divider (`make flow`, 2026-12-21, 15:38) the setup slack was 9.309 ns at slow and 9.711 ns at fast, the hold slack 0.377 and 0.129 ns, and the router left no violation. The worst setup path is the 10 ns bound on RST_N; the clocked paths have 124 ns and more. The flow took about a minute on two cores.
 
 - The first SDC gave RST_N a 100 ns input delay beside its 10 ns bound. OpenSTA counts the input delay in a max-delay path, so the setup slack read -90.6 ns and the repair gave up (RSZ-0062). RST_N's input delay is now 0.
 - The logic bench first counted a CHOP event that Verilator raises at time zero as a failure. It now starts in reset.
+- Icarus 13 could not compile the bench: its table of 14 DIV pairs was an unpacked array parameter, and a packed one fails too ("sorry: ... array parameters are not supported yet"). The pairs are now one flat vector of from and to digits read by a small function, with the same pairs in the same order, and Verilator checks the same 3,494 periods as before.
 
 ## Start-up records
 
