@@ -10,7 +10,7 @@ export PDK_ROOT FLOW_HOME
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv logic flow model layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow sweeps noise-density datasheet tables
+.PHONY: all check venv clkdiv logic flow model layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow overrange sweeps noise-density datasheet tables
 
 all: clkdiv layout
 
@@ -175,6 +175,12 @@ startup-slow: clkdiv layout $(PYTHON)
 	  --at release=1000.25u --at stop=1040u --out build/records/startup_slow_held
 	signoff sim $(RECORDS) startup_slow --corner tt --samples 0 --at vcm=0.1,1.4 --at ramp=1m \
 	  --at resetrise=979.75u --at stop=1040u --out build/records/startup_slow
+
+# Over-range recovery: +40 mV, then 0.5 V (ten times full scale) or -0.1 V (reverse current)
+# for 20 us, then +40 mV again, at both common modes of the cmrr rows. Three runs at a time.
+overrange: clkdiv layout $(PYTHON)
+	signoff sim $(RECORDS) overrange -j 3 --corner tt,slow_cold,fast_hot --samples 0 --at vcm=0.1,1.4 \
+	  --at overrange=0.5,-0.1 --out build/records/overrange
 
 # The sign-off options put 1 Tohm from every node to ground: the tt figures as signed off,
 # without the shunt and with a ten times weaker one.

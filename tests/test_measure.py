@@ -588,3 +588,126 @@ def test_noise_density_refuses_a_short_or_empty_spectrum():
         measure.figures_noise_density({"time": np.array([1e4, 1e5]), "inoise_spectrum": np.array([1e-8, 1e-8])})
     with pytest.raises(measure.MeasureError):
         measure.figures_noise_density({"time": np.logspace(3, 7, 5), "inoise_spectrum": np.zeros(5)})
+
+
+# OVER-RANGE
+NODE_LEVELS = {"j1": 0.17, "j2": 0.17, "g1": 0.17, "g2": 0.17, "f1": 0.25, "f2": 0.25, "o1": 0.76, "o2": 0.76,
+               "x1": 0.76, "x2": 0.76, "sense": 1.65, "cmc": 2.3}
+
+
+def overrange_run(level=0.5, stuck=2e-6, shifts=None, ph1_held=None, stop=None, gain=20.0):
+    """An amplifier that rails at +/-3 V, stays at its over-range output until stuck after the
+    return and then steps back, with chopping ripple on every line; shifts moves loop nodes
+    after the over-range."""
+    stop = measure.OVERRANGE_RETURN + 80e-6 if stop is None else stop
+    t = time_axis(stop, 51301)
+    start, ramp, length = measure.OVERRANGE_START, measure.STEP_RAMP, measure.OVERRANGE_LENGTH
+    vin = np.interp(t, [0, start, start + ramp, start + ramp + length, start + 2 * ramp + length],
+                    [0.04, 0.04, level, level, 0.04])
+    dm = np.clip(gain * vin, -3.0, 3.0)
+    held = (t >= start + ramp + length) & (t < measure.OVERRANGE_RETURN + stuck)
+    dm[held] = np.clip(gain * level, -3.0, 3.0)
+    square = chopping(t) / VDD - 0.5
+    dm = dm + 0.04 * square
+    data = {"time": t, "v(outp)": 1.65 + dm / 2, "v(outn)": 1.65 - dm / 2, "v(shp)": 0.1 + vin,
+            "v(shn)": np.full_like(t, 0.1), "ph1": chopping(t)}
+    if ph1_held is not None:
+        inside = (t >= ph1_held[0]) & (t < ph1_held[1])
+        data["ph1"] = np.where(inside, VDD, data["ph1"])
+    after = t >= measure.OVERRANGE_START
+    for node, value in NODE_LEVELS.items():
+        moved = value + (shifts or {}).get(node, 0.0)
+        data[node] = np.where(after, moved, value) + 0.01 * square
+    return data
+
+
+@pytest.mark.parametrize("level", [0.5, -0.1])
+@pytest.mark.parametrize("stuck, expected", [(2e-6, 12.0), (7e-6, 17.0)])
+def test_overrange_recovery_of_known_time(level, stuck, expected):
+    # the mean is back once its period holds under 36 ns of the railed output, on a 0.5 us grid
+    figures, failures = measure.figures_overrange(overrange_run(level, stuck), VDD)
+    assert failures == []
+    assert figures["recovery_us"] == pytest.approx(expected, abs=1e-6)
+    assert figures["mean_before_v"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["mean_end_v"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["overrange_mv"] == pytest.approx(level * 1e3, rel=1e-3)
+    assert figures["latched_nodes"] == 0
+    assert figures["latch_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("stuck", [200e-6, 75e-6])
+def test_overrange_never_or_too_late_recovered_fails(stuck):
+    # 75 us recovers inside the last chopping period, too late to count
+    figures, failures = measure.figures_overrange(overrange_run(stuck=stuck), VDD)
+    assert any("not back within 1 %" in failure for failure in failures)
+    assert figures["recovery_us"] == measure.FAILING["recovery_us"]
+
+
+def test_overrange_node_at_a_rail_is_latched():
+    figures, failures = measure.figures_overrange(overrange_run(shifts={"cmc": VDD - 2.3}), VDD)
+    assert figures["latched_nodes"] == 1
+    assert "latched: cmc" in failures
+    assert figures["recovery_us"] == measure.FAILING["recovery_us"]
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.005), (0.005, 0.02), (-0.02, 0.005), (0.005, -0.02)])
+def test_overrange_latch_worst_of_either_node(first, second):
+    figures, failures = measure.figures_overrange(overrange_run(shifts={"o1": first, "x2": second}), VDD)
+    assert figures["latch_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["latched_nodes"] == 1
+    assert any(failure.startswith("latched: ") for failure in failures)
+
+
+def test_overrange_small_shift_is_not_latched():
+    figures, failures = measure.figures_overrange(overrange_run(shifts={"j2": -0.005}), VDD)
+    assert failures == []
+    assert figures["latch_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_overrange_stopped_chopping_fails():
+    figures, failures = measure.figures_overrange(overrange_run(ph1_held=(30e-6, 60e-6)), VDD)
+    assert any("ph1 stopped toggling" in failure for failure in failures)
+    assert figures["recovery_us"] == measure.FAILING["recovery_us"]
+
+
+def test_overrange_dead_amplifier_fails():
+    figures, failures = measure.figures_overrange(overrange_run(gain=0.0), VDD)
+    assert any("gain" in failure for failure in failures)
+    assert figures["recovery_us"] == measure.FAILING["recovery_us"]
+
+
+def test_overrange_run_too_short_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.figures_overrange(overrange_run(stop=measure.OVERRANGE_RETURN + 5e-6), VDD)
+
+
+def write_overrange_run(folder, data, drop=None):
+    columns = [name for name in data if name not in ("time", drop)]
+    table = np.column_stack([data["time"]] + [data[name] for name in columns])
+    write_table(folder / "overrange.data", ["time"] + columns, table)
+
+
+def test_overrange_main_prints_recovery(tmp_path, monkeypatch, capsys):
+    write_overrange_run(tmp_path, overrange_run(-0.1, 7e-6))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    measure.main(["overrange", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["recovery_us"]) == pytest.approx(17.0, abs=1e-6)
+    assert float(printed["latched_nodes"]) == 0
+
+
+@pytest.mark.parametrize("drop", ["cmc", "j1", "ph1"])
+def test_overrange_main_missing_column_fails(tmp_path, monkeypatch, drop):
+    write_overrange_run(tmp_path, overrange_run(), drop=drop)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["overrange", str(tmp_path)])
+
+
+def test_overrange_main_garbled_fails(tmp_path, monkeypatch):
+    write_overrange_run(tmp_path, overrange_run())
+    with open(tmp_path / "overrange.data", "a") as handle:
+        handle.write("1.3e-4 nan? 0\n")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["overrange", str(tmp_path)])

@@ -58,7 +58,8 @@ def step_windows(bench, period=CHOP_PERIOD):
 
 
 # Printed where a check fails, so that a dead or latched circuit never passes a row.
-FAILING = {"offset_uv": 1000.0, "cmrr_db": 0.0, "psrr_db": 0.0, "gain_vv": 0.0, "settle_us": 1000.0, "sample_error_pct": 100.0}
+FAILING = {"offset_uv": 1000.0, "cmrr_db": 0.0, "psrr_db": 0.0, "gain_vv": 0.0, "settle_us": 1000.0, "sample_error_pct": 100.0,
+           "recovery_us": 1000.0}
 
 
 # READING
@@ -433,6 +434,95 @@ def figures_startup(runs, vdd):
     return figures, failures
 
 
+# OVER-RANGE
+# The overrange deck holds +40 mV, ramps to its over-range level from the third chopping edge
+# over 1 us, holds it for 20 us and ramps back over 1 us. The mean before is that of the
+# chopping period before the ramp, and recovery is timed from the end of the return. The
+# running mean spans one chopping period, so a loop that recovered at once still reads
+# about one period. It is evaluated every 0.1 us.
+OVERRANGE_START = FIRST_EDGE + 2 * CHOP_PERIOD
+OVERRANGE_LENGTH = 20e-6
+OVERRANGE_RETURN = OVERRANGE_START + 2 * STEP_RAMP + OVERRANGE_LENGTH
+OVERRANGE_BEFORE = (OVERRANGE_START - CHOP_PERIOD, OVERRANGE_START)
+RECOVERY_BAND = 0.01
+# A loop node whose period mean at the end lies more than 10 mV from its mean before, or
+# within 50 mV of a rail, is latched. The settled nodes return to well under 1 mV.
+LATCH_TOLERANCE = 0.01
+LATCH_RAIL = 0.05
+LOOP_NODES = ["j1", "j2", "g1", "g2", "f1", "f2", "o1", "o2", "x1", "x2", "sense", "cmc"]
+
+
+def recovery_time(t, y, target, t_return, t_end, band=RECOVERY_BAND, period=CHOP_PERIOD):
+    """Time from t_return until the running period mean stays within band of target; None
+    unless it has stayed there for at least the last period before t_end."""
+    # a finer grid than the running means elsewhere, since recovery is a time
+    ends, means = period_means(t, y, t_return - period, t_end, period, period / 100)
+    settled = settled_from(ends, np.abs(means - target) <= band * abs(target))
+    if settled is None or settled > t_end - period:
+        return None
+    return settled - t_return
+
+
+def latched_nodes(data, vdd, before, end):
+    """Shift of each loop node's period mean from before to the end, and the nodes that are
+    latched: shifted by more than the tolerance, or at a rail at the end."""
+    t = data["time"]
+    shifts = {}
+    latched = []
+    for node in LOOP_NODES:
+        if not np.all(np.isfinite(data[node])):
+            raise MeasureError(f"{node} holds values that are not numbers")
+        at_end = mean_over(t, data[node], *end)
+        shifts[node] = at_end - mean_over(t, data[node], *before)
+        if abs(shifts[node]) > LATCH_TOLERANCE or not LATCH_RAIL <= at_end <= vdd - LATCH_RAIL:
+            latched.append(node)
+    return shifts, latched
+
+
+def figures_overrange(data, vdd):
+    t = data["time"]
+    out = _differential(data)
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(data["ph1"]))):
+        raise MeasureError("the outputs or ph1 hold values that are not numbers")
+    end = (t[-1] - CHOP_PERIOD, t[-1])
+    if end[0] < OVERRANGE_RETURN:
+        raise MeasureError(f"the run ends at {t[-1]:g} s, less than a chopping period after the return")
+    vin = _shunt(data)
+    in_before = mean_over(t, vin, *OVERRANGE_BEFORE)
+    if abs(in_before) < 1e-3:
+        raise MeasureError(f"shunt voltage of {in_before:g} V before the over-range is too small to measure a gain")
+    before = mean_over(t, out, *OVERRANGE_BEFORE)
+    gain = before / in_before
+    held = mean_over(t, vin, OVERRANGE_START + STEP_RAMP, OVERRANGE_START + STEP_RAMP + OVERRANGE_LENGTH)
+    failures = []
+    if not 0.9 * 20 <= gain <= 1.1 * 20:
+        failures.append(f"gain {gain:.4g} before the over-range")
+    if not rails_kept(t, (data["v(outp)"], data["v(outn)"]), vdd, *OVERRANGE_BEFORE):
+        failures.append("an output within 0.3 V of a rail before the over-range")
+    # ph1 rises once a period from the first chopping edge to the end
+    edges = rising_edges(t, data["ph1"], vdd / 2, FIRST_EDGE)
+    gaps = np.diff(np.concatenate(([FIRST_EDGE], edges, [t[-1]])))
+    if np.max(gaps) > 1.1 * CHOP_PERIOD:
+        failures.append(f"ph1 stopped toggling for {np.max(gaps) * 1e6:.3g} us")
+    recovery = recovery_time(t, out, before, OVERRANGE_RETURN, t[-1])
+    if recovery is None:
+        failures.append("the period mean of OUTP - OUTN is not back within 1 % by the end of the run")
+    shifts, latched = latched_nodes(data, vdd, OVERRANGE_BEFORE, end)
+    if latched:
+        failures.append(f"latched: {', '.join(latched)}")
+    figures = {
+        "recovery_us": FAILING["recovery_us"] if failures else recovery * 1e6,
+        "mean_before_v": before,
+        "mean_end_v": mean_over(t, out, *end),
+        "gain_before_vv": gain,
+        "overrange_mv": held * 1e3,
+        "latch_mv": max(abs(shift) for shift in shifts.values()) * 1e3,
+        "latched_nodes": len(latched),
+        "ph1_edges": len(edges),
+    }
+    return figures, failures
+
+
 # STABILITY
 def loop_margins(freq, loop):
     """Phase margin at the worst unity crossing, crossover, DC loop gain and the largest
@@ -570,6 +660,8 @@ def main(argv):
         figures, failures = figures_current(read_wrdata(path, ["i(vavdd)", "i(vdvdd)", "i(vibias)"]), vdd)
     elif bench == "startup":
         figures, failures = figures_startup([(bench, read_wrdata(path, TRANSIENT_COLUMNS))], vdd)
+    elif bench == "overrange":
+        figures, failures = figures_overrange(read_wrdata(path, TRANSIENT_COLUMNS + LOOP_NODES), vdd)
     elif bench == "stability":
         data = read_wrdata(path, ["dm_real", "dm_imag", "cm_real", "cm_imag"])
         data["frequency"] = data["time"]

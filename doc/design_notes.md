@@ -129,6 +129,40 @@ While DVDD is absent or still ramping, and until reset is released, the choppers
 
 The 1 ms record with the reset pin pulled up still stops. In the Icarus view both common modes stopped at 516.4 us with "timestep too small", ngspice naming shp, the shunt node, as the trouble node. A copy of the run's deck cut to 500 to 516.5 us, with the clock, reset, supplies, CHOP and the phase lines saved, shows the sequence. The bridges' threshold is half the nominal DVDD, 0.6 V, which CLK's high level passes once DVDD is above about 0.6 V. RST_N passes it at 510.1 us, and the divider then counts its first half period. The first chopping edge leaves the kit buffer at 516.25 us with DVDD at 0.62 V, and 0.2 us later, with the phases still in phase 1, the run stops. The level shifter was shown to switch down to DVDD 0.8 V, and its input here swings 0.62 V. The transistor view stopped earlier, at DVDD 0.38 to 0.40 V, where its own logic begins to run. Both say that the divider must not run before DVDD is within its range, so the host holds RST_N low until both supplies are up, which the run with reset held covers.
 
+## Over-range recovery
+
+A PMIC's shunt sees overcurrent and short circuits, so we keep a record of how the amplifier comes back from them. `make overrange` runs benches/overrange.spice, a record bench outside the CI check, at the three corners, at vcm 0.1 and 1.4 V and at two over-range levels set by the deck parameter overrange. The deck holds +40 mV (4 A) across the shunt, ramps over 1 us from the third chopping edge (26.25 us) to the over-range level, holds it for 20 us and ramps back to +40 mV, which it reaches at 48.25 us. It then runs 80 us more. The levels are +0.5 V (50 A, ten times full scale, which rails the outputs) and -0.1 V (reverse current of 10 A). The divider is the gate netlist in Icarus, with the cmrr bench's tolerance (1e-4) and its 50 ns step limit.
+
+The measurement (`python -m wimshunt.measure overrange`) prints these figures.
+
+- recovery_us is the time from the end of the return until the running mean of OUTP - OUTN over one chopping period is within 1 % of its mean over the period before the over-range, and stays there. The running mean is evaluated every 0.1 us. A run whose mean is not back at least one period before the end prints 1000 and a "check failed" line. The mean spans 10 us, so a loop that came back at once still reads about 10 us, and the figure less 10 us is the loop's own recovery.
+- latch_mv is the largest shift of a loop node's period mean, over the last chopping period of the run against the period before the over-range. The nodes are J1 and J2, the pair's gates behind CH1 (g1, g2), the folding nodes (f1, f2), the first stage's outputs before CH2 (o1, o2), the second stage's gates after it (x1, x2), and the CMFB's sense and control nodes (sense, cmc). latched_nodes counts the nodes shifted by more than 10 mV or whose mean at the end lies within 50 mV of VSS or AVDD.
+- The run also fails when the gain before the over-range lies outside 18 to 22, an output comes within 0.3 V of a rail before it, or ph1 does not rise once a chopping period from the first chopping edge to the end.
+
+The figures below come from `make overrange` on 2026-12-21, run from 20:36:56 to 20:40:15 (12 runs, three at a time), on the drawn core's extraction without mismatch. The output during the over-range, and the outputs' levels below, are means over its last 18 us, read from the same runs' data.
+
+| Corner | vcm (V) | Over-range (mV) | OUTP - OUTN during it (V) | recovery_us | latch_mv | latched_nodes |
+|---|---|---|---|---|---|---|
+| tt | 0.1 | +500 | 3.211 | 11.2 | 5.9e-8 | 0 |
+| tt | 1.4 | +500 | 3.221 | 11.3 | 5.2e-8 | 0 |
+| tt | 0.1 | -100 | -1.944 | 10.3 | 6.9e-8 | 0 |
+| tt | 1.4 | -100 | -1.945 | 10.3 | 5.8e-8 | 0 |
+| slow_cold | 0.1 | +500 | 2.933 | 11.1 | 2.7e-7 | 0 |
+| slow_cold | 1.4 | +500 | 2.940 | 11.1 | 2.8e-7 | 0 |
+| slow_cold | 0.1 | -100 | -1.936 | 10.2 | 2.9e-7 | 0 |
+| slow_cold | 1.4 | -100 | -1.938 | 10.2 | 2.8e-7 | 0 |
+| fast_hot | 0.1 | +500 | 3.454 | 11.6 | 1.1e-7 | 0 |
+| fast_hot | 1.4 | +500 | 3.479 | 11.6 | 6.4e-8 | 0 |
+| fast_hot | 0.1 | -100 | -1.949 | 10.6 | 1.2e-7 | 0 |
+| fast_hot | 1.4 | -100 | -1.949 | 10.6 | 6.5e-8 | 0 |
+
+Every case recovered and none latched. The worst recovery is 11.6 us, at fast_hot with +0.5 V at both common modes, so the loop itself needs 1.1 to 1.6 us after the rails and 0.2 to 0.6 us after reverse current. The worst latch figure is 2.9e-7 mV (slow_cold, -0.1 V, vcm 0.1 V). The mean at the end equals the mean before to six digits in every case, 0.7993 to 0.8029 V. ph1 rose 12 times in every run.
+
+- At +0.5 V the outputs rail. Over the hold OUTN's mean sits 5 to 9 mV above VSS and OUTP's 12 to 75 mV below AVDD. In a first run of the tt case at vcm 0.1 V (`signoff sim` at 20:34, same deck and figures), the saved nodes at 30 and 40 us show the first stage railed too: o1 at AVDD and o2 and x1 at 0.05 V, with J1 and J2 0.32 V apart. The chopping went on through it, and 1.75 us after the return the output was back near 0.8 V.
+- At -0.1 V the outputs do not rail. Over the hold OUTP's mean sits 0.50 to 0.80 V above VSS and OUTN's 0.49 to 0.79 V below AVDD over the corners.
+- The stop 80 us after the return leaves about 68 us of margin over the slowest case.
+- The rhigh units of the compensation zeros (xz1, xz2) report voltages beyond vmax in the tt and fast_hot runs, during the operating point's search and before the transient, as the kit and tool notes describe for the whole circuit's search.
+
 ## Standard cells in long transients
 
 Long transients with the divider ended at random with "timestep too small", 0.3 to 0.4 ns into a CLK edge, most often at the internal node of the clock buffer. Newton failed there at every step size, so the run could not recover. None of these helped: trap or gear of order 1, 2 or 6, reltol from 1e-4 to 5e-3, itl4 of 100, gmin, rshunt, abstol and vntol, chgtol, KLU, pivot tolerances, RC or sine clock sources, a larger buffer, 2 fF on every net of the divider, or the tie cell replaced by DVDD. The kit's buffer alone and four flops alone ran 100 us without trouble.
