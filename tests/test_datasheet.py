@@ -82,7 +82,7 @@ def test_sample_advice_follows_the_worst_run(tmp_path, order):
 def test_sample_run_names_its_supply(tmp_path):
     folder = function_runs(tmp_path, {"slow_cold_vdd_3.6": ((0.5, 0.1, 0.0), (0.4, 0.1, 0.0), 0)})
     text = datasheet.sample_table(datasheet.read_samples(folder))
-    assert "| slow_cold, AVDD 3.6 | +0.50, +0.10, +0.00 |" in text and "Every sample lies within 1 %" in text
+    assert "| slow_cold, AVDD 3.6 V | +0.50, +0.10, +0.00 |" in text and "Every sample lies within 1 %" in text
 
 
 def test_sample_run_without_its_figures_fails(tmp_path):

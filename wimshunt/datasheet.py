@@ -122,6 +122,11 @@ def read_samples(function_folder):
     return runs
 
 
+def label(where):
+    """A run folder's name as the datasheet writes it, slow_cold_vdd_3.6 as slow_cold, AVDD 3.6 V."""
+    return re.sub(r"_vdd_(\S+)$", r", AVDD \1 V", where)
+
+
 def signed(value):
     return f"{value:+.2f}"
 
@@ -133,7 +138,7 @@ def sample_table(runs):
     for where, figures in runs.items():
         cells = [", ".join(signed(figures[f"{name}_sample_{label}_pct"]) for name in TABLED_SAMPLES)
                  for label in ("low", "high")]
-        lines.append(f"| {where.replace('_vdd_', ', AVDD ')} | {cells[0]} | {cells[1]} | {int(figures['samples_off'])} |")
+        lines.append(f"| {label(where)} | {cells[0]} | {cells[1]} | {int(figures['samples_off'])} |")
     worst = max(runs, key=lambda where: runs[where]["samples_off"])
     count = int(runs[worst]["samples_off"])
     limit = f"{SAMPLE_LIMIT * 100:g} %"
@@ -141,8 +146,8 @@ def sample_table(runs):
         advice = f"Every sample lies within {limit} of the settled output in every run."
     else:
         advice = (f"A host that uses single samples must discard the first {count} sample{'s' if count > 1 else ''} "
-                  f"after each chopping edge (the most of any run, at {worst.replace('_vdd_', ', AVDD ')}); every later "
-                  f"sample of the half period then lies within {limit} of the settled output.")
+                  f"after each chopping edge, the most of any run (at {label(worst)}). Every later sample of the half "
+                  f"period then lies within {limit} of the settled output.")
     return "\n".join(lines) + "\n\n" + advice
 
 

@@ -65,6 +65,20 @@ The dc bench (`signoff sim signoff/wimshunt.toml dc --corner CORNER --samples 0 
 
 The string's six inner nodes touch nothing but the string's own channels. The first dc run at fast_hot and vcm 0 V stopped in the operating point with NaN on every node, where the single copy's deck converged. A cut of that deck to its first 0.2 us converged with a starting guess at J on the twelve inner nodes, and not with the same guess on ra and rb. The start file of the measurement benches now holds that guess, and the fast_hot figure at vcm 0 V above comes from the run with it.
 
+## PSRR with current in the shunt
+
+CH_IN's NMOS is gated from AVDD, so a supply tone moves its gate drive and with it the on-resistance of both legs alike. With current in the shunt that modulates the gain of both legs together at the tone's frequency, which chopping cannot remove, as the common mode does above. The replica strings are gated from AVDD as well, and the figures below are what they leave. The psrr bench held the shunt at zero through its tone window and never saw this (design review, finding 34).
+
+The psrr bench takes the held shunt voltage as the parameter vshunt, as the cmrr bench does, with the gain step then down from 40 mV. The project's rows psrr_loaded (every corner), psrr_loaded_mismatch (six samples at tt) and psrr_loaded_mismatch_corners (two samples at slow_cold and fast_hot) run it with 40 mV held at vcm 0.1 and 1.4 V. The review had run only vcm 0.1 V. At 1.4 V CH_IN has the least overdrive, and there the figure is 4 to 10 dB lower. Without mismatch (`signoff sim signoff/wimshunt.toml psrr --corner tt,slow_cold,fast_hot --samples 0 --at vcm=0.1,1.4 --at vshunt=0.04`, 2026-12-21 at 20:36) it read as follows, in dB, against 132.6 to 147.3 dB with the shunt at zero.
+
+| Corner | vcm 0.1 V | vcm 1.4 V |
+|---|---|---|
+| tt | 99.88 | 95.43 |
+| slow_cold | 100.54 | 95.93 |
+| fast_hot | 102.02 | 92.14 |
+
+The specification's 80 dB holds with 12 dB of margin at fast_hot. The line is 16 to 50 uV on the 0.8 V output, well above the bench's floor, and the convergence record below shows it known to about 1 dB.
+
 ## Clock logic and phase generator
 
 - The kit's Liberty lists the pins of a cell in another order than its SPICE subcircuit (sg13g2_dfrbpq_1 has CLK D Q RESET_B against Q CLK D RESET_B), and `write_spice` puts a 0 V source on aliased nets. The netlist is written from Yosys's JSON by rtl/clkdiv_spice.py, which maps every pin by name onto the kit's SPICE order.
@@ -394,6 +408,20 @@ The worst cases were the second mismatch sample at slow_cold: the unloaded cmrr 
 - The psrr rows at 3e-5, the default of their bench. No setting that runs everywhere keeps every psrr case within 1 dB: at 3e-5 all lie within 0.44 dB but the slow_cold sample above, 1.41 dB off, where 1e-4 lies 0.19 dB off, and at 1e-4 two samples lie 1.17 and 1.63 dB off. At 1e-5 the nominal circuit at fast_hot finds no operating point. We take 3e-5, whose cases lie closest, and read the psrr figures, 115 to 147 dB on lines of 0.3 to 3 uV, as known to 1.5 dB, 35 dB and more above their row.
 
 Every floor of the tt record lies at least 30 dB below its figure.
+
+The psrr with 40 mV held across the shunt (design review, finding 34) joined the record later. `make convergence` runs it at tt at vcm 0.1 and 1.4 V, then with two mismatch samples and the nominal circuit at each corner at vcm 1.4 V, where its figure is lowest, at the same four settings (runs of 2026-12-21 from 20:36 to 20:47). The figures are in dB.
+
+| Case | 3e-4 | 1e-4 | 3e-5 | 1e-5 |
+|---|---|---|---|---|
+| tt, vcm 0.1 V | 98.77 | 100.30 | 99.88 | 99.81 |
+| tt, vcm 1.4 V | 94.87 | 95.67 | 95.43 | operating point failed |
+| tt, vcm 1.4 V, samples 1 and 2 | 95.07, 94.87 | 96.07, 95.34 | 95.93, 95.19 | 95.21, 95.27 |
+| slow_cold, vcm 1.4 V | 94.26 | 94.48 | 95.93 | 95.07 |
+| slow_cold, vcm 1.4 V, samples 1 and 2 | 94.35, 93.13 | 94.93, 94.82 | 96.61, 95.87 | 95.52, 95.16 |
+| fast_hot, vcm 1.4 V | 92.29 | 92.01 | 92.14 | 92.17 |
+| fast_hot, vcm 1.4 V, samples 1 and 2 | 92.65, 92.59 | 92.36, 92.24 | 92.36, 92.24 | 92.38, 92.23 |
+
+At 3e-5, the psrr bench's setting, every case lies within 1.09 dB of the tightest that ran (slow_cold, sample 1), and at 1e-4 within 0.86 dB. The loaded psrr rows keep the bench's 3e-5 with the unloaded ones, and we read their figures, 92 to 100 dB, as known to about 1 dB, 12 dB and more above their row.
 
 Two earlier records led here. The first (07:50, windows from 4 us, square clock, 20 ns print step) set the loaded rows to 1e-4 and the psrr to 3e-5: its psrr at 3e-4 and 1e-4 lay 3.4 and 2.7 dB from 1e-5. The second (13:14, windows from the first chopping edge, square clock) read 122.25, 125.31 and 110.26 dB for the three cmrr figures at 1e-5 and 138.33 dB for the psrr, within 0.13 dB of the table above, but its psrr at 1e-4 still lay 2.8 dB from 1e-5. The square clock's corners restart the integration with a short first-order step four times in each CLK period, and without them the psrr at tt settles at a looser tolerance. Its loaded runs took 15,241 time points at 1e-4.
 
