@@ -10,7 +10,7 @@ export PDK_ROOT FLOW_HOME
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv logic flow model layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow sweeps noise-density datasheet tables
+.PHONY: all check venv clkdiv logic flow model layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow sweeps model-holdout noise-density datasheet tables
 
 all: clkdiv layout
 
@@ -193,6 +193,15 @@ sweeps: clkdiv layout model $(PYTHON)
 	signoff sim $(RECORDS) model_sweeps --corner tt,slow_cold,fast_hot --samples 0 --out build/records/sweeps/corners || status=1; \
 	signoff sim $(RECORDS) model_sweeps --corner tt --samples 3 --out build/records/sweeps/samples || status=1; \
 	$(PYTHON) -m wimshunt.plot sweeps build/records/sweeps "doc" "$$(date -u '+%Y-%m-%d %H:%M')" || status=1; \
+	exit $${status:-0}
+
+# The model against the transistors at N = 30 with 20 kHz and at N = 20 with 10 kHz, which no
+# fit run uses, at tt on the nominal circuit and on the three mismatch samples (--samples 3 runs
+# the samples alone). -j 1 runs one of them at a time, and its command's three workers keep
+# three ngspice runs going.
+model-holdout: clkdiv layout model $(PYTHON)
+	signoff sim -j 1 $(RECORDS) model_holdout --corner tt --samples 0 --out build/records/model_holdout/nominal || status=1; \
+	signoff sim -j 1 $(RECORDS) model_holdout --corner tt --samples 3 --out build/records/model_holdout/samples || status=1; \
 	exit $${status:-0}
 
 # The input-referred noise density with the choppers held, at each corner and both ends of

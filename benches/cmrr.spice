@@ -1,12 +1,12 @@
-wimshunt cmrr: 100 mV peak 20 kHz common-mode tone, then the gain step
+wimshunt cmrr: 100 mV peak common-mode tone, then the gain step
 .include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
 
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+* AMPLIFIER
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
 
 * TONE AND TOLERANCE
 * tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
@@ -16,22 +16,47 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .param tone=0.1 tolerance=1e-4
 .csparam tolerance={tolerance}
 
+* CASE
+* The tone's frequency and the chopping ratio, N = 16 + 2 divcode (codes 9 to 15 give 32).
+* wimshunt.measure reads both from SIGNOFF_FREQUENCY and SIGNOFF_DIVCODE, so --at must give
+* the frequency as a plain number (10e3, not 10k).
+.param frequency=20e3 divcode=2
+.param period={min(16+2*divcode,32)*0.5u}
+.param chopping={period}
+vdiv0 div0 0 {dvdd*(divcode-2*floor(divcode/2))}
+vdiv1 div1 0 {dvdd*(floor(divcode/2)-2*floor(divcode/4))}
+vdiv2 div2 0 {dvdd*(floor(divcode/4)-2*floor(divcode/8))}
+vdiv3 div3 0 {dvdd*floor(divcode/8)}
+
+* TIMELINE
+* As wimshunt.measure times it: the rejection window starts on the first chopping edge, 1.25 us
+* plus half a chopping period, and is the shortest that holds whole tone periods and whole
+* chopping periods, of at most eight tone periods (one tone period of five chopping periods
+* at the defaults). The gain step comes at its end, and the run ends one chopping period
+* after the gain has settled. A case without such a window stops the run with a stop time
+* below zero.
+.param cycles={1/(frequency*period)}
+.func whole(m) {abs(m*cycles-floor(m*cycles+0.5))<1e-6*m*cycles}
+.param tones={whole(1)?1:whole(2)?2:whole(3)?3:whole(4)?4:whole(5)?5:whole(6)?6:whole(7)?7:whole(8)?8:0}
+.param step={1.25u+period/2+tones/frequency}
+.csparam stop={tones>0?step+4u+period:-1}
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vcommon shn 0 dc {vcm} sin({vcm} {tone} 20k)
+vcommon shn 0 dc {vcm} sin({vcm} {tone} {frequency})
 
 * SHUNT CURRENT
 * vshunt is held across the shunt through the tone window. The gain step then moves the
 * shunt voltage by 40 mV, up from zero or down from a held 40 mV.
 .param vshunt=0
-iload 0 shp pwl(0 {vshunt/10m} 56.25u {vshunt/10m} 57.25u {(0.04-vshunt)/10m})
+iload 0 shp pwl(0 {vshunt/10m} {step} {vshunt/10m} {step+1u} {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1
 option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
 * A 50 ns step limit between CLK edges, where 20 ns moved no figure by more than 0.1 dB.
-tran 50n 70.25u
+tran 50n $&stop
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -17,19 +19,20 @@ def time_axis(stop=100e-6, points=40001, jitter=True):
     return t
 
 
-def chopping(t, vdd=VDD):
-    return np.where((t % measure.CHOP_PERIOD) < measure.CHOP_PERIOD / 2, vdd, 0.0)
+def chopping(t, vdd=VDD, period=measure.CHOP_PERIOD):
+    return np.where((t % period) < period / 2, vdd, 0.0)
 
 
-def amplifier_run(gain=20.0, offset=0.0, line=0.0, bench="cmrr", step_at=None, swap=False):
-    """Outputs of an ideal amplifier with a 20 kHz line, chopping ripple and a gain step just
-    after the bench's step time."""
-    step, stop = measure.step_times(bench)
+def amplifier_run(gain=20.0, offset=0.0, line=0.0, bench="cmrr", step_at=None, swap=False,
+                  period=measure.CHOP_PERIOD, frequency=measure.TONE_HZ):
+    """Outputs of an ideal amplifier with a line at the tone's frequency, chopping ripple and a
+    gain step just after the bench's step time."""
+    step, stop = measure.step_times(bench, period, frequency)
     step_at = step + 0.5e-6 if step_at is None else step_at
     t = time_axis(stop)
     vin = np.where(t >= step_at, measure.STEP_VOLTS, 0.0)
-    ripple = 0.03 * np.sin(2 * math.pi * t / measure.CHOP_PERIOD) + 0.01 * np.sin(6 * math.pi * t / measure.CHOP_PERIOD)
-    dm = gain * (vin + offset) + line * np.sin(2 * math.pi * measure.TONE_HZ * t) + ripple
+    ripple = 0.03 * np.sin(2 * math.pi * t / period) + 0.01 * np.sin(6 * math.pi * t / period)
+    dm = gain * (vin + offset) + line * np.sin(2 * math.pi * frequency * t) + ripple
     outp, outn = 1.65 + dm / 2, 1.65 - dm / 2
     if swap:
         outp, outn = outn, outp
@@ -39,7 +42,7 @@ def amplifier_run(gain=20.0, offset=0.0, line=0.0, bench="cmrr", step_at=None, s
         "v(outn)": outn,
         "v(shp)": 0.1 + vin,
         "v(shn)": np.full_like(t, 0.1),
-        "ph1": chopping(t),
+        "ph1": chopping(t, period=period),
     }
 
 
@@ -90,6 +93,16 @@ def test_mean_over_uneven_steps():
     t = time_axis()
     y = 0.25 + np.sin(2 * math.pi * 100e3 * t)
     assert measure.mean_over(t, y, 20e-6, 50e-6) == pytest.approx(0.25, abs=1e-5)
+
+
+def test_mean_over_to_a_stop_printed_short():
+    # the stop at N = 20 and 10 kHz, as Python sums it, lies above the 1.2025000000e-04 of wrdata
+    stop = measure.step_times("cmrr", measure.CHOP_PERIOD, 10e3)[1]
+    t = np.linspace(0.0, 1.2025e-4, 1001)
+    assert stop > t[-1]
+    assert measure.mean_over(t, np.ones_like(t), 1.1025e-4, stop) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(t, np.ones_like(t), 1.1025e-4, 1.2025e-4 * (1 + 1e-8))
 
 
 def test_mean_over_outside_run():
@@ -500,6 +513,151 @@ def test_step_windows_whole_periods():
         for start, stop in measure.step_windows("dc", period):
             periods = (stop - start) / period
             assert periods == pytest.approx(round(periods)) and round(periods) >= 1
+
+
+# REJECTION CASES
+# (DIV code, tone frequency, window): the defaults, N = 30 with 20 kHz, N = 20 with 10 kHz
+CASES = [(2, 20e3, 50e-6), (7, 20e3, 150e-6), (2, 10e3, 100e-6)]
+
+
+@pytest.mark.parametrize("code, frequency, length", CASES)
+def test_tone_window_of_each_case(code, frequency, length):
+    period = measure.chop_period(code)
+    start, stop = measure.tone_window(period, frequency)
+    assert start == pytest.approx(1.25e-6 + period / 2, abs=1e-15)
+    assert stop - start == pytest.approx(length, abs=1e-15)
+
+
+def test_default_timeline_is_the_signed_off_one():
+    assert measure.tone_window() == (measure.FIRST_EDGE, measure.FIRST_EDGE + 50e-6)
+    for bench in ("cmrr", "psrr"):
+        step, stop = measure.step_times(bench)
+        assert step == pytest.approx(56.25e-6, abs=1e-15) and stop == pytest.approx(70.25e-6, abs=1e-15)
+
+
+def test_step_times_follow_the_case():
+    step, stop = measure.step_times("cmrr", measure.chop_period(7), 20e3)
+    assert step == pytest.approx(158.75e-6, abs=1e-15) and stop == pytest.approx(177.75e-6, abs=1e-15)
+    step, stop = measure.step_times("cmrr", measure.chop_period(2), 10e3)
+    assert step == pytest.approx(106.25e-6, abs=1e-15) and stop == pytest.approx(120.25e-6, abs=1e-15)
+
+
+@pytest.mark.parametrize("frequency", [17.3e3, 20e3 * 1.001, 0.0, -20e3, math.nan])
+def test_tone_window_without_whole_periods_fails(frequency):
+    with pytest.raises(measure.MeasureError):
+        measure.tone_window(measure.CHOP_PERIOD, frequency)
+
+
+@pytest.mark.parametrize("code, frequency, length", CASES)
+def test_cmrr_known_line_at_each_case(code, frequency, length):
+    period = measure.chop_period(code)
+    data = amplifier_run(line=63.25e-6, period=period, frequency=frequency)
+    figures, failures = measure.figures_rejection(data, VDD, "cmrr", period, frequency)
+    assert failures == []
+    assert figures["cmrr_db"] == pytest.approx(90.0, abs=0.1)
+    assert figures["gain_vv"] == pytest.approx(20.0, rel=1e-4)
+
+
+def test_cmrr_of_another_case_read_at_the_defaults_fails():
+    data = amplifier_run(line=63.25e-6, period=measure.chop_period(7))
+    with pytest.raises(measure.MeasureError):
+        measure.figures_rejection(data, VDD, "cmrr")
+
+
+def test_cmrr_line_read_at_twice_the_tone_is_lost():
+    # the 10 kHz line read at 20 kHz, over the same 100 us window, holds nothing
+    data = amplifier_run(line=63.25e-6, frequency=10e3)
+    line = measure.line_amplitude(data["time"], data["v(outp)"] - data["v(outn)"], 20e3,
+                                  *measure.tone_window(measure.CHOP_PERIOD, 10e3))
+    assert line < 1e-6
+
+
+# RUN CASE FROM THE ENVIRONMENT
+def test_run_case_defaults_when_unset():
+    assert measure.run_case({}) == (2, 20e3)
+    assert measure.run_case({"SIGNOFF_DIVCODE": "", "SIGNOFF_FREQUENCY": ""}) == (2, 20e3)
+
+
+def test_run_case_as_signoff_writes_it():
+    assert measure.run_case({"SIGNOFF_DIVCODE": "7.0", "SIGNOFF_FREQUENCY": "10000.0"}) == (7.0, 10e3)
+    assert measure.run_case({"SIGNOFF_FREQUENCY": "10e3"}) == (2, 10e3)
+
+
+@pytest.mark.parametrize("name, text", [("SIGNOFF_FREQUENCY", "10k"), ("SIGNOFF_FREQUENCY", "nan"),
+                                        ("SIGNOFF_FREQUENCY", "0"), ("SIGNOFF_FREQUENCY", "-20e3"),
+                                        ("SIGNOFF_DIVCODE", "two"), ("SIGNOFF_DIVCODE", "2.5"),
+                                        ("SIGNOFF_DIVCODE", "16"), ("SIGNOFF_DIVCODE", "inf")])
+def test_run_case_refuses_a_garbled_value(name, text):
+    with pytest.raises(measure.MeasureError):
+        measure.run_case({name: text})
+
+
+def write_rejection_run(folder, data, bench="cmrr"):
+    columns = measure.TRANSIENT_COLUMNS
+    write_table(folder / f"{bench}.data", ["time"] + columns, np.column_stack([data["time"]] + [data[c] for c in columns]))
+
+
+def test_cmrr_main_reads_the_case(tmp_path, monkeypatch, capsys):
+    write_rejection_run(tmp_path, amplifier_run(line=63.25e-6, period=measure.chop_period(7)))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIVCODE", "7.0")
+    monkeypatch.setenv("SIGNOFF_FREQUENCY", "20000.0")
+    measure.main(["cmrr", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["cmrr_db"]) == pytest.approx(90.0, abs=0.1)
+    assert int(printed["ph1_edges"]) >= 9
+
+
+def test_cmrr_main_without_the_case_reads_the_defaults(tmp_path, monkeypatch):
+    # an N = 30 run read on the default timeline has no gain step in its windows
+    write_rejection_run(tmp_path, amplifier_run(line=63.25e-6, period=measure.chop_period(7)))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_DIVCODE", raising=False)
+    monkeypatch.delenv("SIGNOFF_FREQUENCY", raising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.main(["cmrr", str(tmp_path)])
+
+
+def test_cmrr_main_with_a_garbled_frequency_fails(tmp_path, monkeypatch):
+    write_rejection_run(tmp_path, amplifier_run(line=63.25e-6))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FREQUENCY", "20k")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["cmrr", str(tmp_path)])
+
+
+# THE CMRR DECK'S TIMELINE
+DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "cmrr.spice")
+
+
+def deck_timeline(folder, code, frequency):
+    """Step and stop of the cmrr deck at a case, from its own lines in ngspice."""
+    wanted = (".param frequency=", ".param period=", ".param cycles=", ".func whole(", ".param tones=",
+              ".param step=", ".csparam stop=")
+    lines = [line for line in open(DECK).read().splitlines() if line.startswith(wanted)]
+    if len(lines) != len(wanted):
+        raise AssertionError(f"{DECK}: {len(lines)} of the {len(wanted)} timeline lines")
+    deck = folder / "timeline.sp"
+    deck.write_text("\n".join(["timeline"] + lines + [f".param frequency={frequency!r} divcode={code}",
+                                ".csparam step={step}", "v1 a 0 1", "r1 a 0 1", ".control",
+                                "echo timeline $&step $&stop", ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    found = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("timeline ")]
+    if len(found) != 1:
+        raise AssertionError(f"ngspice printed no timeline: {done.stdout[-500:]} {done.stderr[-500:]}")
+    return float(found[0][0]), float(found[0][1])
+
+
+@pytest.mark.parametrize("code, frequency", [(2, 20e3), (7, 20e3), (2, 10e3), (0, 20e3), (8, 10e3)])
+def test_deck_timeline_is_measures(tmp_path, code, frequency):
+    step, stop = deck_timeline(tmp_path, code, frequency)
+    expected = measure.step_times("cmrr", measure.chop_period(code), frequency)
+    assert step == pytest.approx(expected[0], rel=1e-9) and stop == pytest.approx(expected[1], rel=1e-9)
+
+
+def test_deck_without_a_whole_window_stops(tmp_path):
+    _, stop = deck_timeline(tmp_path, 2, 17.3e3)
+    assert stop < 0
 
 
 # STABILITY

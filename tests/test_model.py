@@ -240,3 +240,91 @@ def test_sinc_gain_known_answer():
     # N = 20 samples at 2 MHz pass 20 kHz by sin(0.2 pi) / (20 sin(0.01 pi))
     assert model.sinc_gain(20e3, 20) == pytest.approx(0.93564, rel=1e-4)
     assert model.sinc_gain(1 / (20 * measure.CLOCK_PERIOD), 20) == pytest.approx(0.0, abs=1e-12)
+
+
+# HELD-ASIDE CASES
+def cmrr_run(settings, line=63.25e-6, gain=20.0):
+    """An ideal amplifier on a model run's timeline: chopping from its DIV code, its tone, and
+    its gain step at step_at."""
+    period = measure.chop_period(settings["divcode"])
+    t = np.linspace(0.0, settings["stop"], 60001)
+    vin = np.where(t >= settings["step_at"] + 0.5e-6, measure.STEP_VOLTS, 0.0)
+    dm = gain * vin + line * np.sin(2 * math.pi * settings["frequency"] * t) + 0.03 * np.sin(2 * math.pi * t / period)
+    return {"time": t, "v(outp)": 1.65 + dm / 2, "v(outn)": 1.65 - dm / 2, "v(shp)": 1.4 + vin,
+            "v(shn)": np.full_like(t, 1.4), "ph1": np.where((t % period) < period / 2, VDD, 0.0)}
+
+
+def test_case_tags():
+    assert model.case_tag(2, 20e3) == "n20_20k"
+    assert model.case_tag(7, 20e3) == "n30_20k"
+    assert model.case_tag(2, 10e3) == "n20_10k"
+
+
+@pytest.mark.parametrize("code, frequency, step, stop", [(7, 20e3, 158.75e-6, 177.75e-6), (2, 10e3, 106.25e-6, 120.25e-6),
+                                                        (2, 20e3, 56.25e-6, 70.25e-6)])
+def test_model_cmrr_runs_the_case(tmp_path, monkeypatch, code, frequency, step, stop):
+    seen = {}
+
+    def fake_run(folder, name, params, settings):
+        seen.update(settings)
+        return cmrr_run(settings)
+
+    monkeypatch.setattr(model, "run_model", fake_run)
+    cmrr_db, gain = model.model_cmrr(str(tmp_path), {}, 1.4, VDD, 0.0, code, frequency)
+    assert seen["divcode"] == code and seen["frequency"] == frequency
+    assert seen["step_at"] == pytest.approx(step, abs=1e-15) and seen["stop"] == pytest.approx(stop, abs=1e-15)
+    assert seen["window_start"] == pytest.approx(1.25e-6 + measure.chop_period(code) / 2, abs=1e-15)
+    assert cmrr_db == pytest.approx(90.0, abs=0.1) and gain == pytest.approx(20.0, rel=1e-4)
+
+
+def test_model_cmrr_of_a_run_on_another_timeline_fails(tmp_path, monkeypatch):
+    # the model's run ends at the default timeline's stop, too early for N = 30
+    monkeypatch.setattr(model, "run_model", lambda folder, name, params, settings:
+                        cmrr_run(dict(settings, stop=70.25e-6, step_at=56.25e-6)))
+    with pytest.raises(measure.MeasureError):
+        model.model_cmrr(str(tmp_path), {}, 1.4, VDD, 0.0, 7, 20e3)
+
+
+def test_transistor_cmrr_sets_the_case_in_the_deck(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+
+    def fake_spice(folder, name):
+        text = open(os.path.join(folder, f"{name}.sp")).read()
+        assert ".param vcm=1.4 vshunt=0 divcode=2 frequency=10000" in text
+        assert "frequency=20e3" not in text and "divcode=2\n" not in text
+        data = cmrr_run({"divcode": 2, "frequency": 10e3, "step_at": 106.25e-6, "stop": 120.25e-6})
+        columns = measure.TRANSIENT_COLUMNS
+        np.savetxt(os.path.join(folder, "cmrr.data"), np.column_stack([data["time"]] + [data[c] for c in columns]),
+                   header=" ".join(["time"] + columns), comments="")
+
+    monkeypatch.setattr(model, "run_spice", fake_spice)
+    cmrr_db, _ = model.transistor_cmrr(str(tmp_path), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"),
+                                       1.4, VDD, 0.0, 2, 10e3)
+    assert cmrr_db == pytest.approx(90.0, abs=0.1)
+
+
+@pytest.mark.parametrize("spice_db, model_db, worst", [((120.0, 125.0), (121.0, 125.5), 1.0),
+                                                       ((120.0, 125.0), (120.5, 123.0), 2.0),
+                                                       ((120.0, 125.0), (117.0, 125.0), 3.0)])
+def test_holdout_prints_the_worst_difference(tmp_path, monkeypatch, spice_db, model_db, worst):
+    cases = {case: index for index, case in enumerate(model.HOLDOUT_CASES)}
+    monkeypatch.setattr(model, "sign_off_run", lambda: (str(tmp_path), "header", "cells", VDD))
+    monkeypatch.setattr(model, "edge_runs", lambda *args: {})
+    monkeypatch.setattr(model, "tone_runs", lambda *args: {})
+    monkeypatch.setattr(model, "fit_centre", lambda folder, centre, runs, tones, vdd, with_supply:
+                        ({"vcm0": centre}, {"static_error_uv": 0.0, "tone_error_uv": 0.0}))
+    monkeypatch.setattr(model, "transistor_cmrr", lambda folder, header, netlist, centre, vdd, held, code, frequency:
+                        (spice_db[cases[(code, frequency)]], 20.0))
+    monkeypatch.setattr(model, "model_cmrr", lambda folder, params, centre, vdd, held, code, frequency:
+                        (model_db[cases[(code, frequency)]], 20.0))
+    figures = model.holdout()
+    assert figures["cmrr_transistor_db_n30_20k"] == spice_db[0] and figures["cmrr_model_db_n20_10k"] == model_db[1]
+    assert figures["delta_db_n30_20k"] == pytest.approx(model_db[0] - spice_db[0])
+    assert figures["holdout_delta_db"] == pytest.approx(worst)
+
+
+def test_holdout_cases_are_not_the_fits():
+    # the fit's decks and the model bench run at DIV = 2 and 20 kHz alone
+    assert (measure.DIVCODE, measure.TONE_HZ) not in model.HOLDOUT_CASES
+    assert set(model.HOLDOUT_CASES) == {(7, 20e3), (2, 10e3)}

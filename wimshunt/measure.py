@@ -14,10 +14,12 @@ class MeasureError(Exception):
 # first chopping edge falls at 6.25 us for N = 20. Every window starts on that edge, so that
 # each holds whole half periods with their edges, and none the static phase before it.
 # Windows are one chopping period, the first ending at the step and the second at the end
-# of the run. The rejection window is one tone period (five chopping periods at N = 20),
-# and the gain's first window is its last chopping period.
+# of the run. The rejection window is the shortest that holds whole tone periods and whole
+# chopping periods (one tone period of five chopping periods at N = 20 and 20 kHz), and the
+# gain's first window is its last chopping period.
 CLOCK_PERIOD = 500e-9
 CHOP_PERIOD = 20 * CLOCK_PERIOD
+DIVCODE = 2
 TONE_HZ = 20e3
 TONE_PEAK = 0.1
 STEP_VOLTS = 0.04
@@ -27,6 +29,9 @@ RESET_RELEASE = 0.25e-6
 STEP_RAMP = 1e-6
 STEP_SETTLED = 3e-6  # after the ramp, gain within 1e-5
 STARTUP_RELEASE = 20e-6
+# The cmrr deck's chain of tone periods stops at the same count.
+MOST_TONE_PERIODS = 8
+WHOLE = 1e-6  # relative
 
 
 def first_edge(period=CHOP_PERIOD):
@@ -34,14 +39,27 @@ def first_edge(period=CHOP_PERIOD):
     return RESET_RELEASE + 2 * CLOCK_PERIOD + period / 2
 
 
+def tone_window(period=CHOP_PERIOD, frequency=TONE_HZ):
+    """Rejection window from the first chopping edge: the fewest tone periods that hold a whole
+    number of chopping periods."""
+    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(period) and period > 0):
+        raise MeasureError(f"no rejection window for a tone of {frequency:g} Hz and a chopping period of {period:g} s")
+    cycles = 1 / (frequency * period)
+    for tones in range(1, MOST_TONE_PERIODS + 1):
+        if abs(tones * cycles - round(tones * cycles)) < WHOLE * tones * cycles and round(tones * cycles) >= 1:
+            start = first_edge(period)
+            return start, start + tones / frequency
+    raise MeasureError(f"{frequency:g} Hz and a chopping period of {period * 1e6:g} us share no whole window "
+                       f"within {MOST_TONE_PERIODS} tone periods")
+
+
 FIRST_EDGE = first_edge()
-TONE_WINDOW = (FIRST_EDGE, FIRST_EDGE + 1 / TONE_HZ)
 CURRENT_WINDOW = (FIRST_EDGE, FIRST_EDGE + 2 * CHOP_PERIOD)
 
 
-def step_times(bench, period=CHOP_PERIOD):
-    """Step time and end of run of a bench at a chopping period."""
-    step = TONE_WINDOW[1] if bench in ("cmrr", "psrr") else first_edge(period) + period
+def step_times(bench, period=CHOP_PERIOD, frequency=TONE_HZ):
+    """Step time and end of run of a bench at a chopping period and, for rejection, a tone."""
+    step = tone_window(period, frequency)[1] if bench in ("cmrr", "psrr") else first_edge(period) + period
     return step, step + STEP_RAMP + STEP_SETTLED + period
 
 
@@ -52,9 +70,31 @@ def chop_period(code):
     return min(16 + 2 * int(code), 32) * CLOCK_PERIOD
 
 
-def step_windows(bench, period=CHOP_PERIOD):
-    step, stop = step_times(bench, period)
+def step_windows(bench, period=CHOP_PERIOD, frequency=TONE_HZ):
+    step, stop = step_times(bench, period, frequency)
     return (step - period, step), (stop - period, stop)
+
+
+def run_case(environ):
+    """DIV code and tone frequency of a run, from SIGNOFF_DIVCODE and SIGNOFF_FREQUENCY.
+
+    signoff sets them for --at divcode and --at frequency. Either one unset takes the deck's own
+    default (DIV = 2 and 20 kHz, as every deck in benches/ has it). One that is set must read as
+    a plain number: "10k" is a number to ngspice but not here, and fails."""
+    case = []
+    for name, default in (("SIGNOFF_DIVCODE", DIVCODE), ("SIGNOFF_FREQUENCY", TONE_HZ)):
+        text = environ.get(name, "")
+        try:
+            value = float(text) if text else default
+        except ValueError:
+            raise MeasureError(f"{name} is {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {text!r}, not a finite number")
+        case.append(value)
+    chop_period(case[0])
+    if case[1] <= 0:
+        raise MeasureError(f"SIGNOFF_FREQUENCY is {case[1]:g}, not a tone")
+    return case[0], case[1]
 
 
 # Printed where a check fails, so that a dead or latched circuit never passes a row.
@@ -96,6 +136,10 @@ def read_wrdata(path, names):
 
 # SIGNAL MEASURES
 def _window(t, y, t0, t1):
+    # wrdata prints times to 11 digits, so a run's last point can read a few parts in 1e11
+    # short of the stop time that the deck computed, and the last window ends there
+    if t[-1] < t1 <= t[-1] * (1 + 1e-10):
+        t1 = t[-1]
     if t0 < t[0] or t1 > t[-1] or t1 <= t0:
         raise MeasureError(f"window {t0:g} to {t1:g} s outside the run, {t[0]:g} to {t[-1]:g} s")
     inside = (t > t0) & (t < t1)
@@ -166,9 +210,9 @@ def _shunt(data):
     return data["v(shp)"] - data["v(shn)"]
 
 
-def step_input(data, bench, period=CHOP_PERIOD):
+def step_input(data, bench, period=CHOP_PERIOD, frequency=TONE_HZ):
     """Input step between the bench's two windows, the divisor of every gain."""
-    (a0, a1), (b0, b1) = step_windows(bench, period)
+    (a0, a1), (b0, b1) = step_windows(bench, period, frequency)
     t = data["time"]
     vin = _shunt(data)
     d_in = mean_over(t, vin, b0, b1) - mean_over(t, vin, a0, a1)
@@ -177,18 +221,18 @@ def step_input(data, bench, period=CHOP_PERIOD):
     return d_in
 
 
-def step_gain(data, bench, period=CHOP_PERIOD):
-    (a0, a1), (b0, b1) = step_windows(bench, period)
+def step_gain(data, bench, period=CHOP_PERIOD, frequency=TONE_HZ):
+    (a0, a1), (b0, b1) = step_windows(bench, period, frequency)
     t = data["time"]
     out = _differential(data)
     d_out = mean_over(t, out, b0, b1) - mean_over(t, out, a0, a1)
-    return d_out / step_input(data, bench, period)
+    return d_out / step_input(data, bench, period, frequency)
 
 
-def loop_checks(data, bench, vdd, gain, period=CHOP_PERIOD):
+def loop_checks(data, bench, vdd, gain, period=CHOP_PERIOD, frequency=TONE_HZ):
     """The checks that every rejection and offset run must pass before its figure counts."""
     t = data["time"]
-    start = step_windows(bench, period)[0][0] if bench not in ("cmrr", "psrr") else TONE_WINDOW[0]
+    start = step_windows(bench, period)[0][0] if bench not in ("cmrr", "psrr") else tone_window(period, frequency)[0]
     end = t[-1]
     edges = rising_edges(t, data["ph1"], vdd / 2, start, end)
     # a window of k whole periods holds k rising edges, or k - 1 where two fall on its ends
@@ -217,11 +261,11 @@ def figures_dc(data, vdd, period=CHOP_PERIOD):
     return figures, failures
 
 
-def figures_rejection(data, vdd, bench):
-    gain = step_gain(data, bench)
-    failures, edges = loop_checks(data, bench, vdd, gain)
+def figures_rejection(data, vdd, bench, period=CHOP_PERIOD, frequency=TONE_HZ):
+    gain = step_gain(data, bench, period, frequency)
+    failures, edges = loop_checks(data, bench, vdd, gain, period, frequency)
     t = data["time"]
-    line = line_amplitude(t, _differential(data), TONE_HZ, *TONE_WINDOW)
+    line = line_amplitude(t, _differential(data), frequency, *tone_window(period, frequency))
     name = f"{bench}_db"
     rejection = 20 * math.log10(abs(gain) * TONE_PEAK / max(line, 1e-15))
     figures = {name: rejection, "gain_vv": gain, "line_uv": line * 1e6, "ph1_edges": edges}
@@ -557,10 +601,12 @@ def main(argv):
         raise MeasureError("SIGNOFF_VDD is not set")
     path = os.path.join(folder, f"{bench}.data")
     if bench == "dc":
-        period = chop_period(float(os.environ.get("SIGNOFF_DIVCODE") or 2))
-        figures, failures = figures_dc(read_wrdata(path, TRANSIENT_COLUMNS), vdd, period)
+        divcode, _ = run_case(os.environ)
+        figures, failures = figures_dc(read_wrdata(path, TRANSIENT_COLUMNS), vdd, chop_period(divcode))
     elif bench in ("cmrr", "psrr"):
-        figures, failures = figures_rejection(read_wrdata(path, TRANSIENT_COLUMNS), vdd, bench)
+        divcode, frequency = run_case(os.environ)
+        data = read_wrdata(path, TRANSIENT_COLUMNS)
+        figures, failures = figures_rejection(data, vdd, bench, chop_period(divcode), frequency)
     elif bench == "function":
         extra = [line for line in PHASE_LINES["in"] + PHASE_LINES["fb"] if line not in TRANSIENT_COLUMNS + OTHER_CHOPPERS]
         data = read_wrdata(path, TRANSIENT_COLUMNS + ["v(clk)"] + OTHER_CHOPPERS + extra)

@@ -531,29 +531,40 @@ def tone_runs(folder, header, netlist, centre, with_supply, workers):
     return phasors
 
 
-def transistor_cmrr(folder, header, netlist, centre, vdd, held=0.0):
-    run_folder = os.path.join(folder, f"cmrr_{centre:.2f}_{held:.2f}")
+def case_tag(divcode, frequency):
+    """Name of a cmrr case: its ratio N and tone frequency, n20_20k at the bench's defaults."""
+    return f"n{measure.chop_period(divcode) / measure.CLOCK_PERIOD:.0f}_{frequency / 1e3:g}k"
+
+
+def transistor_cmrr(folder, header, netlist, centre, vdd, held=0.0, divcode=measure.DIVCODE, frequency=measure.TONE_HZ):
+    """The cmrr deck on the top cell at a DIV code and tone frequency, read by measure's own line."""
+    run_folder = os.path.join(folder, f"cmrr_{centre:.2f}_{held:.2f}_{case_tag(divcode, frequency)}")
     os.makedirs(run_folder, exist_ok=True)
-    write_deck(run_folder, "cmrr", CMRR_DECK, {"vcm": centre, "vshunt": held}, header, netlist)
+    parameters = {"vcm": centre, "vshunt": held, "divcode": divcode, "frequency": frequency}
+    write_deck(run_folder, "cmrr", CMRR_DECK, parameters, header, netlist)
     run_spice(run_folder, "cmrr")
-    return cmrr_of(measure.read_wrdata(os.path.join(run_folder, "cmrr.data"), measure.TRANSIENT_COLUMNS), vdd)
+    data = measure.read_wrdata(os.path.join(run_folder, "cmrr.data"), measure.TRANSIENT_COLUMNS)
+    return cmrr_of(data, vdd, divcode, frequency)
 
 
-def cmrr_of(data, vdd):
-    figures, failures = measure.figures_rejection(data, vdd, "cmrr")
+def cmrr_of(data, vdd, divcode=measure.DIVCODE, frequency=measure.TONE_HZ):
+    figures, failures = measure.figures_rejection(data, vdd, "cmrr", measure.chop_period(divcode), frequency)
     if failures:
         raise ModelError(f"cmrr run failed its checks: {', '.join(failures)}")
     return figures["cmrr_db"], figures["gain_vv"]
 
 
-def model_cmrr(folder, params, centre, vdd, held=0.0):
-    """The cmrr bench's run in the model: the shunt voltage held through the tone window,
-    then moved by 40 mV, up from zero or down from a held 40 mV."""
+def model_cmrr(folder, params, centre, vdd, held=0.0, divcode=measure.DIVCODE, frequency=measure.TONE_HZ):
+    """The cmrr bench's run in the model at a DIV code and tone frequency: the shunt voltage held
+    through the tone window, then moved by 40 mV, up from zero or down from a held 40 mV."""
+    period = measure.chop_period(divcode)
+    window = measure.tone_window(period, frequency)
     settings = static_settings(centre, held, 0.0, vdd)
-    settings.update({"tone": measure.TONE_PEAK, "vd_step": HELD - held, "step_at": measure.TONE_WINDOW[1],
-                     "stop": measure.step_times("cmrr")[1], "window_start": measure.TONE_WINDOW[0],
-                     "window_stop": measure.TONE_WINDOW[1]})
-    return cmrr_of(run_model(folder, f"model_cmrr_{centre:.2f}_{held:.2f}", params, settings), vdd)
+    settings.update({"tone": measure.TONE_PEAK, "frequency": frequency, "divcode": divcode, "vd_step": HELD - held,
+                     "step_at": window[1], "stop": measure.step_times("cmrr", period, frequency)[1],
+                     "window_start": window[0], "window_stop": window[1]})
+    name = f"model_cmrr_{centre:.2f}_{held:.2f}_{case_tag(divcode, frequency)}"
+    return cmrr_of(run_model(folder, name, params, settings), vdd, divcode, frequency)
 
 
 # SWEEPS
@@ -731,10 +742,44 @@ def bench(workers=2):
     return figures
 
 
+# HELD-ASIDE CASES
+# Cases that no fit run uses. The fit's decks run at N = 20 with the 20 kHz tone, and the model
+# bench compares the same line, so its agreement could come from the fit itself. Here the model
+# is fitted at vcm 1.4 V as the sweeps fit it, and compared at another ratio and another tone.
+HOLDOUT_CENTRE = 1.4
+HOLDOUT_CASES = ((7, 20e3), (2, 10e3))  # N = 30 with 20 kHz, N = 20 with 10 kHz
+
+
+def holdout(workers=3):
+    """The model's and the transistors' CMRR at the held-aside cases, at one corner and sample."""
+    folder, header, netlist, vdd = sign_off_run()
+    centre = HOLDOUT_CENTRE
+    runs = edge_runs(folder, header, netlist, centre, False, workers)
+    tones = tone_runs(folder, header, netlist, centre, False, workers)
+    params, residue = fit_centre(folder, centre, runs, tones, vdd, False)
+    write_values(os.path.join(folder, f"fit_{centre:.2f}.params"), params)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        spice = list(pool.map(lambda case: transistor_cmrr(folder, header, netlist, centre, vdd, 0.0, *case),
+                              HOLDOUT_CASES))
+    figures = {}
+    for (divcode, frequency), (spice_db, spice_vv) in zip(HOLDOUT_CASES, spice):
+        model_db, model_vv = model_cmrr(folder, params, centre, vdd, 0.0, divcode, frequency)
+        tag = case_tag(divcode, frequency)
+        figures[f"cmrr_model_db_{tag}"] = model_db
+        figures[f"cmrr_transistor_db_{tag}"] = spice_db
+        figures[f"delta_db_{tag}"] = model_db - spice_db
+        figures[f"gain_model_vv_{tag}"] = model_vv
+        figures[f"gain_transistor_vv_{tag}"] = spice_vv
+    figures["fit_static_uv"] = residue["static_error_uv"]
+    figures["fit_tone_uv"] = residue["tone_error_uv"]
+    figures["holdout_delta_db"] = max(abs(figures[f"delta_db_{case_tag(*case)}"]) for case in HOLDOUT_CASES)
+    return figures
+
+
 def main(argv):
-    commands = {"bench": bench, "sweeps": sweeps}
+    commands = {"bench": bench, "sweeps": sweeps, "holdout": holdout}
     if len(argv) != 1 or argv[0] not in commands:
-        raise ModelError("usage: python -m wimshunt.model bench|sweeps")
+        raise ModelError("usage: python -m wimshunt.model bench|sweeps|holdout")
     for name, value in commands[argv[0]]().items():
         print(f"{name} = {value:.6g}")
 

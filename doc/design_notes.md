@@ -176,7 +176,7 @@ Reading ngspice's source gives a likely reason why a run never recovers once it 
 
 Every 0.2 ns over 1.8 ns was not enough once the replica strings were in the core. In the CI check of 2026-12-20 at 19:41 (strings, KLU, CLK points every 0.2 ns) three slow_cold transients stopped at CLK edges at the clock buffer: psrr at 36.0 us, and cmrr at vcm 1.4 V and psrr in mismatch sample 1, both at 51.75 us. Cuts of the first two with Sparse stopped as well, at 36.0 and 31.75 us. The same cuts ran through with the single-copy core, with points every 0.1 ns over 2 ns, and with points every 0.2 ns over 2.4 ns. The fixture now forces them every 0.1 ns over 2 ns, the densest of these. KLU left the start file: it did not cause the stops, the finer transient to the operating point finds every point with Sparse, and Sparse ran the earlier checks without a stop at an edge.
 
-The operating point is settled at t = 0 with reset held. The measurement benches release reset at 0.25 us, and the divider's synchroniser (two CLK periods) and half a chopping period of its count put the first chopping edge at 6.25 us for N = 20 (1.25 us plus half a chopping period for any N). Every window starts on that edge, so that it holds whole half periods, each with the settling that follows its edge, and none of the static phase before chopping (see the cost of the CI check for what a window that starts earlier reads). The window after the gain step starts 3 us after the step's 1 us ramp, and in the dc runs of the CI check of 2026-12-20 the gain over such a window agreed with later windows within 1e-5. dc and function take 30.25 us (one chopping period from 6.25 us, the step at 16.25 us, one chopping period), cmrr and psrr 70.25 us (one tone period from 6.25 to 56.25 us, the step, then one chopping period), current 26.25 us, and startup 50 us with its own release at 20.25 us.
+The operating point is settled at t = 0 with reset held. The measurement benches release reset at 0.25 us, and the divider's synchroniser (two CLK periods) and half a chopping period of its count put the first chopping edge at 6.25 us for N = 20 (1.25 us plus half a chopping period for any N). Every window starts on that edge, so that it holds whole half periods, each with the settling that follows its edge, and none of the static phase before chopping (see the cost of the CI check for what a window that starts earlier reads). The window after the gain step starts 3 us after the step's 1 us ramp, and in the dc runs of the CI check of 2026-12-20 the gain over such a window agreed with later windows within 1e-5. dc and function take 30.25 us (one chopping period from 6.25 us, the step at 16.25 us, one chopping period), cmrr and psrr 70.25 us (one tone period from 6.25 to 56.25 us, the step, then one chopping period; the cmrr deck takes other ratios and tones, see the model on held-aside cases), current 26.25 us, and startup 50 us with its own release at 20.25 us.
 
 ## Cost of the CI check
 
@@ -460,6 +460,37 @@ The noise bench's density from 1 kHz to 10 MHz could not come from a second .noi
 - The spectral line gains about 4 dB from N = 16 to 32, because the charge injected at each edge varies with the common mode and the edges come less often. It hardly moves with frequency: the worst case over the runs lies between 110.3 dB (N = 16) and 115.3 dB (N = 32), within 1 dB of it from 20 Hz to 20 kHz.
 - After the mean of each chopping period (sinc1) the residue at f_chop - f folds onto f, and the worst CMRR at 20 kHz falls to 92.8 dB at N = 16 and 85.0 dB at N = 32, as the design review's finding 4 foresaw. After the third-order sinc it is 100.8 dB at N = 32 and 108.1 to 109.2 dB from N = 16 to 24. At 20 Hz both filters read between 3.5 dB above and 6.6 dB below the spectral line over the runs (1.8 dB below at tt without mismatch), because the converter's samples see each edge's injected charge otherwise than the continuous mean does.
 - The PSRR's spectral line at 20 kHz is 116.0 to 116.3 dB worst at every N, set by its part in quadrature with the tone, which the stopped-clock decks show; at 20 Hz it is 126.3 dB worst. After sinc1 it is 91.1 to 98.6 dB at 20 kHz, after sinc3 106.6 to 114.5 dB.
+
+## Model on held-aside cases
+
+The model bench's row compares the 20 kHz line at N = 20, the one case on which every fit deck runs, so its agreement could come from the fit itself. `make model-holdout` compares the model with the transistors on two cases that no fit run uses: N = 30 with the 20 kHz tone, and N = 20 with a 10 kHz tone. Its command, `python -m wimshunt.model holdout`, fits the model at vcm 1.4 V by the fit code of the bench and the sweeps (fit_centre without the supply, on the edge and stopped-clock decks at N = 20 and 20 kHz), then runs the cmrr bench's timeline at each case in the model and the cmrr deck on the transistors of the same sample. It prints both figures, their difference (model less transistors) and holdout_delta_db, the largest difference in magnitude. No parameter of the fit or of the model is set from these cases, and no fit run uses them. The record is rerun whenever the model or its fit changes.
+
+The cmrr deck takes the case as the deck parameters frequency and divcode, and wimshunt.measure reads them from SIGNOFF_FREQUENCY and SIGNOFF_DIVCODE, which signoff sets for `--at frequency` and `--at divcode` (a probe command printed them as 10000.0 and 7.0). Either one unset takes the deck's default, and one that is not a plain number fails the run, so `--at` must give the frequency as 10e3 and not 10k. The rejection window starts on the first chopping edge and is the shortest that holds whole tone periods and whole chopping periods, of at most eight tone periods:
+
+| Case | First chopping edge | Window | Gain step | End of run |
+|---|---|---|---|---|
+| N = 20, 20 kHz (defaults) | 6.25 us | 50 us, 1 tone and 5 chopping periods | 56.25 us | 70.25 us |
+| N = 30, 20 kHz | 8.75 us | 150 us, 3 tone and 10 chopping periods | 158.75 us | 177.75 us |
+| N = 20, 10 kHz | 6.25 us | 100 us, 1 tone and 10 chopping periods | 106.25 us | 120.25 us |
+
+At the defaults the deck keeps the signed-off timeline. `signoff sim signoff/wimshunt.toml cmrr --corner tt --samples 0 --at vcm=0.1` read 122.023 dB, and 110.876 dB in the run with 40 mV held that the same command makes for the loaded rows, both before the change (2026-12-21, 20:34) and after it (20:36), with 4667 time points in each run and the gain at 20.0418 and 20.0421 V/V. The psrr deck is unchanged and keeps the defaults.
+
+`make model-holdout` ran on 2026-12-21 from 20:39:55 to 20:45:01 (5.1 minutes), at tt, vcm 1.4 V and reltol 1e-4, on the nominal circuit and the three mismatch samples, one at a time with three ngspice runs each. The figures are in dB.
+
+| Case | Sample | Transistors | Model | Difference |
+|---|---|---|---|---|
+| N = 30, 20 kHz | nominal | 128.89 | 128.82 | -0.07 |
+| N = 30, 20 kHz | 1 | 115.11 | 114.91 | -0.20 |
+| N = 30, 20 kHz | 2 | 116.18 | 115.70 | -0.48 |
+| N = 30, 20 kHz | 3 | 122.08 | 121.88 | -0.20 |
+| N = 20, 10 kHz | nominal | 125.25 | 125.38 | +0.13 |
+| N = 20, 10 kHz | 1 | 112.29 | 112.32 | +0.03 |
+| N = 20, 10 kHz | 2 | 113.20 | 113.88 | +0.68 |
+| N = 20, 10 kHz | 3 | 124.39 | 124.34 | -0.05 |
+
+The worst difference is 0.68 dB, sample 2 at N = 20 and 10 kHz, within the 3 dB that model_agreement allows at N = 20 and 20 kHz. It is of the size of the bench's own differences at vcm 1.4 V on the same samples (0.07 to 0.52 dB, see the real-number model). The model reads low in every sample at N = 30. The gains agree within 0.0002 V/V. The figures are those of the design review within 0.01 dB: the transistors give the same figures to the digits printed except sample 3 at 10 kHz (124.39 here, 124.38 dB in the review), and the model reads 0.01 dB higher in four cases (121.88, 112.32, 113.88 and 124.34 here against 121.87, 112.31, 113.87 and 124.33 dB).
+
+A design failure met on the way: the first test of the transistor helper at N = 20 and 10 kHz stopped with "window outside the run". The stop time as Python sums it, 120.25 us, lies a part in 1e16 above the 1.2025000000e-04 that wrdata prints for the run's last point, so the last gain window ended past the run. measure now takes a window end within a part in 1e10 beyond the last point as that point. The sum is exact at the defaults, so no signed-off figure moved.
 
 ## Layout of the matching core
 
