@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second review of the plan followed later, a third review took the first whole circuit, and a fourth took the landing that drew the matching core. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
+The plan was reviewed before design work, a second review of the plan followed later, a third review took the first whole circuit, a fourth took the landing that drew the matching core, and a fifth took the landing of the model, the divider's bench and flow, and the datasheet. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,27 @@ The plan was reviewed before design work, a second review of the plan followed l
      - serious
      - ``make convergence`` records the loaded and unloaded CMRR and the PSRR at reltol 3e-4 to 1e-5 with the tone at zero for the floor, and two mismatch samples at each corner. The cmrr rows run at 1e-4, the loosest setting within 1 dB of the tightest in every case. The psrr rows run at 3e-5, where all cases but one lie within 0.44 dB and that one within 1.41 dB, since no setting that runs at every corner keeps all within 1 dB.
      - the convergence table in the design notes; the rejection rows at its settings
+   * - The model's one judged figure compares the 20 kHz line at N = 20, the case that its fit decks run, so its agreement could come from the fit (finding 24).
+     - minor
+     - The cmrr deck takes the tone's frequency and the DIV code as deck parameters, with the rejection window, the step and the end of the run following them. ``make model-holdout`` fits the model at vcm 1.4 V by the sweeps' fit code and compares it with the transistors at N = 30 with 20 kHz and at N = 20 with 10 kHz, on the nominal circuit and three samples at tt. No fit run uses these cases and no parameter is tuned to them.
+     - the held-aside table in the design notes (worst difference 0.68 dB), cited by the datasheet's curves
+   * - No judged figure of the model moved under the planted CH_IN width fault. Only a transistor row caught it (finding 25).
+     - moderate
+     - The project's row ``model_cmrr_loaded_typical`` holds the model's loaded CMRR at vcm 1.4 V with 40 mV held, tt, nominal, to 90 dB, and a second fault entry with the same patch names it.
+     - ``model_cmrr_loaded_typical`` and the fault entry ``core_input_finger_width_model``
+   * - The self-checking bench of the divider ran on the RTL only, while every transistor bench simulates the gate netlist (finding 26).
+     - minor
+     - The same bench also runs on Yosys's gate netlist with the kit's cell models in Icarus, and the failures of both views are summed.
+     - locked row ``logic_bench`` (``make logic``)
+   * - function_sample_error's out_of_reach held sentences, which signoff reads as missing files (finding 27).
+     - minor
+     - Each attempt is a committed record under records/function_sample_error, with what was changed, the run, its figures and why it was not kept, and out_of_reach lists the three files.
+     - signoff's out_of_reach check of ``function_sample_error``
+   * - The datasheet told a host that uses single samples to discard the first after each chopping edge, while the second read up to +5.5 % (finding 28).
+     - moderate
+     - The function bench prints the first three samples after the chopping edges in each window and the number of samples to discard, and ``make datasheet`` writes the table and the advice from the check that it names.
+     - the datasheet's section on sampling the output, generated from the function bench's runs
+   * - PSRR under load was never run. With 40 mV held across the shunt the supply tone moves CH_IN's on-resistance in both legs alike, and the PSRR falls from 133 to 147 dB to about 100 dB (finding 34).
+     - moderate
+     - The psrr deck takes the held shunt voltage as a parameter. The project's rows run it with 40 mV held at vcm 0.1 and 1.4 V, every corner, six seeds at tt and two at each extreme corner. The lowest figure, at vcm 1.4 V, is 92 dB at fast_hot.
+     - the project's rows ``psrr_loaded``, ``psrr_loaded_mismatch`` and ``psrr_loaded_mismatch_corners``; the loaded psrr in ``make convergence``

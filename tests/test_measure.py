@@ -402,7 +402,7 @@ def test_sample_error_worst_of_either_window(sizes):
 
 @pytest.mark.parametrize("sizes", [(0.03, -0.012), (-0.012, 0.03)])
 def test_sample_positions_signed_in_each_window(sizes):
-    figures = measure.sample_positions(bumped_run(sizes, 2), "function", VDD)
+    figures = measure.sample_figures(measure.sample_errors(bumped_run(sizes, 2), "function", VDD))
     assert figures["second_sample_low_pct"] == pytest.approx(sizes[0] * 100, abs=0.01)
     assert figures["second_sample_high_pct"] == pytest.approx(sizes[1] * 100, abs=0.01)
     assert figures["first_sample_low_pct"] == pytest.approx(0.0, abs=0.01)
@@ -412,7 +412,8 @@ def test_sample_positions_signed_in_each_window(sizes):
 
 @pytest.mark.parametrize("which, size, off", [(1, 0.03, 1), (3, -0.02, 3), (2, 0.009, 0), (6, 0.02, 6)])
 def test_samples_off_counts_to_the_last_sample_off(which, size, off):
-    assert measure.sample_positions(bumped_run((size, 0.0), which), "function", VDD)["samples_off"] == off
+    errors = measure.sample_errors(bumped_run((size, 0.0), which), "function", VDD)
+    assert measure.sample_figures(errors)["samples_off"] == off
 
 
 def test_sample_error_of_settled_samples():

@@ -291,9 +291,9 @@ def figures_function(data, vdd):
     if switching < 1 + len(OTHER_CHOPPERS):
         failures.append(f"{switching} of {1 + len(OTHER_CHOPPERS)} choppers switch with CH_FB")
     figures = {"gain_vv": gain, "sampled_gain_vv": sampled_gain(data, "function"),
-               "sample_error_pct": sample_error(data, "function", vdd), "ph1_edges": len(ph1),
-               "chop_ratio": min(per_period), "chop_ratio_max": max(per_period), "choppers_switching": switching}
-    figures.update(sample_positions(data, "function", vdd))
+               "ph1_edges": len(ph1), "chop_ratio": min(per_period), "chop_ratio_max": max(per_period),
+               "choppers_switching": switching}
+    figures.update(sample_figures(sample_errors(data, "function", vdd)))
     figures.update(phase_timing(data, vdd, step_windows("function")))
     if failures:
         figures["gain_vv"] = FAILING["gain_vv"]
@@ -444,31 +444,32 @@ def sample_errors(data, bench, vdd, period=CHOP_PERIOD):
     return errors
 
 
-def sample_error(data, bench, vdd, period=CHOP_PERIOD):
-    """Worst |sample / settled mean - 1|, in percent, over every half period of the windows."""
-    return float(max(np.max(np.abs(window)) for window in sample_errors(data, bench, vdd, period))) * 100
-
-
 # Samples after each chopping edge that the datasheet tables, and the limit that a host's
 # single samples are held to.
 TABLED_SAMPLES = ("first", "second", "third")
 SAMPLE_LIMIT = 0.01
 
 
-def sample_positions(data, bench, vdd, period=CHOP_PERIOD):
-    """The first three samples after the chopping edges, in percent, each the signed error of
-    largest size over the half periods of a window (low before the step, high after it), and
-    samples_off, how many samples from each chopping edge on must be discarded so that every
-    later one lies within SAMPLE_LIMIT of the settled mean."""
-    errors = sample_errors(data, bench, vdd, period)
-    figures = {}
+def sample_figures(errors):
+    """Figures of the samples from sample_errors, in percent: the worst |error| of any sample,
+    the first three samples after the chopping edges, each the signed error of largest size
+    over the half periods of a window (low before the step, high after it), and samples_off,
+    how many samples from each chopping edge on must be discarded so that every later one lies
+    within SAMPLE_LIMIT of the settled mean."""
+    worst = np.max(np.abs(np.vstack(errors)), axis=0)
+    figures = {"sample_error_pct": float(np.max(worst)) * 100}
     for label, window in zip(("low", "high"), errors):
         for position, name in enumerate(TABLED_SAMPLES):
             column = window[:, position]
             figures[f"{name}_sample_{label}_pct"] = float(column[np.argmax(np.abs(column))]) * 100
-    off = np.nonzero(np.max(np.abs(np.vstack(errors)), axis=0) > SAMPLE_LIMIT)[0]
+    off = np.nonzero(worst > SAMPLE_LIMIT)[0]
     figures["samples_off"] = 0 if len(off) == 0 else int(off[-1]) + 1
     return figures
+
+
+def sample_error(data, bench, vdd, period=CHOP_PERIOD):
+    """Worst |sample / settled mean - 1|, in percent, over every half period of the windows."""
+    return sample_figures(sample_errors(data, bench, vdd, period))["sample_error_pct"]
 
 
 def figures_current(data, vdd):

@@ -492,7 +492,7 @@ In the second run the function bench missed one row at one crossing: with ss tra
 
 The fault that drives CH_FB from the other phase could not be judged in the first CI checks, because the cmrr row was not measured at slow_cold without the fault either, and signoff then refuses to count it. With the patch applied to a copy of the tree, `signoff sim` of the cmrr bench at tt (2026-12-20) read 0 dB at vcm 0.1 V and 1.4 V: the loop latched, the step gain was near 0 and the output check printed the failing figure. The fault is now judged by the project's row cmrr_typical (see the cost of the CI check). With the divider in Icarus that run takes about 2 minutes (1.9 minutes in the CI check of 2026-12-21 at 10:07), and the loop still latches under the fault.
 
-The fault that moves a figure of the model draws CH_IN's NMOS with its finger width (9.53 um) as the PCell's total width, a slip between the two meanings of w, so that the drawn switch is three times narrower than the schematic's (tests/faults/core_input_finger_width.patch, rebuilt by `make layout`). The replica strings keep their one-finger devices, so they make up for only a third of CH_IN's on-resistance slope. The core's own configuration would refuse it by LVS. In the whole circuit it is judged by the project's row cmrr_loaded_typical, one run of the loaded cmrr bench at tt and vcm 1.4 V. Applied to a copy of the tree on 2026-12-21, `signoff sim` of that run read 78.75 dB and a gain of 19.973 (101.36 dB and 20.046 without it). The model bench on the same copy (tt, 16:02) fitted CH_IN's on-resistance at 153.2 and 276.6 Ohm at vcm 0.1 and 1.4 V, against 50.0 and 95.5 Ohm without the fault, and its loaded CMRR at vcm 1.4 V read 78.74 dB against the transistors' 78.75 dB. Its unloaded figures still agreed within 0.06 dB, so model_agreement does not catch the fault, and is not meant to.
+The fault that moves a figure of the model draws CH_IN's NMOS with its finger width (9.53 um) as the PCell's total width, a slip between the two meanings of w, so that the drawn switch is three times narrower than the schematic's (tests/faults/core_input_finger_width.patch, rebuilt by `make layout`). The replica strings keep their one-finger devices, so they make up for only a third of CH_IN's on-resistance slope. The core's own configuration would refuse it by LVS. In the whole circuit it is judged by the project's row cmrr_loaded_typical, one run of the loaded cmrr bench at tt and vcm 1.4 V. Applied to a copy of the tree on 2026-12-21, `signoff sim` of that run read 78.75 dB and a gain of 19.973 (101.36 dB and 20.046 without it). The model bench on the same copy (tt, 16:02) fitted CH_IN's on-resistance at 153.2 and 276.6 Ohm at vcm 0.1 and 1.4 V, against 50.0 and 95.5 Ohm without the fault, and its loaded CMRR at vcm 1.4 V read 78.74 dB against the transistors' 78.75 dB. Its unloaded figures still agreed within 0.06 dB, so model_agreement does not catch the fault, and is not meant to. A design review then found that no judged figure of the model moved under the fault (finding 25). The project's row model_cmrr_loaded_typical now holds the model bench's loaded figure at vcm 1.4 V with 40 mV held (cmrr_loaded_model_db_1p4) to 90 dB, at tt on the nominal circuit, so that the fault reruns one fit. A second [[fault]] entry with the same patch names it, beside the transistors' row that judges it as before. On a copy of the tree with the patch applied and the layout rebuilt, `signoff sim signoff/wimshunt.toml model --corner tt --samples 0` (2026-12-21 from 20:40) fitted CH_IN at 153.2 and 276.6 Ohm and read 78.74 dB for the model's loaded figure (78.75 dB for the transistors), where the same run on the clean tree (from 20:35) read 100.84 dB (101.36 dB for the transistors).
 
 The logic fault clocks the CHOP flop on the rising CLK edge, as if its retiming had been left out (tests/faults/clkdiv_chop_rising_edge.patch). The divider's bench then counts every chopping edge off the falling CLK edge: 28,222 failures in a copy of the tree on 2026-12-21.
 
@@ -506,7 +506,7 @@ Every fitted quantity is a polynomial in the common mode about the fit's centre 
 - The OTA's input error in each phase and the two charges are then found so that the model's settled outputs and its integral of the output over each half period, less the settled value, equal the transistors' at every fit point. Both enter linearly. Each is corrected three times from the model's error and its sensitivity at the centre, and the residue printed by the bench is below 1e-6 uV.
 - benches/model_tone.spice stops the clock in one phase and applies the 20 kHz tone. With the clock stopped the output's line holds a part in quadrature with the tone that no settled figure shows, and half of it is the same in both phases, so chopping does not remove it. The model's input error carries a term in the rate of change of the common mode (and of AVDD, for the sweeps) in each phase, fitted to it.
 
-The bench then runs the cmrr bench's timeline in the model, reads it with the cmrr bench's own measurement, runs the transistors' cmrr deck on the same sample, and prints the difference as cmrr_delta_db. At vcm 1.4 V it also prints both figures with 40 mV held, unjudged.
+The bench then runs the cmrr bench's timeline in the model, reads it with the cmrr bench's own measurement, runs the transistors' cmrr deck on the same sample, and prints the difference as cmrr_delta_db. At vcm 1.4 V it also prints both figures with 40 mV held. The model's is judged on the nominal circuit at tt by the row model_cmrr_loaded_typical (see the planted faults), and the transistors' is printed.
 
 Two slips of the model's first build are worth keeping. A parameter name built from a conditional between string literals of unequal length ("in" or "ota") came out space-padded in Verilator, and the run stopped on a missing value; the names now come from arrays of strings. The first fit's offsets and charges took their sensitivity at the centre alone and left up to 2.4 uV of error in the settled outputs at vcm 1.4 V; three corrections over every fit point now leave under 1e-6 uV.
 
