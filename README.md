@@ -91,7 +91,7 @@ A converter that samples the output at each rising CLK edge sees the first sampl
 
 The real-number model (model/wimshunt_model.sv, in Verilator) contains the divider's RTL and solves each leg of the DEM network at every time step, with every unit resistor, the switches' on-resistances against their voltages, the line and J capacitances and the bridge, and the OTA as an integrator with its gain, unity-gain frequency and input error in each phase. Its parameters are fitted at the corner and mismatch sample of each run from decks of the complete top cell, through the sign-off's own header and netlist: the common mode, shunt voltage and AVDD held through four chopping edges (resistances, settled outputs, charge per edge, each chopper's delays, the loop's time constant), and a 20 kHz tone with the clock stopped in each phase (the OTA's input error against the rate of change of the common mode). The model bench then runs the cmrr bench's timeline in the model and the transistors' cmrr deck on the same sample, and model_agreement holds the difference. The design notes (real-number model) give the fit and the records. `make sweeps` runs the model over 20 Hz to 20 kHz at every N from 16 to 32, for CMRR at vcm 0.1 and 1.4 V and PSRR, at the three corners and the typical corner's three samples, as the spectral line and after the host's decimation filters.
 
-The divider has a self-checking Verilator bench against a reference written apart from the RTL, and a reset test in Icarus on the RTL and the gate netlist (`make logic`). Its routed view comes from the kit's stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5 % derate (`make flow`). The bench found that the first RTL turned a half period between two ratios when DIV was lowered late in it; the divider now takes DIV once per chopping period.
+The divider has a self-checking bench against a reference written apart from the RTL, run on the RTL in Verilator and on the gate netlist with the kit's cell models in Icarus, and a reset test in Icarus on the RTL and the gate netlist (`make logic`). logic_bench counts the failures of both views. Its routed view comes from the kit's stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5 % derate (`make flow`). The bench found that the first RTL turned a half period between two ratios when DIV was lowered late in it; the divider now takes DIV once per chopping period.
 
 The datasheet is doc/datasheet.md.
 
@@ -128,7 +128,9 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 | `make model` | builds the real-number model in Verilator |
 | `make logic` | the divider's Verilator bench and its reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the divider, with its slacks and violations |
+| `make model-holdout` | the model against the transistors at N = 30 with 20 kHz and N = 20 with 10 kHz, cases that no fit run uses, at tt on the nominal circuit and three samples |
 | `make sweeps` | the model's CMRR and PSRR sweeps at every N, written to doc/model_cmrr.png, doc/model_psrr.png and doc/model_sweeps.md |
+| `make overrange` | over-range recovery: +0.5 V or -0.1 V across the shunt for 20 us between two spells of +40 mV, at the three corners and vcm 0.1 and 1.4 V |
 | `make noise-density` | the noise bench's density from 1 kHz to 10 MHz at each corner and temperature, written to doc/noise_density.png |
 | `make datasheet` | the datasheet's table of rows and its gain and start-up curves from the last `make check` |
 

@@ -565,6 +565,8 @@ The worst difference is 0.68 dB, sample 2 at N = 20 and 10 kHz, within the 3 dB 
 
 A design failure met on the way: the first test of the transistor helper at N = 20 and 10 kHz stopped with "window outside the run". The stop time as Python sums it, 120.25 us, lies a part in 1e16 above the 1.2025000000e-04 that wrdata prints for the run's last point, so the last gain window ended past the run. measure now takes a window end within a part in 1e10 beyond the last point as that point. The sum is exact at the defaults, so no signed-off figure moved.
 
+A second failure came in the first CI check of this change (clean clone of 10cfda8, 2026-12-21 from 20:51). The model bench's run of the cmrr deck on tt sample 2 stopped at once with "ERROR: failed to parse .func in: .func", and model_agreement had no value for that sample. The deck in that run folder ran through when repeated by hand, and eighteen parses of it side by side found no error, so the failure is ngspice's and not the deck's text. The deck then computed its window with a .func. It now spells the test out as eight parameters, whole1 to whole8, with the same timeline at every case that the tests check, and the cmrr bench at tt and vcm 0.1 V read the same 122.023 dB after the change.
+
 ## Layout of the matching core
 
 The core is drawn by layout/wimshunt_core.py (`make layout`). The script runs the kit's PCells (nmosHV, pmosHV, rhigh, cmim) in KLayout, one device at a time, and places and wires them with gdstk. The 24 units and two dummies stand in one row at a 4 um pitch in the order D ABBAabBAABBA ABBAABbaABBA D, where A and B are the Rf units of legs a and b, a and b their Rin units and D a dummy with both heads on VSS. Each group is mirror-symmetric about the middle of the row, so each has its centroid there. Leg a's Rf line runs from left to right and leg b's from right to left, so the two replicas and the two bridges lie mirrored below the array. Each replica is a string of seven one-finger NMOS at a 2 um pitch. Each drain meets the next source in a short Metal1 link below the string, and the seven gates share one Metal1 bar above it, which reaches the AVDD track by a single stub. CH_IN sits above the array and CH_FB below it, each mirror-symmetric about the array's axis. Nets run on Metal2 tracks in channels above and below each row of devices, reached by Metal1 stubs from the resistor heads and Metal3 stubs from the transistors. AVDD and VSS run on Metal4 rails on both sides and join the tap strips and the supply tracks. `make picture` renders doc/wimshunt_core_layout.png.
