@@ -40,7 +40,7 @@ Each Rin is two 100 kOhm rhigh units in parallel and each Rf ten units in series
 
 ## Results
 
-The figures below come from one run of the CI check (`.ci/run` in a clean clone of ed10cd1 with the locked files beside it), started on 2026-12-21 at 16:21. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. In dc, cmrr and psrr CLK reaches only the Icarus view's input bridge, and there it is a sine through the bridge's threshold, with a forced time point at each CLK edge that turns CHOP. The other benches drive CLK with a square clock through a kit buffer. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
+The figures below come from one run of the CI check (`.ci/run` in a clean clone of 3acf5d9 with the locked files beside it), started on 2026-12-21 at 21:15. Every row that the check of ed10cd1 (16:21) also ran read the same figures. Every bench simulates the drawn core from its C-only extraction and the other blocks from their schematics. The divider is simulated in one of two views from the same synthesis: its transistors (the kit's standard-cell netlists) or its gate netlist with the kit's Verilog cell models in Icarus, inside ngspice. The column "Divider" names the view of each row. In dc, cmrr and psrr CLK reaches only the Icarus view's input bridge, and there it is a sine through the bridge's threshold, with a forced time point at each CLK edge that turns CHOP. The other benches drive CLK with a square clock through a kit buffer. Corners are tt, slow_cold and fast_hot, and mismatch rows use fixed seeds, six at tt and two at each extreme corner.
 
 | Row | Limit | Figure | Where | Divider | Status |
 |---|---|---|---|---|---|
@@ -66,6 +66,9 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | psrr | 80 dB min | 132.6 to 147.3 dB | three corners | Icarus | met |
 | psrr_mismatch | 80 dB min | 115.3 to 131.0 dB | 6 samples at tt | Icarus | met |
 | psrr_mismatch_corners (own) | 80 dB min | 114.8 to 131.8 dB | 2 samples at slow_cold and fast_hot | Icarus | met |
+| psrr_loaded (own) | 80 dB min | 92.1 to 102.0 dB | three corners, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| psrr_loaded_mismatch (own) | 80 dB min | 94.9 to 100.6 dB | 6 samples at tt, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
+| psrr_loaded_mismatch_corners (own) | 80 dB min | 92.2 to 102.5 dB | 2 samples at slow_cold and fast_hot, vcm 0.1 and 1.4 V, 40 mV across the shunt | Icarus | met |
 | noise | 90 nV/rtHz max | 64.4 worst (slow_cold, 125 C) | three corners, -40 and 125 C | Icarus | met |
 | noise_high_common_mode (own) | 90 nV/rtHz max | 65.5 worst (slow_cold, 125 C) | three corners, -40 and 125 C, vcm 1.5 V | Icarus | met |
 | supply_current | 80 uA max | 50.8 uA | tt | transistors | met |
@@ -76,20 +79,23 @@ The figures below come from one run of the CI check (`.ci/run` in a clean clone 
 | startup_high_common_mode (own) | 100 us max | 31.5 us | three corners, vcm 1.4 V | Icarus | met |
 | ratio of the drawn core (own, core configuration) | 0.25 % max | 0.19 % worst (fast_hot, vcm 0 V) | three corners, three vcm | | met |
 | cmrr_loaded_typical (own, judges the CH_IN width fault) | 90 dB min | 101.4 dB | tt, vcm 1.4 V, 40 mV across the shunt | Icarus | met |
+| model_cmrr_loaded_typical (own, judges the CH_IN width fault in the model) | 90 dB min | 100.8 dB | model fitted at tt, nominal, vcm 1.4 V, 40 mV across the shunt | Icarus | met |
 | model_agreement | 3 dB max | 0.11 to 0.52 dB | 3 samples at tt, cmrr at vcm 0.1 and 1.4 V | Icarus | met |
-| logic_bench | 0 failures | 0 | RTL in Verilator | | met |
+| logic_bench | 0 failures | 0 | RTL in Verilator and gate netlist in Icarus | | met |
 | logic_reset | 0 unknown outputs | 0 | RTL and gate netlist in Icarus | | met |
 | flow_setup | 0 ns min | 9.309 ns (slow; 9.711 ns fast) | routed divider, slow and fast Liberty, 5 % derate | | met |
 | flow_hold | 0 ns min | 0.129 ns (fast; 0.377 ns slow) | same | | met |
 | flow_route | 0 violations | 0 | same | | met |
 
-The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 111.9 dB worst and offset_stretch (10 uV) 2.71 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows run at reltol 1e-4, the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) at tt and in two mismatch samples at each corner. The psrr rows run at 3e-5, where every such figure but one lies within 0.44 dB of the tightest and that one within 1.41 dB, the closest of the settings that run at every corner (design notes, convergence of the rejection figures). Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
+The stretch rows are printed and gate nothing. cmrr_stretch (100 dB) reads 111.9 dB worst and offset_stretch (10 uV) 2.71 uV worst. Rejection is the 20 kHz line over one tone period of five chopping periods from the first chopping edge, referred to the gain of the same run. The cmrr rows run at reltol 1e-4, the loosest setting whose figures lie within 1 dB of those at the tightest setting that ran (1e-5, or 3e-5 where 1e-5 found no operating point) at tt and in two mismatch samples at each corner. The psrr rows run at 3e-5, where every such figure but one lies within 0.44 dB of the tightest and that one within 1.41 dB, the closest of the settings that run at every corner (design notes, convergence of the rejection figures). The loaded psrr rows, at the same 3e-5, lie within 1.09 dB of the tightest setting in the same record. Noise is an estimate from .noise with the choppers held in phase 1, and the Rin share of it is printed beside it. The drawn core's configuration (DRC, LVS, extraction, its ratio row and the planted layout fault) ended SIGNOFF PASS in the same check.
 
-A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.7 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. The design notes (settling after the chopping edges) give the cause and the three attempts at a cure, which the row lists as out of reach; it stays printed as unmet and in signoff/pending.
+A converter that samples the output at each rising CLK edge sees the first sample after every chopping edge off the settled output by up to 16.7 % at slow_cold (7.9 % at tt and 3.5 % at fast_hot), with the converter's 1 A triangle ripple in the shunt. The average of its samples, the sampled gain, holds the gain's limit. A host that uses single samples must discard the first two after each chopping edge at tt and fast_hot and the first three at slow_cold, where the second reads up to +5.5 % and the third +1.06 % (datasheet, sampling the output). The design notes (settling after the chopping edges) give the cause, and the three attempts at a cure are recorded under records/function_sample_error, which the row's out_of_reach lists. The row stays printed as unmet and in signoff/pending.
+
+After an over-range of ten times full scale (+0.5 V across the shunt, which rails the outputs) or of reverse current (-0.1 V) for 20 us, the loop comes back without latching at every corner, and the mean over one chopping period is within 1 % of its value before 11.6 us after the return at worst, 10 us of that the mean's own window (`make overrange`, 2026-12-21 from 20:37, design notes, over-range recovery).
 
 ## Model, divider and datasheet
 
-The real-number model (model/wimshunt_model.sv, in Verilator) contains the divider's RTL and solves each leg of the DEM network at every time step, with every unit resistor, the switches' on-resistances against their voltages, the line and J capacitances and the bridge, and the OTA as an integrator with its gain, unity-gain frequency and input error in each phase. Its parameters are fitted at the corner and mismatch sample of each run from decks of the complete top cell, through the sign-off's own header and netlist: the common mode, shunt voltage and AVDD held through four chopping edges (resistances, settled outputs, charge per edge, each chopper's delays, the loop's time constant), and a 20 kHz tone with the clock stopped in each phase (the OTA's input error against the rate of change of the common mode). The model bench then runs the cmrr bench's timeline in the model and the transistors' cmrr deck on the same sample, and model_agreement holds the difference. The design notes (real-number model) give the fit and the records. `make sweeps` runs the model over 20 Hz to 20 kHz at every N from 16 to 32, for CMRR at vcm 0.1 and 1.4 V and PSRR, at the three corners and the typical corner's three samples, as the spectral line and after the host's decimation filters.
+The real-number model (model/wimshunt_model.sv, in Verilator) contains the divider's RTL and solves each leg of the DEM network at every time step, with every unit resistor, the switches' on-resistances against their voltages, the line and J capacitances and the bridge, and the OTA as an integrator with its gain, unity-gain frequency and input error in each phase. Its parameters are fitted at the corner and mismatch sample of each run from decks of the complete top cell, through the sign-off's own header and netlist: the common mode, shunt voltage and AVDD held through four chopping edges (resistances, settled outputs, charge per edge, each chopper's delays, the loop's time constant), and a 20 kHz tone with the clock stopped in each phase (the OTA's input error against the rate of change of the common mode). The model bench then runs the cmrr bench's timeline in the model and the transistors' cmrr deck on the same sample, and model_agreement holds the difference. The model's own loaded figure (vcm 1.4 V, 40 mV held) is held to 90 dB at tt, so that the planted CH_IN width fault moves a judged figure of the model (78.7 dB under the fault). On cases that no fit run uses, N = 30 with the 20 kHz tone and N = 20 with a 10 kHz tone, the model lies within 0.68 dB of the transistors at tt on the nominal circuit and three samples (`make model-holdout`, 2026-12-21 at 20:40). The design notes (real-number model) give the fit and the records. `make sweeps` runs the model over 20 Hz to 20 kHz at every N from 16 to 32, for CMRR at vcm 0.1 and 1.4 V and PSRR, at the three corners and the typical corner's three samples, as the spectral line and after the host's decimation filters.
 
 The divider has a self-checking bench against a reference written apart from the RTL, run on the RTL in Verilator and on the gate netlist with the kit's cell models in Icarus, and a reset test in Icarus on the RTL and the gate netlist (`make logic`). logic_bench counts the failures of both views. Its routed view comes from the kit's stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5 % derate (`make flow`). The bench found that the first RTL turned a half period between two ratios when DIV was lowered late in it; the divider now takes DIV once per chopping period.
 
@@ -136,7 +142,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of ed10cd1 with the locked files beside it on 2026-12-21 from 16:21, on 8 cores with nothing else running, with an empty HOME. It took 16.1 minutes (963 s, exit 0): 14.1 for the spec check's 120 runs (the model bench's three among them, 3.3 to 3.6 minutes each, the flow 1.3 minutes and the logic bench 0.2), 0.8 for the three planted faults' runs, all caught, and the rest for building, the 123 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors, whose four runs took 7.1 to 7.4 minutes each, the longest at slow_cold, against 6.0 to 6.2 before the divider took its DIV register. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (38 of 39 spec items passed, the one failure on the pending list). The check took 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 3acf5d9 with the locked files beside it on 2026-12-21 from 21:15, on 8 cores with nothing else running, with an empty HOME. It took 14.2 minutes (850 s, exit 0): 11.0 for the spec check's 147 runs (the model bench's four among them), 2.2 for the four planted faults' runs, all caught (the CH_IN width fault twice, once by a transistor row and once by the model's), and the rest for building, the 211 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (42 of 43 spec items passed, the one failure on the pending list). The first check of this change (10cfda8, 20:51) failed on one model bench run, where ngspice stopped parsing the cmrr deck's .func (design notes, model on held-aside cases); the deck now has none. The check took 16.1 minutes at ed10cd1, 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
 
 ## Tree
 
@@ -147,11 +153,11 @@ The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran
 | logic/ | the divider's Verilator bench and its reset test |
 | flow/ | the OpenROAD flow script, its configuration, SDC and timing scripts |
 | model/ | the real-number model |
-| benches/ | the ngspice decks of the sign-off, the model's fit decks and their shared fixtures |
-| wimshunt/ | the error budget, the measurements that the benches print, the model's fit and sweeps, the plots and the datasheet's table |
+| benches/ | the ngspice decks of the sign-off and of the records, the model's fit decks and their shared fixtures |
+| wimshunt/ | the error budget, the measurements that the benches print, the logic benches' summary, the model's fit, sweeps and held-aside cases, the plots and the datasheet's tables |
 | sizing/ | the gm/ID and delay tables and the unit and switch sizing, with their generators |
 | layout/ | the script that draws the matching core, and its picture's renderer |
 | signoff/ | the sign-off configurations (whole circuit, drawn core), the copy of the locked limits and the pending list |
-| records/ | the configuration of the record targets: crossed corners, the phase generator's deck, the main job's bench, the slow ramp, the model's sweeps and the noise density |
+| records/ | the configuration of the record targets (crossed corners, the phase generator's deck, the main job's bench, the slow ramp, the model's sweeps and held-aside cases, the noise density and the over-range record), and the records of the three attempts at function_sample_error |
 | doc/ | the datasheet, design notes, the design review, the error budget, and the plots with the record that made each |
 | tests/ | unit tests, test inputs (cases) and planted faults |
