@@ -139,8 +139,8 @@ ratios: clkdiv layout $(PYTHON)
 
 # Rejection against the solver's tolerance, and the floor with the tone at zero.
 # Then two mismatch samples at each corner, cmrr at vcm 1.4 V, and the psrr with 40 mV held
-# across the shunt, at both common modes at tt and at 1.4 V in the mismatch samples. A run that finds no operating
-# point at 1e-5 fails its bench, and the other benches still run.
+# across the shunt, at both common modes at tt and at 1.4 V in the mismatch samples. A run
+# that finds no operating point at 1e-5 fails its bench, and the other benches still run.
 convergence: clkdiv layout $(PYTHON)
 	signoff sim $(CONFIG) cmrr --corner tt --samples 0 --at vcm=0.1,1.4 --at vshunt=0,0.04 \
 	  --at tolerance=3e-4,1e-4,3e-5,1e-5 --at tone=0.1,0 --out build/records/convergence_cmrr || status=1; \

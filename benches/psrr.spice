@@ -1,12 +1,13 @@
-wimshunt psrr: 100 mV peak 20 kHz tone on AVDD, then the gain step
+wimshunt psrr: 100 mV peak tone on AVDD, then the gain step
 .include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
+.include wimshunt_rejection.spice
 
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+* AMPLIFIER
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
 .param vcm=0.1
 
 * TONE AND TOLERANCE
@@ -19,22 +20,16 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 .csparam tolerance={tolerance}
 
 vavdd avddbase 0 {vdd}
-vtone avdd avddbase sin(0 {tone} 20k)
+vtone avdd avddbase sin(0 {tone} {frequency})
 vdvdd dvdd 0 {dvdd}
 vcommon shn 0 {vcm}
-
-* SHUNT CURRENT
-* vshunt is held across the shunt through the tone window. The gain step then moves the
-* shunt voltage by 40 mV, up from zero or down from a held 40 mV.
-.param vshunt=0
-iload 0 shp pwl(0 {vshunt/10m} 56.25u {vshunt/10m} 57.25u {(0.04-vshunt)/10m})
 
 .control
 set num_threads=1
 option reltol=$&tolerance
 save v(outp) v(outn) v(shp) v(shn) v(xdut.xloop.fbph1)
 * A 50 ns step limit between CLK edges, where 20 ns moved no figure by more than 0.1 dB.
-tran 50n 70.25u
+tran 50n $&stop
 let ph1 = v(xdut.xloop.fbph1)
 set wr_singlescale
 set wr_vecnames

@@ -642,12 +642,12 @@ def test_cmrr_main_with_a_garbled_frequency_fails(tmp_path, monkeypatch):
         measure.main(["cmrr", str(tmp_path)])
 
 
-# THE CMRR DECK'S TIMELINE
-DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "cmrr.spice")
+# THE REJECTION DECKS' TIMELINE
+DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "wimshunt_rejection.spice")
 
 
 def deck_timeline(folder, code, frequency):
-    """Step and stop of the cmrr deck at a case, from its own lines in ngspice."""
+    """Step and stop of the rejection decks at a case, from their own lines in ngspice."""
     wanted = (".param frequency=", ".param period=", ".param cycles=", ".param whole", ".param tones=",
               ".param step=", ".csparam stop=")
     lines = [line for line in open(DECK).read().splitlines() if line.startswith(wanted)]

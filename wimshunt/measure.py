@@ -29,7 +29,7 @@ RESET_RELEASE = 0.25e-6
 STEP_RAMP = 1e-6
 STEP_SETTLED = 3e-6  # after the ramp, gain within 1e-5
 STARTUP_RELEASE = 20e-6
-# The cmrr deck's chain of tone periods stops at the same count.
+# The rejection decks' chain of tone periods stops at the same count.
 MOST_TONE_PERIODS = 8
 WHOLE = 1e-6  # relative
 
@@ -447,6 +447,7 @@ def sample_errors(data, bench, vdd, period=CHOP_PERIOD):
 # Samples after each chopping edge that the datasheet tables, and the limit that a host's
 # single samples are held to.
 TABLED_SAMPLES = ("first", "second", "third")
+SAMPLE_WINDOWS = ("low", "high")  # before and after the step
 SAMPLE_LIMIT = 0.01
 
 
@@ -458,7 +459,7 @@ def sample_figures(errors):
     within SAMPLE_LIMIT of the settled mean."""
     worst = np.max(np.abs(np.vstack(errors)), axis=0)
     figures = {"sample_error_pct": float(np.max(worst)) * 100}
-    for label, window in zip(("low", "high"), errors):
+    for label, window in zip(SAMPLE_WINDOWS, errors):
         for position, name in enumerate(TABLED_SAMPLES):
             column = window[:, position]
             figures[f"{name}_sample_{label}_pct"] = float(column[np.argmax(np.abs(column))]) * 100
