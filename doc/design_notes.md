@@ -546,7 +546,7 @@ The cmrr deck takes the case as the deck parameters frequency and divcode, and w
 | N = 30, 20 kHz | 8.75 us | 150 us, 3 tone and 10 chopping periods | 158.75 us | 177.75 us |
 | N = 20, 10 kHz | 6.25 us | 100 us, 1 tone and 10 chopping periods | 106.25 us | 120.25 us |
 
-At the defaults the deck keeps the signed-off timeline. `signoff sim signoff/wimshunt.toml cmrr --corner tt --samples 0 --at vcm=0.1` read 122.023 dB, and 110.876 dB in the run with 40 mV held that the same command makes for the loaded rows, both before the change (2026-12-21, 20:34) and after it (20:36), with 4667 time points in each run and the gain at 20.0418 and 20.0421 V/V. The case, the timeline and the held shunt voltage later moved into benches/wimshunt_rejection.spice, which the cmrr and psrr decks both include, so that the psrr deck follows the same case. At tt and vcm 0.1 V the cmrr read the same 122.023 dB after the move and the psrr the same 138.431 dB, and 99.879 dB with 40 mV held (`signoff sim`, 2026-12-21 at 21:58).
+At the defaults the deck keeps the signed-off timeline. `signoff sim signoff/wimshunt.toml cmrr --corner tt --samples 0 --at vcm=0.1` read 122.023 dB, and 110.876 dB in the run with 40 mV held that the same command makes for the loaded rows, both before the change (2026-12-21, 20:34) and after it (20:36), with 4667 time points in each run and the gain at 20.0418 and 20.0421 V/V. The case, the timeline and the held shunt voltage later moved into benches/wimshunt_rejection.spice, which the cmrr and psrr decks both include, so that the psrr deck follows the same case. At tt and vcm 0.1 V the cmrr read the same 122.023 dB after the move and the psrr the same 138.431 dB, and 99.879 dB with 40 mV held (`signoff sim`, 2026-12-21 at 21:50).
 
 `make model-holdout` ran on 2026-12-21 from 20:39:55 to 20:45:01 (5.1 minutes), at tt, vcm 1.4 V and reltol 1e-4, on the nominal circuit and the three mismatch samples, one at a time with three ngspice runs each. The figures are in dB.
 
