@@ -1,5 +1,6 @@
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -58,8 +59,12 @@ def kit_cells():
               "[options.add_cell(index) for index in keep]", f"layout.write({str(made)!r}, options)"]
     script = OUT / "wimshunt_core_devices.py"
     script.write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, KLAYOUT_PATH=str(PDK / "libs.tech" / "klayout"))
-    subprocess.run(["klayout", "-zz", "-r", str(script)], check=True, env=env)
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder and removes them again, so two builds at once (two fault copies) broke each other.
+    # Each run gets a folder of its own.
+    with tempfile.TemporaryDirectory() as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=str(PDK / "libs.tech" / "klayout"), TMPDIR=scratch)
+        subprocess.run(["klayout", "-zz", "-r", str(script)], check=True, env=env)
     return {cell.name: cell for cell in gdstk.read_gds(str(made)).cells if cell.name in DEVICES}
 
 

@@ -494,6 +494,8 @@ The fault that drives CH_FB from the other phase could not be judged in the firs
 
 The fault that moves a figure of the model draws CH_IN's NMOS with its finger width (9.53 um) as the PCell's total width, a slip between the two meanings of w, so that the drawn switch is three times narrower than the schematic's (tests/faults/core_input_finger_width.patch, rebuilt by `make layout`). The replica strings keep their one-finger devices, so they make up for only a third of CH_IN's on-resistance slope. The core's own configuration would refuse it by LVS. In the whole circuit it is judged by the project's row cmrr_loaded_typical, one run of the loaded cmrr bench at tt and vcm 1.4 V. Applied to a copy of the tree on 2026-12-21, `signoff sim` of that run read 78.75 dB and a gain of 19.973 (101.36 dB and 20.046 without it). The model bench on the same copy (tt, 16:02) fitted CH_IN's on-resistance at 153.2 and 276.6 Ohm at vcm 0.1 and 1.4 V, against 50.0 and 95.5 Ohm without the fault, and its loaded CMRR at vcm 1.4 V read 78.74 dB against the transistors' 78.75 dB. Its unloaded figures still agreed within 0.06 dB, so model_agreement does not catch the fault, and is not meant to. A design review then found that no judged figure of the model moved under the fault (finding 25). The project's row model_cmrr_loaded_typical now holds the model bench's loaded figure at vcm 1.4 V with 40 mV held (cmrr_loaded_model_db_1p4) to 90 dB, at tt on the nominal circuit, so that the fault reruns one fit. A second [[fault]] entry with the same patch names it, beside the transistors' row that judges it as before. On a copy of the tree with the patch applied and the layout rebuilt, `signoff sim signoff/wimshunt.toml model --corner tt --samples 0` (2026-12-21 from 20:40) fitted CH_IN at 153.2 and 276.6 Ohm and read 78.74 dB for the model's loaded figure (78.75 dB for the transistors), where the same run on the clean tree (from 20:35) read 100.84 dB (101.36 dB for the transistors).
 
+With two fault entries on the same patch, the sign-off builds both copies' layouts at once, and in one CI check (clean clone of 401e95c, 2026-12-21 from 21:53) one build stopped in the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'". The library writes each preprocessed PCell module under a fixed name in the temporary folder and removes it after loading, so two KLayout runs at once remove each other's files. The layout script now gives its KLayout run a temporary folder of its own. Two builds side by side then both finished, with the same shapes (5,270 polygons, compared with gdstk) as a build before the change.
+
 The logic fault clocks the CHOP flop on the rising CLK edge, as if its retiming had been left out (tests/faults/clkdiv_chop_rising_edge.patch). The divider's bench then counts every chopping edge off the falling CLK edge: 28,222 failures in a copy of the tree on 2026-12-21.
 
 ## Real-number model
