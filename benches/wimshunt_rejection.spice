@@ -17,19 +17,10 @@ vdiv3 div3 0 {dvdd*floor(divcode/8)}
 * chopping periods, of at most eight tone periods (one tone period of five chopping periods
 * at the defaults). The gain step comes at its end, and the run ends one chopping period
 * after the gain has settled. A case without such a window stops the run with a stop time
-* below zero. Each of whole1 to whole8 tells whether that many tone periods hold whole
-* chopping periods. A .func did this at first, and one run in about sixty stopped with
-* "failed to parse .func" on a deck that ran when repeated.
+* below zero.
 .param cycles={1/(frequency*period)}
-.param whole1={abs(cycles-floor(cycles+0.5))<1e-6*cycles}
-.param whole2={abs(2*cycles-floor(2*cycles+0.5))<2e-6*cycles}
-.param whole3={abs(3*cycles-floor(3*cycles+0.5))<3e-6*cycles}
-.param whole4={abs(4*cycles-floor(4*cycles+0.5))<4e-6*cycles}
-.param whole5={abs(5*cycles-floor(5*cycles+0.5))<5e-6*cycles}
-.param whole6={abs(6*cycles-floor(6*cycles+0.5))<6e-6*cycles}
-.param whole7={abs(7*cycles-floor(7*cycles+0.5))<7e-6*cycles}
-.param whole8={abs(8*cycles-floor(8*cycles+0.5))<8e-6*cycles}
-.param tones={whole1?1:whole2?2:whole3?3:whole4?4:whole5?5:whole6?6:whole7?7:whole8?8:0}
+.func whole(m) {abs(m*cycles-floor(m*cycles+0.5))<1e-6*m*cycles}
+.param tones={whole(1)?1:whole(2)?2:whole(3)?3:whole(4)?4:whole(5)?5:whole(6)?6:whole(7)?7:whole(8)?8:0}
 .param step={1.25u+period/2+tones/frequency}
 .csparam stop={tones>0?step+4u+period:-1}
 

@@ -648,12 +648,11 @@ DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
 
 def deck_timeline(folder, code, frequency):
     """Step and stop of the rejection decks at a case, from their own lines in ngspice."""
-    wanted = (".param frequency=", ".param period=", ".param cycles=", ".param whole", ".param tones=",
+    wanted = (".param frequency=", ".param period=", ".param cycles=", ".func whole(", ".param tones=",
               ".param step=", ".csparam stop=")
     lines = [line for line in open(DECK).read().splitlines() if line.startswith(wanted)]
-    missing = [start for start in wanted if not any(line.startswith(start) for line in lines)]
-    if missing or len(lines) != len(wanted) + measure.MOST_TONE_PERIODS - 1:
-        raise AssertionError(f"{DECK}: {len(lines)} timeline lines, none for {missing}")
+    if len(lines) != len(wanted):
+        raise AssertionError(f"{DECK}: {len(lines)} of the {len(wanted)} timeline lines")
     deck = folder / "timeline.sp"
     deck.write_text("\n".join(["timeline"] + lines + [f".param frequency={frequency!r} divcode={code}",
                                 ".csparam step={step}", "v1 a 0 1", "r1 a 0 1", ".control",

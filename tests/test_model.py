@@ -47,6 +47,18 @@ def test_deck_parameters_override_the_decks_own(tmp_path):
     assert ".param vshunt=0.04" in text and "vshunt=0 " not in text and "tolerance=1e-4" in text
 
 
+def test_a_param_line_left_empty_is_dropped(tmp_path):
+    (tmp_path / "deck.spice").write_text("title\n.param frequency=20e3 divcode=2\n.param vshunt=0\n"
+                                         ".param tone=0.1\nv1 a 0 {vshunt}\n.end\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    parameters = {"vshunt": 0.04, "divcode": 7, "frequency": 10e3}
+    path = model.write_deck(str(tmp_path), "run", str(tmp_path / "deck.spice"), parameters,
+                            str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+    params = [line.strip() for line in open(path) if line.lower().startswith(".param")]
+    assert params == [".param vshunt=0.04 divcode=7 frequency=10000", ".param tone=0.1"]
+
+
 # EDGE MEASURES
 def edge_run(settled=(0.3e-3, -0.2e-3), kick=(2e-3, -5e-3), tau=0.4e-6):
     """Settled output in each phase with an exponential kick after each edge."""

@@ -98,6 +98,9 @@ def write_deck(folder, name, deck, parameters, header, netlist):
     # a deck's own .param of the same name comes later and would win
     for key in parameters:
         body = re.sub(rf"^(\.param\s.*?)\b{key}=\S+", r"\1", body, flags=re.MULTILINE | re.IGNORECASE)
+    # ngspice reads past a .param line with nothing on it and now and then stops with "failed
+    # to parse .func" (7 runs in 400 of one deck), so a line left empty goes
+    body = re.sub(r"^\.param\s*\n", "", body, flags=re.MULTILINE | re.IGNORECASE)
     body = body.splitlines()
     title, rest = body[0], body[1:]
     params = " ".join(f"{key}={value:.12g}" for key, value in parameters.items())

@@ -142,7 +142,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 3acf5d9 with the locked files beside it on 2026-12-21 from 21:15, on 8 cores with nothing else running, with an empty HOME. It took 14.2 minutes (850 s, exit 0): 11.0 for the spec check's 147 runs (the model bench's four among them), 2.2 for the four planted faults' runs, all caught (the CH_IN width fault twice, once by a transistor row and once by the model's), and the rest for building, the 211 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (42 of 43 spec items passed, the one failure on the pending list). The first check of this change (10cfda8, 20:51) failed on one model bench run, where ngspice stopped parsing the cmrr deck's .func (design notes, model on held-aside cases); the deck now has none. The check took 16.1 minutes at ed10cd1, 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
+The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 3acf5d9 with the locked files beside it on 2026-12-21 from 21:15, on 8 cores with nothing else running, with an empty HOME. It took 14.2 minutes (850 s, exit 0): 11.0 for the spec check's 147 runs (the model bench's four among them), 2.2 for the four planted faults' runs, all caught (the CH_IN width fault twice, once by a transistor row and once by the model's), and the rest for building, the 211 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (42 of 43 spec items passed, the one failure on the pending list). One check of this change (401e95c, 21:53) failed at the layout build of a planted fault, where two KLayout runs at once removed each other's temporary files, and the layout script now gives each its own folder (design notes, planted faults). The first check (10cfda8, 20:51) and a later one (8d081aa, 22:08) each failed on one model bench run, where ngspice stopped on an empty .param line that the model's deck writer had left (design notes, model on held-aside cases). The writer now drops such lines. The check took 16.1 minutes at ed10cd1, 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
 
 ## Tree
 

@@ -567,7 +567,7 @@ The worst difference is 0.68 dB, sample 2 at N = 20 and 10 kHz, within the 3 dB 
 
 A design failure met on the way: the first test of the transistor helper at N = 20 and 10 kHz stopped with "window outside the run". The stop time as Python sums it, 120.25 us, lies a part in 1e16 above the 1.2025000000e-04 that wrdata prints for the run's last point, so the last gain window ended past the run. measure now takes a window end within a part in 1e10 beyond the last point as that point. The sum is exact at the defaults, so no signed-off figure moved.
 
-A second failure came in the first CI check of this change (clean clone of 10cfda8, 2026-12-21 from 20:51). The model bench's run of the cmrr deck on tt sample 2 stopped at once with "ERROR: failed to parse .func in: .func", and model_agreement had no value for that sample. The deck in that run folder ran through when repeated by hand, and eighteen parses of it side by side found no error, so the failure is ngspice's and not the deck's text. The deck then computed its window with a .func. It now spells the test out as eight parameters, whole1 to whole8, with the same timeline at every case that the tests check, and the cmrr bench at tt and vcm 0.1 V read the same 122.023 dB after the change.
+A second failure came in the first CI check of this change (clean clone of 10cfda8, 2026-12-21 from 20:51). The model bench's run of the cmrr deck on tt sample 2 stopped at once with "ERROR: failed to parse .func in: .func", and model_agreement had no value for that sample. We first took the deck's .func for the cause and spelt it out as eight parameters, and a later check (8d081aa, 22:08) failed the same way on the nominal run with no .func in the deck. The cause is the model's own deck writer. It removes the deck's .param assignments that the model sets, and the lines `.param frequency=20e3 divcode=2` and `.param vshunt=0` were left as `.param` with nothing after it. ngspice reads past such a line into memory that it has not filled and now and then takes it for a function. A copy of the run's deck, cut to its parse, failed 7 times in 400 runs, 8 at a time, with the eight parameters, and 12 times in 400 with the .func and the two empty lines, and never in 400 runs with the .func and the empty lines left out. The deck writer now drops a .param line that it has emptied, and the deck has its .func again. Before the window's parameters came in, the cmrr deck left one such line, and the model bench's earlier checks ran through.
 
 ## Layout of the matching core
 
