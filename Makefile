@@ -10,7 +10,7 @@ export PDK_ROOT FLOW_HOME
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: all check venv clkdiv logic flow model layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow overrange sweeps model-holdout noise-density datasheet tables
+.PHONY: all check venv clkdiv logic flow model layout picture test signoff pending function ratios convergence crossings shunt-compare phasegen startup-order startup-slow overrange boot-record sweeps model-holdout noise-density datasheet tables
 
 all: clkdiv layout
 
@@ -115,10 +115,18 @@ pending:
 	@cat signoff/pending
 
 # The drawn core is signed off alone first, then the whole circuit on its extraction.
+# The high-side variant follows, on its own configuration. Each configuration's time is printed.
+HIGH := signoff/wimshunt_high.toml
+
 check: clkdiv layout model test
-	signoff run signoff/wimshunt_core.toml; core=$$?; \
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; \
-	if [ $$core -ne 0 ]; then exit $$core; fi; exit $$status
+	start=$$(date +%s); signoff run signoff/wimshunt_core.toml; core=$$?; \
+	echo "configuration time: signoff/wimshunt_core.toml $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	echo "configuration time: $(CONFIG) $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); signoff run $(HIGH); high=$$?; \
+	echo "configuration time: $(HIGH) $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$core -ne 0 ]; then exit $$core; fi; if [ $$status -ne 0 ]; then exit $$status; fi; exit $$high
 
 # RECORDS
 # Variants of the benches as deck parameters set by --at, and the benches and corners that
@@ -186,6 +194,11 @@ startup-slow: clkdiv layout $(PYTHON)
 overrange: clkdiv layout $(PYTHON)
 	signoff sim $(RECORDS) overrange -j 3 --corner tt,slow_cold,fast_hot --samples 0 --at vcm=0.1,1.4 \
 	  --at overrange=0.5,-0.1 --out build/records/overrange
+
+# The ground-side amplifier with the variant's bootstrapped input chopper in place of CH_IN:
+# its loaded CMRR at vcm 1.4 V, at tt and fast_hot.
+boot-record: clkdiv $(PYTHON)
+	signoff sim records/wimshunt_boot_record.toml cmrr --corner tt,fast_hot --samples 0 --out build/records/boot_record
 
 # The sign-off options put 1 Tohm from every node to ground: the tt figures as signed off,
 # without the shunt and with a ten times weaker one.

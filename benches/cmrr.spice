@@ -1,13 +1,10 @@
 wimshunt cmrr: 100 mV peak common-mode tone, then the gain step
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
+.include wimshunt_amplifier.spice
 .include wimshunt_rejection.spice
-
-* AMPLIFIER
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
 
 * TONE AND TOLERANCE
 * tone = 0 gives the bench's floor. The 20 kHz line is a few uV on a 0.8 V output and
@@ -19,7 +16,7 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vcommon shn 0 dc {vcm} sin({vcm} {tone} {frequency})
+vcommon shn 0 dc {common} sin({common} {tone} {frequency})
 
 .control
 set num_threads=1

@@ -1,18 +1,15 @@
 wimshunt current: AVDD, DVDD and IBIAS currents over two chopping periods
-.include ../spice/wimshunt.spice
 .include ../build/clkdiv/wimshunt_clkdiv.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock.spice
 .include wimshunt_clock_points.spice
 .include wimshunt_start.spice
-
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.include wimshunt_amplifier.spice
 .param vcm=0.1
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vcommon shn 0 {vcm}
+vcommon shn 0 {common}
 iload 0 shp 0
 
 .control

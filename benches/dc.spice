@@ -1,31 +1,22 @@
 wimshunt dc: offset at zero input, then gain from a +40 mV step
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
-
-* AMPLIFIER
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
+.include wimshunt_amplifier.spice
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vcommon shn 0 {vcm}
+vcommon shn 0 {common}
 
-* CHOPPING RATIO
-* N = 16 + 2 divcode, codes 9 to 15 give 32. The first window starts on the first chopping
+* TIMELINE
+* The first window starts on the first chopping
 * edge, two CLK periods and half a chopping period after the reset release at 0.25 us. The
 * step comes one chopping period later, and the run ends one period after the gain has
 * settled, as wimshunt.measure times its windows.
-.param divcode=2
-.param period={min(16+2*divcode,32)*0.5u}
 .param chopping={period}
 .param step={1.25u+1.5*period}
 .csparam stop={step+4u+period}
-vdiv0 div0 0 {dvdd*(divcode-2*floor(divcode/2))}
-vdiv1 div1 0 {dvdd*(floor(divcode/2)-2*floor(divcode/4))}
-vdiv2 div2 0 {dvdd*(floor(divcode/4)-2*floor(divcode/8))}
-vdiv3 div3 0 {dvdd*floor(divcode/8)}
 iload 0 shp pwl(0 0 {step} 0 {step+1u} 4)
 
 .control

@@ -1,12 +1,9 @@
 wimshunt model edges: static common mode, shunt voltage and AVDD through four chopping edges
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
-
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.include wimshunt_amplifier.spice
 
 * STATIC INPUTS
 * The model bench sets vcm, vshunt and supply, AVDD's distance from the corner's.

@@ -1,11 +1,8 @@
 wimshunt model tone: 100 mV peak 20 kHz tone on the common mode or AVDD, clock stopped in one phase
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_start.spice
-
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.include wimshunt_amplifier.spice
 
 * STOPPED CLOCK
 * The converter's clock as in the Icarus benches, held low from clockstop, which falls in a low

@@ -1,12 +1,9 @@
 wimshunt overrange: +40 mV, then 20 us of over-range across the shunt, then +40 mV again
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
-
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.include wimshunt_amplifier.spice
 
 * LEVELS AND TOLERANCE
 * overrange is the shunt voltage held for 20 us: 0.5 V is ten times full scale (50 A) and

@@ -1,13 +1,10 @@
 wimshunt psrr: 100 mV peak tone on AVDD, then the gain step
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock_digital.spice
 .include wimshunt_start.spice
+.include wimshunt_amplifier.spice
 .include wimshunt_rejection.spice
-
-* AMPLIFIER
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
 .param vcm=0.1
 
 * TONE AND TOLERANCE
@@ -22,7 +19,7 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
 vavdd avddbase 0 {vdd}
 vtone avdd avddbase sin(0 {tone} {frequency})
 vdvdd dvdd 0 {dvdd}
-vcommon shn 0 {vcm}
+vcommon shn 0 {common}
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 wimshunt stability: differential and common-mode loop gain with the choppers held in phase 1
-.include ../spice/wimshunt.spice
+.include wimshunt_variant.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .param vcm=0.1
 
@@ -10,14 +10,18 @@ wimshunt stability: differential and common-mode loop gain with the choppers hel
 .subckt stability_loop avdd dvdd chop clk vmag=0 vphase=0 imag=0 iphase=0
 .include wimshunt_fixture.spice
 .include wimshunt_clock.spice
+.if (highside == 1)
+xdut avdd dvdd 0 inp inn otap otan outp outn ibias chop wimshunt_loop_high
+.else
 xdut avdd dvdd 0 inp inn otap otan outp outn ibias chop wimshunt_loop
+.endif
 vinjectp otap yp dc 0 ac {vmag}
 vinjectn otan yn dc 0 ac {vmag} {vphase}
 iinjectp 0 yp dc 0 ac {imag}
 iinjectn 0 yn dc 0 ac {imag} {iphase}
 vfeedp yp outp 0
 vfeedn yn outn 0
-vcommon shn 0 {vcm}
+vcommon shn 0 {common}
 iload 0 shp 0
 .ends stability_loop
 

@@ -1,11 +1,8 @@
 wimshunt startup: supplies ramp from zero with +40 mV applied, reset released at 20.25 us
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock.spice
-
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.include wimshunt_amplifier.spice
 
 * SEQUENCE
 * Both supplies ramp over ramp, DVDD from dvdddelay on. Reset is released midway between
@@ -16,7 +13,7 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 vavdd avdd 0 pulse(0 {vdd} 0 {ramp} 1 1)
 vdvdd dvdd 0 pulse(0 {dvdd} {dvdddelay} {ramp} 1 1)
 vreset rst_n 0 pwl(0 0 {release} 0 {release+resetrise} {dvdd})
-vcommon shn 0 {vcm}
+vcommon shn 0 {common}
 iload 0 shp 4
 
 .control

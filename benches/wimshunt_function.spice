@@ -1,14 +1,12 @@
 .include wimshunt_fixture.spice
 .include wimshunt_clock.spice
 .include wimshunt_start.spice
-
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.include wimshunt_amplifier.spice
 .param vcm=0.1
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vcommon shn 0 {vcm}
+vcommon shn 0 {common}
 
 * CONVERTER CURRENT
 * 1 A then 4 A, with a 1 A peak-to-peak triangle whose valleys fall on the rising CLK edges.

@@ -1,12 +1,9 @@
 * AMPLIFIER WITH THE CHOPPERS HELD
 * RST_N low holds CHOP low and the choppers in phase 1, for the small-signal benches.
-.include ../spice/wimshunt.spice
 .include ../spice/wimshunt_clkdiv_digital.spice
 .include wimshunt_fixture.spice
 .include wimshunt_clock.spice
-
-* AMPLIFIER, DIV = 2 FOR N = 20
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
+.include wimshunt_amplifier.spice
 .param vcm=0.1
 
 * Starting guesses: the outputs at AVDD/2 and the level shifter in its reset state.
@@ -21,5 +18,5 @@ xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n 0 dvdd 0 0 wimshunt
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vreset rst_n 0 0
-vcommon shn 0 {vcm}
+vcommon shn 0 {common}
 iload 0 shp 0

@@ -1,15 +1,10 @@
 * CASE
-* The tone's frequency and the chopping ratio, N = 16 + 2 divcode (codes 9 to 15 give 32), of
-* the rejection decks, which drive the DIV pins from div0 to div3.
+* The tone's frequency and the chopping ratio (divcode, in the amplifier's file) of the
+* rejection decks.
 * wimshunt.measure reads both from SIGNOFF_FREQUENCY and SIGNOFF_DIVCODE, so --at must give
 * the frequency as a plain number (10e3, not 10k).
-.param frequency=20e3 divcode=2
-.param period={min(16+2*divcode,32)*0.5u}
+.param frequency=20e3
 .param chopping={period}
-vdiv0 div0 0 {dvdd*(divcode-2*floor(divcode/2))}
-vdiv1 div1 0 {dvdd*(floor(divcode/2)-2*floor(divcode/4))}
-vdiv2 div2 0 {dvdd*(floor(divcode/4)-2*floor(divcode/8))}
-vdiv3 div3 0 {dvdd*floor(divcode/8)}
 
 * TIMELINE
 * As wimshunt.measure times it: the rejection window starts on the first chopping edge, 1.25 us

@@ -490,6 +490,19 @@ def test_input_units_from_extraction(tmp_path):
     assert measure.input_units(str(path)) == ["x11", "x17", "x22", "x32"]
 
 
+def test_input_units_of_the_high_side_core(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_CORE.replace("wimshunt_core ", "wimshunt_core_high ", 1))
+    assert measure.input_units(str(path)) == ["x11", "x17", "x22", "x32"]
+
+
+def test_input_units_of_another_cell_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_CORE.replace("wimshunt_core ", "wimshunt_core_spare ", 1))
+    with pytest.raises(measure.MeasureError):
+        measure.input_units(str(path))
+
+
 def test_input_units_missing_unit_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(EXTRACTED_CORE.replace("X17 j2 inb", "X17 j2 inc"))
@@ -643,16 +656,17 @@ def test_cmrr_main_with_a_garbled_frequency_fails(tmp_path, monkeypatch):
 
 
 # THE REJECTION DECKS' TIMELINE
-DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "wimshunt_rejection.spice")
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+DECKS = [os.path.join(BENCHES, "wimshunt_amplifier.spice"), os.path.join(BENCHES, "wimshunt_rejection.spice")]
 
 
 def deck_timeline(folder, code, frequency):
     """Step and stop of the rejection decks at a case, from their own lines in ngspice."""
     wanted = (".param frequency=", ".param period=", ".param cycles=", ".func whole(", ".param tones=",
               ".param step=", ".csparam stop=")
-    lines = [line for line in open(DECK).read().splitlines() if line.startswith(wanted)]
+    lines = [line for deck in DECKS for line in open(deck).read().splitlines() if line.startswith(wanted)]
     if len(lines) != len(wanted):
-        raise AssertionError(f"{DECK}: {len(lines)} of the {len(wanted)} timeline lines")
+        raise AssertionError(f"{DECKS}: {len(lines)} of the {len(wanted)} timeline lines")
     deck = folder / "timeline.sp"
     deck.write_text("\n".join(["timeline"] + lines + [f".param frequency={frequency!r} divcode={code}",
                                 ".csparam step={step}", "v1 a 0 1", "r1 a 0 1", ".control",

@@ -665,7 +665,8 @@ def figures_noise_density(data):
 
 def input_units(path):
     """Instance names of the rhigh units between ina and j1 or inb and j2 in the core that the
-    run simulated, schematic or extraction, from the cells file of the run folder."""
+    run simulated, schematic or extraction, of either variant, from the cells file of the run
+    folder."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing cells file {path}")
     units = []
@@ -673,14 +674,14 @@ def input_units(path):
     with open(path) as handle:
         for line in handle:
             fields = line.lower().split()
-            if fields[:2] == [".subckt", "wimshunt_core"]:
+            if fields[:1] == [".subckt"] and fields[1:2] in (["wimshunt_core"], ["wimshunt_core_high"]):
                 inside = True
             elif inside and fields[:1] == [".ends"]:
                 break
             elif inside and len(fields) >= 5 and fields[4] == "rhigh" and set(fields[1:3]) in ({"ina", "j1"}, {"inb", "j2"}):
                 units.append(fields[0])
     if len(units) != 4:
-        raise MeasureError(f"{path}: found {len(units)} input resistor units in wimshunt_core, not 4")
+        raise MeasureError(f"{path}: found {len(units)} input resistor units in the core, not 4")
     return units
 
 

@@ -1,0 +1,17 @@
+.include wimshunt_variant.spice
+
+* AMPLIFIER
+.if (highside == 1)
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt_high
+.else
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
+.endif
+
+* CHOPPING RATIO
+* N = 16 + 2 divcode, codes 9 to 15 give 32.
+.param divcode=2
+.param period={min(16+2*divcode,32)*0.5u}
+vdiv0 div0 0 {dvdd*(divcode-2*floor(divcode/2))}
+vdiv1 div1 0 {dvdd*(floor(divcode/2)-2*floor(divcode/4))}
+vdiv2 div2 0 {dvdd*(floor(divcode/4)-2*floor(divcode/8))}
+vdiv3 div3 0 {dvdd*floor(divcode/8)}
