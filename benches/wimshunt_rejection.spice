@@ -8,15 +8,17 @@
 
 * TIMELINE
 * As wimshunt.measure times it: the rejection window starts on the first chopping edge, 1.25 us
-* plus half a chopping period, and is the shortest that holds whole tone periods and whole
-* chopping periods, of at most eight tone periods (one tone period of five chopping periods
-* at the defaults). The gain step comes at its end, and the run ends one chopping period
-* after the gain has settled. A case without such a window stops the run with a stop time
-* below zero.
+* plus half a chopping period, or settling whole chopping periods after it, and is the shortest
+* that holds whole tone periods and whole chopping periods, of at most eight tone periods (one
+* tone period of five chopping periods at the defaults). The gain step comes at its end, and
+* the run ends one chopping period after the gain has settled. A case without such a window
+* stops the run with a stop time below zero. The high-side variant's corners set settling to
+* 1, since its held phase has another gain (design notes, held phase of the variant).
+.param settling=0
 .param cycles={1/(frequency*period)}
 .func whole(m) {abs(m*cycles-floor(m*cycles+0.5))<1e-6*m*cycles}
 .param tones={whole(1)?1:whole(2)?2:whole(3)?3:whole(4)?4:whole(5)?5:whole(6)?6:whole(7)?7:whole(8)?8:0}
-.param step={1.25u+period/2+tones/frequency}
+.param step={1.25u+period/2+settling*period+tones/frequency}
 .csparam stop={tones>0?step+4u+period:-1}
 
 * SHUNT CURRENT

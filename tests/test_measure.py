@@ -602,6 +602,26 @@ def test_cmrr_line_read_at_twice_the_tone_is_lost():
 
 
 # RUN CASE FROM THE ENVIRONMENT
+def test_settling_moves_the_window_by_whole_periods():
+    start, stop = measure.tone_window(measure.CHOP_PERIOD, 20e3, 1)
+    assert start == pytest.approx(measure.FIRST_EDGE + measure.CHOP_PERIOD, rel=1e-12)
+    assert stop - start == pytest.approx(50e-6, rel=1e-12)
+    assert measure.step_times("cmrr", settling=1)[0] == pytest.approx(measure.step_times("cmrr")[0] + 10e-6)
+    assert measure.step_times("dc", settling=1) == measure.step_times("dc")
+
+
+def test_run_settling_reads_signoff():
+    assert measure.run_settling({}) == 0
+    assert measure.run_settling({"SIGNOFF_SETTLING": "1.0"}) == 1
+    assert measure.run_settling({"SIGNOFF_SETTLING": "2"}) == 2
+
+
+@pytest.mark.parametrize("text", ["one", "0.5", "-1", "9", "nan"])
+def test_run_settling_refuses_a_wrong_value(text):
+    with pytest.raises(measure.MeasureError):
+        measure.run_settling({"SIGNOFF_SETTLING": text})
+
+
 def test_run_case_defaults_when_unset():
     assert measure.run_case({}) == (2, 20e3)
     assert measure.run_case({"SIGNOFF_DIVCODE": "", "SIGNOFF_FREQUENCY": ""}) == (2, 20e3)
@@ -660,15 +680,15 @@ BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 DECKS = [os.path.join(BENCHES, "wimshunt_amplifier.spice"), os.path.join(BENCHES, "wimshunt_rejection.spice")]
 
 
-def deck_timeline(folder, code, frequency):
+def deck_timeline(folder, code, frequency, settling=0):
     """Step and stop of the rejection decks at a case, from their own lines in ngspice."""
-    wanted = (".param frequency=", ".param period=", ".param cycles=", ".func whole(", ".param tones=",
-              ".param step=", ".csparam stop=")
+    wanted = (".param frequency=", ".param period=", ".param settling=", ".param cycles=", ".func whole(",
+              ".param tones=", ".param step=", ".csparam stop=")
     lines = [line for deck in DECKS for line in open(deck).read().splitlines() if line.startswith(wanted)]
     if len(lines) != len(wanted):
         raise AssertionError(f"{DECKS}: {len(lines)} of the {len(wanted)} timeline lines")
     deck = folder / "timeline.sp"
-    deck.write_text("\n".join(["timeline"] + lines + [f".param frequency={frequency!r} divcode={code}",
+    deck.write_text("\n".join(["timeline"] + lines + [f".param frequency={frequency!r} divcode={code} settling={settling}",
                                 ".csparam step={step}", "v1 a 0 1", "r1 a 0 1", ".control",
                                 "echo timeline $&step $&stop", ".endc", ".end"]) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
@@ -678,10 +698,11 @@ def deck_timeline(folder, code, frequency):
     return float(found[0][0]), float(found[0][1])
 
 
-@pytest.mark.parametrize("code, frequency", [(2, 20e3), (7, 20e3), (2, 10e3), (0, 20e3), (8, 10e3)])
-def test_deck_timeline_is_measures(tmp_path, code, frequency):
-    step, stop = deck_timeline(tmp_path, code, frequency)
-    expected = measure.step_times("cmrr", measure.chop_period(code), frequency)
+@pytest.mark.parametrize("code, frequency, settling", [(2, 20e3, 0), (7, 20e3, 0), (2, 10e3, 0), (0, 20e3, 0),
+                                                       (8, 10e3, 0), (2, 20e3, 1), (7, 10e3, 2)])
+def test_deck_timeline_is_measures(tmp_path, code, frequency, settling):
+    step, stop = deck_timeline(tmp_path, code, frequency, settling)
+    expected = measure.step_times("cmrr", measure.chop_period(code), frequency, settling)
     assert step == pytest.approx(expected[0], rel=1e-9) and stop == pytest.approx(expected[1], rel=1e-9)
 
 

@@ -39,15 +39,15 @@ def first_edge(period=CHOP_PERIOD):
     return RESET_RELEASE + 2 * CLOCK_PERIOD + period / 2
 
 
-def tone_window(period=CHOP_PERIOD, frequency=TONE_HZ):
-    """Rejection window from the first chopping edge: the fewest tone periods that hold a whole
-    number of chopping periods."""
+def tone_window(period=CHOP_PERIOD, frequency=TONE_HZ, settling=0):
+    """Rejection window from the first chopping edge, or settling whole chopping periods after
+    it: the fewest tone periods that hold a whole number of chopping periods."""
     if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(period) and period > 0):
         raise MeasureError(f"no rejection window for a tone of {frequency:g} Hz and a chopping period of {period:g} s")
     cycles = 1 / (frequency * period)
     for tones in range(1, MOST_TONE_PERIODS + 1):
         if abs(tones * cycles - round(tones * cycles)) < WHOLE * tones * cycles and round(tones * cycles) >= 1:
-            start = first_edge(period)
+            start = first_edge(period) + settling * period
             return start, start + tones / frequency
     raise MeasureError(f"{frequency:g} Hz and a chopping period of {period * 1e6:g} us share no whole window "
                        f"within {MOST_TONE_PERIODS} tone periods")
@@ -57,9 +57,9 @@ FIRST_EDGE = first_edge()
 CURRENT_WINDOW = (FIRST_EDGE, FIRST_EDGE + 2 * CHOP_PERIOD)
 
 
-def step_times(bench, period=CHOP_PERIOD, frequency=TONE_HZ):
+def step_times(bench, period=CHOP_PERIOD, frequency=TONE_HZ, settling=0):
     """Step time and end of run of a bench at a chopping period and, for rejection, a tone."""
-    step = tone_window(period, frequency)[1] if bench in ("cmrr", "psrr") else first_edge(period) + period
+    step = tone_window(period, frequency, settling)[1] if bench in ("cmrr", "psrr") else first_edge(period) + period
     return step, step + STEP_RAMP + STEP_SETTLED + period
 
 
@@ -70,8 +70,8 @@ def chop_period(code):
     return min(16 + 2 * int(code), 32) * CLOCK_PERIOD
 
 
-def step_windows(bench, period=CHOP_PERIOD, frequency=TONE_HZ):
-    step, stop = step_times(bench, period, frequency)
+def step_windows(bench, period=CHOP_PERIOD, frequency=TONE_HZ, settling=0):
+    step, stop = step_times(bench, period, frequency, settling)
     return (step - period, step), (stop - period, stop)
 
 
@@ -95,6 +95,19 @@ def run_case(environ):
     if case[1] <= 0:
         raise MeasureError(f"SIGNOFF_FREQUENCY is {case[1]:g}, not a tone")
     return case[0], case[1]
+
+
+def run_settling(environ):
+    """Whole chopping periods between the first chopping edge and the rejection window, from
+    SIGNOFF_SETTLING (the high-side variant's corners set it), 0 where it is unset."""
+    text = environ.get("SIGNOFF_SETTLING", "")
+    try:
+        value = float(text) if text else 0.0
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_SETTLING is {text!r}, not a number") from None
+    if not (math.isfinite(value) and value == int(value) and 0 <= value <= 4):
+        raise MeasureError(f"SIGNOFF_SETTLING is {text!r}, not a whole number of periods from 0 to 4")
+    return int(value)
 
 
 # Printed where a check fails, so that a dead or latched circuit never passes a row.
@@ -211,9 +224,9 @@ def _shunt(data):
     return data["v(shp)"] - data["v(shn)"]
 
 
-def step_input(data, bench, period=CHOP_PERIOD, frequency=TONE_HZ):
+def step_input(data, bench, period=CHOP_PERIOD, frequency=TONE_HZ, settling=0):
     """Input step between the bench's two windows, the divisor of every gain."""
-    (a0, a1), (b0, b1) = step_windows(bench, period, frequency)
+    (a0, a1), (b0, b1) = step_windows(bench, period, frequency, settling)
     t = data["time"]
     vin = _shunt(data)
     d_in = mean_over(t, vin, b0, b1) - mean_over(t, vin, a0, a1)
@@ -222,18 +235,19 @@ def step_input(data, bench, period=CHOP_PERIOD, frequency=TONE_HZ):
     return d_in
 
 
-def step_gain(data, bench, period=CHOP_PERIOD, frequency=TONE_HZ):
-    (a0, a1), (b0, b1) = step_windows(bench, period, frequency)
+def step_gain(data, bench, period=CHOP_PERIOD, frequency=TONE_HZ, settling=0):
+    (a0, a1), (b0, b1) = step_windows(bench, period, frequency, settling)
     t = data["time"]
     out = _differential(data)
     d_out = mean_over(t, out, b0, b1) - mean_over(t, out, a0, a1)
-    return d_out / step_input(data, bench, period, frequency)
+    return d_out / step_input(data, bench, period, frequency, settling)
 
 
-def loop_checks(data, bench, vdd, gain, period=CHOP_PERIOD, frequency=TONE_HZ):
+def loop_checks(data, bench, vdd, gain, period=CHOP_PERIOD, frequency=TONE_HZ, settling=0):
     """The checks that every rejection and offset run must pass before its figure counts."""
     t = data["time"]
-    start = step_windows(bench, period)[0][0] if bench not in ("cmrr", "psrr") else tone_window(period, frequency)[0]
+    start = (step_windows(bench, period)[0][0] if bench not in ("cmrr", "psrr")
+             else tone_window(period, frequency, settling)[0])
     end = t[-1]
     edges = rising_edges(t, data["ph1"], vdd / 2, start, end)
     # a window of k whole periods holds k rising edges, or k - 1 where two fall on its ends
@@ -262,11 +276,11 @@ def figures_dc(data, vdd, period=CHOP_PERIOD):
     return figures, failures
 
 
-def figures_rejection(data, vdd, bench, period=CHOP_PERIOD, frequency=TONE_HZ):
-    gain = step_gain(data, bench, period, frequency)
-    failures, edges = loop_checks(data, bench, vdd, gain, period, frequency)
+def figures_rejection(data, vdd, bench, period=CHOP_PERIOD, frequency=TONE_HZ, settling=0):
+    gain = step_gain(data, bench, period, frequency, settling)
+    failures, edges = loop_checks(data, bench, vdd, gain, period, frequency, settling)
     t = data["time"]
-    line = line_amplitude(t, _differential(data), frequency, *tone_window(period, frequency))
+    line = line_amplitude(t, _differential(data), frequency, *tone_window(period, frequency, settling))
     name = f"{bench}_db"
     rejection = 20 * math.log10(abs(gain) * TONE_PEAK / max(line, 1e-15))
     figures = {name: rejection, "gain_vv": gain, "line_uv": line * 1e6, "ph1_edges": edges}
@@ -728,7 +742,7 @@ def main(argv):
     elif bench in ("cmrr", "psrr"):
         divcode, frequency = run_case(os.environ)
         data = read_wrdata(path, TRANSIENT_COLUMNS)
-        figures, failures = figures_rejection(data, vdd, bench, chop_period(divcode), frequency)
+        figures, failures = figures_rejection(data, vdd, bench, chop_period(divcode), frequency, run_settling(os.environ))
     elif bench == "function":
         extra = [line for line in PHASE_LINES["in"] + PHASE_LINES["fb"] if line not in TRANSIENT_COLUMNS + OTHER_CHOPPERS]
         data = read_wrdata(path, TRANSIENT_COLUMNS + ["v(clk)"] + OTHER_CHOPPERS + extra)
