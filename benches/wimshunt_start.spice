@@ -8,8 +8,9 @@
 .nodeset v(xdut.xloop.xphasegen.shiftlow)={vdd} v(xdut.xloop.xphasegen.shifthigh)=0
 * The inner nodes of the ground-side core's replica strings touch nothing but the strings'
 * own channels. Without a guess at J the operating point failed at fast_hot and vcm 0 V.
-.param vstring={(20*vcm+vdd/2)/21}
-.if (highside == 0)
+* A record of the ground-side amplifier with another core sets replicas to 0.
+.param vstring={(20*vcm+vdd/2)/21} replicas=1
+.if (highside == 0 && replicas == 1)
 .nodeset v(xdut.xloop.xcore.sa1)={vstring} v(xdut.xloop.xcore.sa2)={vstring} v(xdut.xloop.xcore.sa3)={vstring}
 .nodeset v(xdut.xloop.xcore.sa4)={vstring} v(xdut.xloop.xcore.sa5)={vstring} v(xdut.xloop.xcore.sa6)={vstring}
 .nodeset v(xdut.xloop.xcore.sb1)={vstring} v(xdut.xloop.xcore.sb2)={vstring} v(xdut.xloop.xcore.sb3)={vstring}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, a second review of the plan followed later, a third review took the first whole circuit, a fourth took the landing that drew the matching core, and a fifth took the landing of the model, the divider's bench and flow, and the datasheet. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
+The plan was reviewed before design work, a second review of the plan followed later, a third review took the first whole circuit, a fourth took the landing that drew the matching core, a fifth took the landing of the model, the divider's bench and flow, and the datasheet, and a sixth took the plan of the high-side variant before its design work. Each row below is one fault that the reviews showed with a failing case, its severity, the fix that the design carries, and the test, run or row of this tree that covers it. A cover that is not built yet is named by its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,23 @@ The plan was reviewed before design work, a second review of the plan followed l
      - moderate
      - The psrr deck takes the held shunt voltage as a parameter. The project's rows run it with 40 mV held at vcm 0.1 and 1.4 V, every corner, six seeds at tt and two at each extreme corner. The lowest figure, at vcm 1.4 V, is 92 dB at fast_hot.
      - the project's rows ``psrr_loaded``, ``psrr_loaded_mismatch`` and ``psrr_loaded_mismatch_corners``; the loaded psrr in ``make convergence``
+   * - The variant's held phase had no DC state: a bootstrap capacitor is charged only while its switch is open, so from power-up in reset the phase-1 switches stay open, the noise bench's Rin share reads zero and the stability bench's feedback factor rises toward 1 (finding 29).
+     - serious
+     - Beside each bootstrapped NMOS an hv PMOS in its own n-well on the switch's input, gated by the phase's ph_b, carries the held phase statically from 1.5 V to AVDD + 50 mV. The variant's rejection windows start one chopping period after the first chopping edge, since the held phase's gain is about 2 % low at the top of the range and the first period after the release settles it.
+     - the chopper deck's held on-resistance at 1.5 V, the middle and AVDD + 25 mV; the variant's rows ``noise_high_input_path_low`` and ``noise_high_input_path_top`` (the Rin share at least 25 nV/rtHz), its stability and start-up rows; the design notes, held phase of the variant
+   * - A slope allowance of 39 Ohm/V in the loaded CMRR spends the whole 90 dB on one line, and a body at VSS leaves about 25 Ohm/V at slow_cold (finding 30).
+     - serious
+     - A line of 6 uV/V for the slope, 7.5 Ohm/V at every corner. Each switch sits in an isolbox on its input, and its bootstrap capacitor (0.79 pF) is large enough that the gate's charge at each turn-on costs little drive.
+     - the variant's row ``chopper_slope`` at every corner; its rows ``cmrr_high_loaded_low`` and ``cmrr_high_loaded_top``
+   * - With its body at VSS the bootstrapped NMOS takes its gate 6.9 V above its body, a single cascode in the gate pull-down leaves 4.4 V across its top device, and the plan named no voltage limit (finding 31).
+     - serious
+     - The limits are 3.65 V across every oxide, drain to source and junction, the isolation's own junctions aside. Every device on the top plate, the gate or the bottom plate has its body in a well on one of those nodes, the gate pull-down is three devices in series, and the isolbox was checked in a throwaway project first: the NMOS in it extracts and passes LVS with its body on the isolated well, while the isolbox itself is carried by neither extraction nor LVS.
+     - the variant's rows ``chopper_vgs``, ``chopper_vgd``, ``chopper_vgb``, ``chopper_vds``, ``chopper_junction`` and ``chopper_isolation`` at every corner; pending: the five limits at fast_hot; the design notes, isolated switch
+   * - An hv NMOS pair has about five times the PMOS pair's flicker power at 50 kHz, which could take the noise over 90 nV/rtHz (finding 32).
+     - moderate
+     - The ground-side noise bench showed the PMOS pair's flicker at 2.7 to 3.9 nV/rtHz of the OTA's share, so an NMOS pair of its area would add about 8.6 nV/rtHz. The pair (600 um2 a device) is sized by offset and by its gate capacitance at J, which a 1000 um2 pair let cost 8 degrees of differential margin.
+     - the variant's rows ``noise_high_low``, ``noise_high_top``, ``stability_dm_high_low`` and ``stability_dm_high_top``
+   * - A shared CMFB and bias fail with the mirrored first stage: its loads are NMOS near VSS, and the bias tree has no taps for the folding sources of the mirrored stage (finding 33).
+     - moderate
+     - wimshunt_cmfb_high drives the NMOS loads through a PMOS copy of its reference side's current into a replica of the OTA's cascode and load, and wimshunt_bias_high adds a 10 um PMOS unit for the folding sources and the mirrored stage's cascode gates.
+     - the variant's rows ``stability_cm_high_low``, ``stability_cm_high_top``, ``startup_high_low`` and ``startup_high_top``
