@@ -2,6 +2,8 @@
 
 wimshunt is a chopped current-sense amplifier IP for a power-management chip on IHP SG13G2. It reads a ground-side shunt at 0 to 1.5 V common mode with a gain of 20 V/V into the 2 pF sampling load of the host's ADC, and aims at 90 dB of common-mode rejection at 20 kHz on resistors that match to a few tenths of a percent. It does so by dynamic element matching: choppers swap the input and feedback resistors of a fully differential resistive-feedback amplifier, together with the first stage of its OTA, so that resistor and switch mismatch move to the chopping frequency and average out of the band. The analog blocks run from AVDD (3.0 to 3.6 V) on sg13_hv devices and rhigh resistors. The chopping clock is divided from the host's 2 MHz converter clock by a small SystemVerilog divider in the kit's 1.2 V standard cells on DVDD.
 
+Its high-side variant, wimshunt_high, reads a shunt in a supply rail, with the inputs anywhere from 1.5 V to AVDD + 50 mV, on the same ports, divider, phase generator and resistor network, with a bootstrapped input chopper and an OTA with an NMOS input pair. It is a first cut on schematics, checked at the three corners without mismatch (see High-side variant below).
+
 ## Block diagram
 
 ```
@@ -93,6 +95,30 @@ A converter that samples the output at each rising CLK edge sees the first sampl
 
 After an over-range of ten times full scale (+0.5 V across the shunt, which rails the outputs) or of reverse current (-0.1 V) for 20 us, the loop comes back without latching at every corner, and the mean over one chopping period is within 1 % of its value before 11.6 us after the return at worst, 10 us of that the mean's own window (`make overrange`, 2026-12-21 from 20:37, design notes, over-range recovery).
 
+## High-side variant
+
+wimshunt_high (spice/wimshunt_high.spice) reads a shunt that sits in a supply rail, up to the rail that feeds AVDD itself. It has the ports, gain, outputs, clocking, divider, phase generator, resistor units, bridges and CH_FB of wimshunt, and four blocks of its own.
+
+| Block | wimshunt | wimshunt_high |
+|---|---|---|
+| input chopper | CH_IN, transmission gates, inside the drawn core | wimshunt_chopper_boot: four NMOS switches, each in an isolbox on its input, with its gate lifted 2.3 to 3.3 V above the input by a 0.79 pF bootstrap capacitor, and a PMOS beside it that carries the held phase from 1.5 V up |
+| core | wimshunt_core, drawn, with replica strings at the J ends of Rf | wimshunt_core_high, schematic with estimated wire loads, no replica strings (the switch's on-resistance moves by 1.5 Ohm/V at most) |
+| OTA | PMOS pair into an NMOS folded cascode | wimshunt_ota_high: NMOS pair (600 um2 a device) into a PMOS folded cascode, the same choppers, second stage and compensation |
+| CMFB and bias | wimshunt_cmfb, wimshunt_bias | wimshunt_cmfb_high, whose output is mirrored to drive the NMOS loads through a replica of the load, and wimshunt_bias_high, with a tap for the folding sources |
+
+```
+ INP ---| CH_IN boot --- Rin1 ---+--- Rf1 --- CH_FB |--J1--| CH_VG - CH1 - NMOS stage 1 - CH2 - stage 2 |--+-- OUTP
+ INN ---|            --- Rin2 ---+--- Rf2 ---       |--J2--|                                             |--+-- OUTN
+          J from 1.51 V to 0.98 AVDD                         cmfb_high drives the NMOS loads, bias_high
+```
+
+| Port | Level in wimshunt_high |
+|---|---|
+| INP, INN | each from 1.5 V to AVDD + 50 mV, common mode from 1.5 V to AVDD + 25 mV, full scale +/-50 mV |
+| every other port | as in wimshunt |
+
+The legs carry (Vcm - AVDD/2)/(Rin + Rf) from the inputs, up to about 2 uA a side, and each bootstrap capacitor takes about 0.25 uA more from its input at the top of the range. In reset, or with CLK stopped, only the held-phase PMOS carries the input above about AVDD - 1.5 V (1.0 to 1.8 kOhm), so the gain there is about 2 % low until the first chopping period after the release has passed.
+
 ## Model, divider and datasheet
 
 The real-number model (model/wimshunt_model.sv, in Verilator) contains the divider's RTL and solves each leg of the DEM network at every time step, with every unit resistor, the switches' on-resistances against their voltages, the line and J capacitances and the bridge, and the OTA as an integrator with its gain, unity-gain frequency and input error in each phase. Its parameters are fitted at the corner and mismatch sample of each run from decks of the complete top cell, through the sign-off's own header and netlist: the common mode, shunt voltage and AVDD held through four chopping edges (resistances, settled outputs, charge per edge, each chopper's delays, the loop's time constant), and a 20 kHz tone with the clock stopped in each phase (the OTA's input error against the rate of change of the common mode). The model bench then runs the cmrr bench's timeline in the model and the transistors' cmrr deck on the same sample, and model_agreement holds the difference. The model's own loaded figure (vcm 1.4 V, 40 mV held) is held to 90 dB at tt, so that the planted CH_IN width fault moves a judged figure of the model (78.7 dB under the fault). On cases that no fit run uses, N = 30 with the 20 kHz tone and N = 20 with a 10 kHz tone, the model lies within 0.68 dB of the transistors at tt on the nominal circuit and three samples (`make model-holdout`, 2026-12-21 at 20:40). The design notes (real-number model) give the fit and the records. `make sweeps` runs the model over 20 Hz to 20 kHz at every N from 16 to 32, for CMRR at vcm 0.1 and 1.4 V and PSRR, at the three corners and the typical corner's three samples, as the spectral line and after the host's decimation filters.
@@ -139,8 +165,9 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 | `make overrange` | over-range recovery: +0.5 V or -0.1 V across the shunt for 20 us between two spells of +40 mV, at the three corners and vcm 0.1 and 1.4 V |
 | `make noise-density` | the noise bench's density from 1 kHz to 10 MHz at each corner and temperature, written to doc/noise_density.png |
 | `make datasheet` | the datasheet's table of rows and its gain and start-up curves from the last `make check` |
+| `make boot-record` | the ground-side amplifier's loaded cmrr at vcm 1.4 V with the variant's bootstrapped chopper in place of CH_IN, at tt and fast_hot (records/wimshunt_boot_record.toml) |
 
-`make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit. `python -m wimshunt.budget` prints the error budget.
+`make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit, then the high-side variant (signoff/wimshunt_high.toml), and prints each configuration's time. `python -m wimshunt.budget` prints the error budget.
 
 The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 3acf5d9 with the locked files beside it on 2026-12-21 from 21:15, on 8 cores with nothing else running, with an empty HOME. It took 14.2 minutes (850 s, exit 0): 11.0 for the spec check's 147 runs (the model bench's four among them), 2.2 for the four planted faults' runs, all caught (the CH_IN width fault twice, once by a transistor row and once by the model's), and the rest for building, the 211 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (42 of 43 spec items passed, the one failure on the pending list). One check of this change (401e95c, 21:53) failed at the layout build of a planted fault, where two KLayout runs at once removed each other's temporary files, and the layout script now gives each its own folder (design notes, planted faults). The first check (10cfda8, 20:51) and a later one (8d081aa, 22:08) each failed on one model bench run, where ngspice stopped on an empty .param line that the model's deck writer had left (design notes, model on held-aside cases). The writer now drops such lines. The check took 16.1 minutes at ed10cd1, 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
 
@@ -148,16 +175,16 @@ The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: core, chopper, ota, cmfb, bias, phasegen, the top cell wimshunt, and the divider's view in Icarus |
+| spice/ | one block a file: core, chopper, ota, cmfb, bias, phasegen, the top cell wimshunt, the divider's view in Icarus, and the high-side variant's bootstrapped chopper, core, ota, cmfb, bias tree and top cell wimshunt_high |
 | rtl/ | the divider in SystemVerilog, its Yosys script, the netlist writer and the shell of the gate netlist for Icarus |
 | logic/ | the divider's Verilator bench and its reset test |
 | flow/ | the OpenROAD flow script, its configuration, SDC and timing scripts |
 | model/ | the real-number model |
-| benches/ | the ngspice decks of the sign-off and of the records, the model's fit decks and their shared fixtures |
+| benches/ | the ngspice decks of the sign-off and of the records, the model's fit decks, the bootstrapped chopper's deck and their shared fixtures, among them the file that instantiates the top cell that a configuration selects |
 | wimshunt/ | the error budget, the measurements that the benches print, the logic benches' summary, the model's fit, sweeps and held-aside cases, the plots and the datasheet's tables |
 | sizing/ | the gm/ID and delay tables and the unit and switch sizing, with their generators |
 | layout/ | the script that draws the matching core, and its picture's renderer |
-| signoff/ | the sign-off configurations (whole circuit, drawn core), the copy of the locked limits and the pending list |
-| records/ | the configuration of the record targets (crossed corners, the phase generator's deck, the main job's bench, the slow ramp, the model's sweeps and held-aside cases, the noise density and the over-range record), and the records of the three attempts at function_sample_error |
+| signoff/ | the sign-off configurations (whole circuit, drawn core, high-side variant), the copy of the locked limits and the pending list |
+| records/ | the configuration of the record targets (crossed corners, the phase generator's deck, the main job's bench, the slow ramp, the model's sweeps and held-aside cases, the noise density and the over-range record), the record of the ground-side amplifier with the bootstrapped chopper, and the records of the three attempts at function_sample_error |
 | doc/ | the datasheet, design notes, the design review, the error budget, and the plots with the record that made each |
 | tests/ | unit tests, test inputs (cases) and planted faults |

@@ -614,3 +614,103 @@ With the strings of seven in place of the single replicas, `signoff run signoff/
 | tt | 20.0073 / 20.0073 | 20.0101 / 20.0101 | 20.0098 / 20.0098 | 0.050 % |
 | slow_cold | 20.0045 / 20.0045 | 20.0078 / 20.0078 | 20.0101 / 20.0102 | 0.051 % |
 | fast_hot | 20.0380 / 20.0336 | 20.0330 / 20.0329 | 20.0261 / 20.0260 | 0.190 % |
+## High-side variant
+
+The variant, wimshunt_high, reads a shunt in a supply rail, with INP and INN from 1.5 V to AVDD + 50 mV (architecture, High-side variant). It shares the ground-side amplifier's divider, phase generator, core units, bridges and CH_FB, and has its own input chopper (bootstrapped), OTA, CMFB and bias tree. Its rows are in signoff/wimshunt_high.toml, which `make check` runs after the ground-side configurations.
+
+### One set of decks for both variants
+
+Every deck that the variant uses includes benches/wimshunt_variant.spice, which includes both top cells and defines two parameters. highside selects the top cell with ngspice's `.if`, in benches/wimshunt_amplifier.spice (and in the stability deck, for its loop), and the variant's configuration sets it to 1 at each of its corners, so no deck is copied. The input common mode is vcm plus tracking times AVDD, so that one row can place INN just below or above a supply that differs between corners. The amplifier file also holds the DIV sources, which the decks with a fixed N = 20 now share with the dc and rejection decks. After the move the ground-side figures at tt read as before to the last digit: dc at vcm 0.75 V gave 20.0418 V/V and -1.06263 uV, cmrr at vcm 0.1 V 122.023 dB and 110.876 dB with 40 mV held (2026-12-21, 23:10).
+
+At the top of the range the rows put INN at AVDD + 5 mV rather than at AVDD + 25 mV. The function bench's 4.5 A peak then takes INP to AVDD + 50 mV, the top of the input range, and the dc bench's 40 mV puts the common mode at AVDD + 25 mV.
+
+### Isolated switch
+
+Before the bootstrapped switch was designed around an NMOS in the kit's isolbox (design review, finding 31), a throwaway project outside the tree (2026-12-21, 23:02 to 23:08) drew one hv NMOS (2 um / 0.45 um) inside a 12 um by 12 um isolbox PCell with its body tapped on the isolated p-well and the n-isolation contacted, and one hv PMOS in an n-well over the n-buried layer, and ran signoff's DRC, extraction and LVS on them, and ngspice on their schematics.
+
+- DRC was clean for both cells, including the n-buried layer and isolated NMOS rules.
+- Magic extracted the NMOS with its body on the isolated well's net, and LVS matched it against a schematic that holds the MOS alone. It extracted the lifted PMOS and matched it too.
+- The isolbox itself is carried by neither extraction nor LVS. Magic writes no device for it and no junction, only about 1 fF of wiring capacitance from the n-isolation. A schematic with the kit's isolbox diode fails LVS in signoff ("xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit"), and a netlist of our own with the diode named as the cell's extraction fails its comparison with the layout. The kit's own KLayout LVS, run by hand as a diagnostic, extracts the isolbox but fails the n-isolation port, since its rules never join the n-buried layer to the n-well tap.
+- ngspice takes the kit's isolbox subcircuit with the terminals in the order isolated well, n-isolation, substrate, as the cell was wired, and the switch conducts with its body on the input (730 Ohm for 2 um / 0.45 um at tt with Vgs 3.3 V). One 12 um box leaks 14.4 pA from the n-isolation at 3.6 V at tt and at slow_cold and 276 pA at fast_hot, and has 111 fF from the n-isolation to the well and 20 fF to the substrate.
+- A schematic that holds the MOS alone, with the isolbox diode one level up in an undrawn level, passed DRC, LVS, extraction and a simulation row, and kept the box's leakage in the simulation.
+
+So the switch's body goes on the isolated well as the plan has it, and the variant's schematics carry the isolbox diodes. Once the variant's core is drawn, the diodes move to the level above the drawn cell, with their sizes kept equal to the drawn boxes by hand, and the isolbox's own LVS stands as an open item with a 'tool:' reason.
+
+### OTA, CMFB and bias of the variant
+
+The variant's OTA is the ground-side OTA with its first stage mirrored: an NMOS pair (150 um / 4 um in 15 fingers, gm/ID 23) on a 7 uA NMOS tail, PMOS folding sources of 6.5 uA (10 um long), PMOS and NMOS cascodes and NMOS loads driven by the CMFB. CH_VG, CH1, CH2, the second stage and the compensation are the ground-side ones. A second bias tree, wimshunt_bias_high, adds the folding sources' gate (vfold, a 10 um PMOS unit) and sets vcn and vcp for the mirrored stage. The CMFB keeps the ground-side sense, reference and error pair, and drives the NMOS loads through a PMOS copy of the reference side's current into a replica of the OTA's cascode and load.
+
+The pair's size was first to come from its flicker noise (design review, finding 32). The ground-side noise bench (2026-12-21, 23:03 to 23:05, every corner at -40 and 125 C) shows that the ground-side pair's flicker is only 2.7 to 3.9 nV/rtHz of the OTA's 24 to 45 nV/rtHz input-referred share, which is mostly channel thermal noise of the pair and the folding sinks plus CH_VG and CH1. An NMOS pair of the PMOS pair's area would give about 8.6 nV/rtHz of flicker, so noise does not bind. Offset does (the NMOS threshold mismatch is 7 mV um against 4.5 mV um), and so does the pair's gate capacitance at J. The pair is 600 um2 a device, which gives 1.60 mV of OTA offset at 3 sigma (300 seeds at tt in a scratch deck).
+
+In a scratch loop of the core's units with 200 Ohm input switches and the stability bench's probes (2026-12-21, 23:24 to 23:30, choppers held), the blocks gave 116 to 120 dB of open-loop gain, 73.5 to 78.6 degrees of differential margin and 59.0 to 67.3 degrees of common-mode margin, and 40.8 to 62.2 nV/rtHz at 50 kHz, over the three corners and both ends of the range. The same scratch loop with the ground-side blocks read 2.3 to 2.6 degrees more differential margin than the stability bench, so the bench figures below are the ones that count.
+
+Failures met on the way, each with its fix:
+- The first CMFB with a mirrored output had 37 to 50 degrees of common-mode margin, worst at fast_hot: the mirror adds a pole at cmc, near 1 MHz with 37.5 um / 10 um loads fed from a half-current diode, against a 0.67 MHz crossover. Loads of 16 um / 8 um, a 2 um PMOS mirror and the error pair at gm/ID 4 (1 um / 10 um) put the crossover at 0.54 to 0.60 MHz and give 59 to 67 degrees.
+- The first cut drew 51.0 uA at tt against the ground side's 49.2 uA, the mirrored branch adding 1.5 uA. The tail went from 8 to 7 uA, the folding sources from 7 to 6.5 uA and the CMFB tail from 3 to 2 uA with a 1.5 times output mirror, which gives 48.9 uA.
+- With 1000 um2 pair devices the differential margin was 65.9 degrees at slow_cold in the scratch loop, about 63.5 expected in the bench, from the pair's gate capacitance at J. The pair went to 600 um2 (73.5 degrees).
+- Loads 5 um long, chosen for the cmc pole, raised the offset to 1.84 mV at 3 sigma. At 8 um (16 um wide) the loads give 0.27 mV sigma and the whole OTA 1.60 mV, with the common-mode margin kept.
+- An error pair of 0.5 um / 10 um left the outputs 28 to 44 mV below AVDD/2 at slow_cold, since the cmc diode and the loads sat at different drain voltages. A replica of the OTA's cascode and load in the diode branch and a 1 um / 10 um pair keep the outputs within 16 mV of AVDD/2 over the whole range.
+- With the ground-side vcn diode scaled to 0.5 uA the loads kept 0.067 V of saturation margin at fast_hot. A narrower vcn diode (0.4 um / 8 um) raises their drains to 0.32 to 0.37 V and leaves 0.14 V.
+- Folding sources on vbp's 2 um PMOS unit would give 0.59 mV sigma of input offset from the sources alone, so the second tree has a 10 um unit on vfold (0.15 mV).
+
+At the top of the range J reaches about AVDD + 0.03 V, so the PMOS diffusions of CH_VG and CH1, in their n-well at AVDD, are forward biased by up to 30 mV, and the pair's gate-to-body voltage reaches 3.63 V. The legs now carry (Vcm - AVDD/2)/(Rin + Rf) from the inputs into the outputs, up to about 2 uA a side, which the second stage's NMOS sinks.
+
+### Held phase of the variant
+
+In reset the choppers rest in phase 1, and the phase-1 switches' bootstrap capacitors have never been charged, so the held-phase PMOS alone carries the input (design review, finding 29). Its on-resistance is tens of ohms at 1.5 V, where the NMOS still conducts with its gate at AVDD, but about 1.1 kOhm at the top of the range, so in reset the gain is about 2 % low there. The outputs do follow the input from power-up, and the noise bench's Rin share (33.5 to 46.7 nV/rtHz over the corners) shows that the held phase carries it in the small-signal benches.
+
+This failed the first whole-circuit runs of the loaded cmrr and psrr at the top of the range: 72.6 and 72.2 dB at tt, AVDD - 0.1 V, 40 mV held (2026-12-21, 23:36), against 109 and 101 dB at 1.6 V and 154 and 161 dB with the shunt at zero. A run with the inner nodes saved (00:04) showed that the input switches' on-resistance moved by only 1.5 Ohm over the tone, and that the gain over each half period was steady from the second chopping period on but 0.3 % low in the first, which starts at the first chopping edge, where the rejection window began: the loop was still settling the held phase's gain step, and the step leaked into the 20 kHz line. With the window one chopping period later the same run read 98.9 dB. The rejection decks and wimshunt.measure therefore take settling, the number of whole chopping periods between the first chopping edge and the window, 0 by default so that the ground-side figures are unchanged, and the variant's corners set it to 1. A host sees the same step: the first chopping period after the release of reset, or after a stopped clock, carries the held phase's gain error.
+
+### Bootstrapped input chopper
+
+wimshunt_chopper_boot has CH_IN's ports and phases. Each of its four switches is a 36 um NMOS in four fingers, in an isolbox on its input, with a 0.79 pF bootstrap capacitor (about ten times the switch's gate). While a switch is open its capacitor charges to AVDD between VSS and a PMOS from AVDD. While it is closed, a PMOS puts the top plate on the gate and an NMOS takes the bottom plate to the input. A 4 um hv PMOS in its own n-well on the input, gated by the phase's ph_b, carries the held phase. The gate pull-down is three NMOS in series, the upper two each in its own isolated well on its source, so that none takes more than about 0.9 AVDD. The bottom plate's three NMOS share an isolated p-well on the plate inside an n-isolation on the input. The three PMOS on the top plate share one n-well drawn over the n-buried layer, whose junction to the substrate (up to 6.25 V here) is the isolation's own, and the schematic stands for it with the kit's isolbox.
+
+Its deck (benches/chopper_boot.spice) drives it through the real phase generator from a kit buffer on DVDD at 100 kHz, with CH_IN's wire loads. An input staircase (0.3 V steps to 1.5 V, 0.1 V steps to AVDD, then AVDD + 25 mV and + 50 mV, two chopping periods a level) with about 48 uA drawn from each output gives the on-resistance late in each on-phase, dc sweeps with phase 1 and then phase 2 held and no stored charge give the held on-resistance, and one chopping period with the inputs at AVDD + 50 mV gives every device's largest voltages. wimshunt/chopper.py reads the devices' terminals from the netlist that the run simulated, so a device added to the block is never missed.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Ron chopping at 1.5 V, middle, AVDD + 25 mV (Ohm) | 42.9, 43.7, 44.8 | 37.3, 38.0, 38.9 | 52.8, 53.9, 55.3 |
+| Worst slope over 1.5 V to AVDD + 25 mV (Ohm/V) | 1.33 | 1.43 | 1.50 |
+| Ron held at 1.5 V, middle, AVDD + 25 mV (Ohm) | 78, 1010, 1144 | 140, 1668, 1440 | 75, 241, 1028 |
+| Gate above the input (V) | 2.47 to 2.93 | 2.34 to 2.66 | 2.58 to 3.33 |
+| Largest oxide voltage (V) | 3.374 | 3.078 | 3.677 |
+| Largest drain to source and junction (V) | 3.376 | 3.068 | 3.687 |
+| Largest isolation junction (V) | 5.83 | 5.40 | 6.25 |
+| Bootstrap current at N = 20 (uA) | 0.44 | 0.29 | 0.90 |
+| CH_IN dead time into the new load (ns) | 3.16 to 3.28 | 3.13 to 3.28 | 3.42 to 3.54 |
+
+(`signoff sim signoff/wimshunt_high.toml chopper_boot`, three corners, 2026-12-22 at 01:52.) The slope is a fifth of its 7.5 Ohm/V, so the core of the variant leaves the replica strings out. Its on-resistance stays within 18 to 35 Ohm of CH_FB's twentieth part.
+
+The device voltages meet 3.65 V at tt and slow_cold and miss it by 27 to 37 mV at fast_hot. With the inputs at AVDD + 50 mV every device between an input and VSS (the open switch, xfollow, the held PMOS and the bottom plate's reset) already sees 3.65 V, so any edge transient reads over the limit: the bottom plate dips 37 mV below VSS at turn-on, the gate 27 mV, and onb rings by 5 to 7 mV. A 24 um reset with a longer xlinkstart gave 3.680 V and holding the pull-down until on is up gave 3.687 V, and both were reverted. The five rows stand in signoff/pending with their figures.
+
+Failures met on the way, each with its fix:
+- Ron read 3.2 kOhm at mid range at slow_cold: a helper lifted the bottom plate from on before the gate rose, xlinkstart lost its drive, xlinkoff won and xtopreset drained the top plate. The bottom plate now stays on VSS until the gate is up, by a reset driven from the inverse of the pull-down's middle node.
+- xlinkoff at 1.5 um / 0.4 um fought xlinkstart and drew about 2 mA from the top plate at fast_hot. It is 0.3 um / 2 um.
+- With a 0.49 pF capacitor the gate drive fell by 0.18 V per volt of input and the slope read 4.8 to 6.2 Ohm/V, since each turn-on pays the gate's off-state charge to its body (gate at VSS, body at the input) out of the capacitor. At 0.79 pF with the 4 um held PMOS it reads 1.3 to 1.5 Ohm/V.
+- The first staircase stepped the input while the phase-2 switches were closed, and read them without a turn-on at the new level: 22 Ohm/V from 25 mV steps against 4.8 Ohm/V. Each level now lasts two periods and only phases with a still input are read.
+- Transients stopped with "timestep too small" at switching edges: with the bottom plate's n-isolation on the plate, its dips below VSS took its junction to the substrate forward; with n-isolations on other nodes the inner junction stalled on the top plate and on AVDD. It also failed with ideal capacitors and no isolboxes, and chgtol or abstol only moved the failure. The deck now has breakpoints 2 to 9 ns after each CHOP edge, the bottom-plate reset is stronger and xlinkstart sits on the substrate.
+- The phase-2 held sweep lost its operating point at fast_hot when it started from the phase-1 sweep's last solution. The deck resets between analyses.
+- A NAND for the bottom-plate reset left its series node floating and on's ring took it 0.1 V below VSS, 3.71 V across one device, and an inverter with a weak pull-up was kicked 0.26 V below VSS at turn-off. A plain inverter of the middle node serves.
+- xlinkstart saw 3.685 V with link at AVDD and on ringing 85 mV below VSS. A cascode with its gate on AVDD takes it.
+- With 1.5 um pull-down devices the next switch came on 0.58 ns before the last went off at fast_hot. At 2 um it is 1.2 ns clear.
+- A kick capacitor from onb onto link let the top plate stay lifted after the gate was down, 4.8 V across xlink, and was removed.
+- wrdata printed two time points a few fs apart alike at 10 digits, and the measurement refused the file. The deck writes 15 digits.
+
+The gate's gap between one switch going off and the next going on is 2.1 to 5.5 ns, about 2 ns longer than the dead time on the phase lines, so the input is interrupted up to 2 ns longer than CH_FB at each edge, near the gain budget's 0.05 % line for unequal dead time. Each on-phase takes about C_boot times the input from the input through the bottom plate, about 0.25 uA per input at the top at N = 20, which the deck does not measure.
+
+In the whole circuit the variant's first operating points failed at fast_hot with an earlier version of the chopper, with ngspice's transient fallback stopping at the outer diode of a pull-down well (2026-12-22, 00:45). The final chopper converged there.
+
+### Ground-side record with the bootstrapped chopper
+
+`make boot-record` runs the ground-side amplifier's loaded cmrr bench (vcm 1.4 V, 40 mV held) with the variant's core, that is the bootstrapped chopper in place of CH_IN and no replica strings, since the chopper's slope needs none (records/wimshunt_boot_record.toml, whose core file gives the variant's core the ground-side core's name, on schematics). The signed-off circuit does not change.
+
+| Corner | Signed off (drawn core, CH_IN with replica strings) | With the bootstrapped chopper |
+|---|---|---|
+| tt | 101.36 dB | 110.26 dB |
+| fast_hot | 95.25 dB | 97.00 dB |
+
+(Record of 2026-12-22 at 01:53; the signed-off figures from the CI check of 3acf5d9.) The chopper gains 8.9 dB at tt but only 1.7 dB at fast_hot, where the ground-side amplifier's loaded CMRR is set by another line: at fast_hot it reads 98.6 dB at vcm 0.1 V too, where CH_IN's slope is small. We do not adopt it in the ground-side amplifier now. It would add four 0.79 pF capacitors and eleven wells to the drawn core, which signoff's extraction and LVS cannot yet carry, its device-voltage rows are open at fast_hot, and it would leave the worst corner's figure nearly where it is. The question comes back once the variant's core is drawn and the line that sets fast_hot is known.
+
+### Node shunt of the variant
+
+The variant's first full run (2026-12-22 from 01:55) lost its operating point in eleven runs, at fast_hot in most benches and at tt in a noise and a start-up run, with ngspice's transient fallback stopping at an isolbox diode of the chopper. With reset held, the bootstrap switches' inner nodes (top plates, gates, links, the pull-downs' middle nodes) are held only by leakage and by weak devices. A shunt of 10 Gohm on every node, in place of the ground-side configuration's 1 Tohm, found every operating point but one, a noise run at slow_cold and 125 C, vcm 1.5 V, and one start-up run at slow_cold, vcm 1.5 V, stopped with "timestep too small" at a switch's isolbox 7 us into the supply ramp (02:05). At 1 Gohm both ran (62.2 nV/rtHz and 31.5 us), but that shunt is no longer a simulator's aid: it raised the gain by 0.3 % to 20.07 to 20.11 V/V, and the chopper deck's slope to 15.8 to 20.5 Ohm/V, since the weak devices that hold the link and top-plate nodes (xlinkhold, xtopreset) lose to 3 nA (02:13). The variant's configuration keeps 10 Gohm, where the chopper deck's on-resistance reads 1.2 to 2.1 Ohm above its figures at 1 Tohm and its slope 1.72 to 2.06 Ohm/V against 1.33 to 1.50 Ohm/V, and the three rows of the two runs that fail stand in signoff/pending. The same figures say that the chopper's held nodes rely on currents of a few nA, which junction leakage at 125 C approaches, so the next cut strengthens xlinkhold and xtopreset and gives the held nodes a defined level in reset.
