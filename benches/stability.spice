@@ -10,10 +10,10 @@ wimshunt stability: differential and common-mode loop gain with the choppers hel
 .subckt stability_loop avdd dvdd chop clk vmag=0 vphase=0 imag=0 iphase=0
 .include wimshunt_fixture.spice
 .include wimshunt_clock.spice
-.if (highside == 1)
-xdut avdd dvdd 0 inp inn otap otan outp outn ibias chop wimshunt_loop_high
-.else
+.if (highside == 0)
 xdut avdd dvdd 0 inp inn otap otan outp outn ibias chop wimshunt_loop
+.else
+xdut avdd dvdd 0 inp inn otap otan outp outn ibias chop wimshunt_loop_high
 .endif
 vinjectp otap yp dc 0 ac {vmag}
 vinjectn otan yn dc 0 ac {vmag} {vphase}

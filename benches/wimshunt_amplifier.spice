@@ -1,10 +1,12 @@
 .include wimshunt_variant.spice
 
 * AMPLIFIER
-.if (highside == 1)
-xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt_high
-.else
+* The ground-side instance stands in the first branch. With it in the .else branch, ngspice drew
+* other mismatch values for the same seed, and the ground-side samples changed.
+.if (highside == 0)
 xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt
+.else
+xdut avdd dvdd 0 inp inn outp outn ibias clk rst_n div0 div1 div2 div3 wimshunt_high
 .endif
 
 * CHOPPING RATIO

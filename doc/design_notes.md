@@ -622,6 +622,8 @@ The variant, wimshunt_high, reads a shunt in a supply rail, with INP and INN fro
 
 Every deck that the variant uses includes benches/wimshunt_variant.spice, which includes both top cells and defines two parameters. highside selects the top cell with ngspice's `.if`, in benches/wimshunt_amplifier.spice (and in the stability deck, for its loop), and the variant's configuration sets it to 1 at each of its corners, so no deck is copied. The input common mode is vcm plus tracking times AVDD, so that one row can place INN just below or above a supply that differs between corners. The amplifier file also holds the DIV sources, which the decks with a fixed N = 20 now share with the dc and rejection decks. After the move the ground-side figures at tt read as before to the last digit: dc at vcm 0.75 V gave 20.0418 V/V and -1.06263 uV, cmrr at vcm 0.1 V 122.023 dB and 110.876 dB with 40 mV held (2026-12-21, 23:10).
 
+The first form of the amplifier file put the variant's instance in the first branch of the `.if` and the ground-side one in the `.else`. The nominal figures were unchanged, but the CI check of e5d2bb3 (2026-12-22 from 02:22) drew other mismatch values for the same seeds: cmrr_stretch read 110.4 dB worst against 111.9 dB, and two loaded cmrr samples and one model fit stopped with "timestep too small". Runs of one sample's deck at its operating point showed that the ground-side instance draws the old values when it stands in the first branch, or outside any `.if`, and other values from the `.else` branch, wherever the instance sits in the deck. The ground-side instance now stands first. The variant, whose instance now stands in the `.else`, has no mismatch rows yet, and its draws are to be checked the same way when they come.
+
 At the top of the range the rows put INN at AVDD + 5 mV rather than at AVDD + 25 mV. The function bench's 4.5 A peak then takes INP to AVDD + 50 mV, the top of the input range, and the dc bench's 40 mV puts the common mode at AVDD + 25 mV.
 
 ### Isolated switch
