@@ -102,7 +102,7 @@ wimshunt_high (spice/wimshunt_high.spice) reads a shunt that sits in a supply ra
 | Block | wimshunt | wimshunt_high |
 |---|---|---|
 | input chopper | CH_IN, transmission gates, inside the drawn core | wimshunt_chopper_boot: four NMOS switches, each in an isolbox on its input, with its gate lifted 2.3 to 3.3 V above the input by a 0.79 pF bootstrap capacitor, and a PMOS beside it that carries the held phase from 1.5 V up |
-| core | wimshunt_core, drawn, with replica strings at the J ends of Rf | wimshunt_core_high, schematic with estimated wire loads, no replica strings (the switch's on-resistance moves by 1.5 Ohm/V at most) |
+| core | wimshunt_core, drawn, with replica strings at the J ends of Rf | wimshunt_core_high, schematic with estimated wire loads, no replica strings (the switch's on-resistance moves by about 2 Ohm/V at most) |
 | OTA | PMOS pair into an NMOS folded cascode | wimshunt_ota_high: NMOS pair (600 um2 a device) into a PMOS folded cascode, the same choppers, second stage and compensation |
 | CMFB and bias | wimshunt_cmfb, wimshunt_bias | wimshunt_cmfb_high, whose output is mirrored to drive the NMOS loads through a replica of the load, and wimshunt_bias_high, with a tap for the folding sources |
 
@@ -118,6 +118,59 @@ wimshunt_high (spice/wimshunt_high.spice) reads a shunt that sits in a supply ra
 | every other port | as in wimshunt |
 
 The legs carry (Vcm - AVDD/2)/(Rin + Rf) from the inputs, up to about 2 uA a side, and each bootstrap capacitor takes about 0.25 uA more from its input at the top of the range. In reset, or with CLK stopped, only the held-phase PMOS carries the input above about AVDD - 1.5 V (1.0 to 1.8 kOhm), so the gain there is about 2 % low until the first chopping period after the release has passed.
+
+The figures below come from the CI check of f3383d2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22 from 02:50), on schematics with estimated wire loads and no mismatch. Rows named low, middle and top run at 1.5 V, the middle of the range and AVDD + 25 mV (INN at AVDD + 5 mV, so that INP reaches AVDD + 50 mV at the function bench's 4.5 A peak); the cmrr and psrr rows centre the tone at 1.6 V and at AVDD - 0.1 V, and "loaded" holds 40 mV across the shunt. The column "Divider" names the divider's view as in the results above. The rejection windows start one chopping period after the first chopping edge (design notes, held phase of the variant). Rows marked pending stand in signoff/pending with their figures.
+
+| Row | Limit | Figure | Where | Divider | Status |
+|---|---|---|---|---|---|
+| function_high_tt | 19.8 to 20.2 V/V | 20.03 | tt | Icarus | met |
+| function_high_low | 19.8 to 20.2 V/V | 19.96 to 20.02 | three corners | Icarus | met |
+| function_high_middle | 19.8 to 20.2 V/V | 19.96 to 20.03 | three corners | Icarus | met |
+| function_high_top | 19.8 to 20.2 V/V | 19.96 to 20.05 | three corners | Icarus | met |
+| gain_high_low | 19.8 to 20.2 V/V | 19.95 to 20.02 | three corners | Icarus | met |
+| gain_high_middle | 19.8 to 20.2 V/V | 19.95 to 20.03 | three corners | Icarus | met |
+| gain_high_top | 19.8 to 20.2 V/V | 19.95 to 20.04 | three corners | Icarus | met |
+| offset_high_low | -30 to 30 uV | 0.00221 to 0.00311 | three corners | Icarus | met |
+| offset_high_middle | -30 to 30 uV | 0.00184 to 0.00232 | three corners | Icarus | met |
+| offset_high_top | -30 to 30 uV | 0.00204 to 0.00244 | three corners | Icarus | met |
+| cmrr_high_low | 90 dB min | 156.6 to 162.5 (worst fast_hot) | three corners | Icarus | met |
+| cmrr_high_top | 90 dB min | 155.4 to 162.4 (worst fast_hot) | three corners | Icarus | met |
+| cmrr_high_loaded_low | 90 dB min | 94.97 to 112.6 (worst fast_hot) | three corners | Icarus | met |
+| cmrr_high_loaded_top | 90 dB min | 93.12 to 107.5 (worst fast_hot) | three corners | Icarus | met |
+| psrr_high_low | 80 dB min | 162.1 to 166.2 (worst fast_hot) | three corners | Icarus | met |
+| psrr_high_top | 80 dB min | 161.7 to 167.6 (worst fast_hot) | three corners | Icarus | met |
+| psrr_high_loaded_low | 80 dB min | 93.01 to 107.6 (worst slow_cold) | three corners | Icarus | met |
+| psrr_high_loaded_top | 80 dB min | 91.77 to 105.3 (worst fast_hot) | three corners | Icarus | met |
+| noise_high_low | 90 nV/rtHz max | 41.11 to 57.23 in five runs, no value at slow_cold and 125 C | three corners, -40 and 125 C | Icarus | pending |
+| noise_high_top | 90 nV/rtHz max | 40.97 to 61.62 (worst slow_cold) | three corners, -40 and 125 C | Icarus | met |
+| noise_high_input_path_low | 25 nV/rtHz min | 33.52 to 43.27 in five runs, no value at slow_cold and 125 C | three corners, -40 and 125 C | Icarus | pending |
+| noise_high_input_path_top | 25 nV/rtHz min | 33.53 to 46.73 (worst fast_hot) | three corners, -40 and 125 C | Icarus | met |
+| supply_current_high | 80 uA max | 51.18 | tt | transistors | met |
+| stability_dm_high_low | 60 deg min | 73.47 to 78.23 (worst slow_cold) | three corners | Icarus | met |
+| stability_dm_high_top | 60 deg min | 73.07 to 78.10 (worst slow_cold) | three corners | Icarus | met |
+| stability_cm_high_low | 50 deg min | 59.04 to 67.11 (worst fast_hot) | three corners | Icarus | met |
+| stability_cm_high_top | 50 deg min | 59.97 to 67.28 (worst fast_hot) | three corners | Icarus | met |
+| startup_high_low | 100 us max | 31.50 in two runs, no value at slow_cold | three corners | Icarus | pending |
+| startup_high_top | 100 us max | 31.50 to 33.00 (worst fast_hot) | three corners | Icarus | met |
+| chopper_slope | 7.5 ohm/V max | 1.718 to 2.063 (worst fast_hot) | three corners | | met |
+| chopper_on_resistance | 250 ohm max | 40.17 to 57.38 (worst fast_hot) | three corners | | met |
+| chopper_vgs | 3.65 V max | 3.074 to 3.678 (worst fast_hot) | three corners | | pending |
+| chopper_vgd | 3.65 V max | 3.074 to 3.678 (worst fast_hot) | three corners | | pending |
+| chopper_vgb | 3.65 V max | 3.074 to 3.678 (worst fast_hot) | three corners | | pending |
+| chopper_vds | 3.65 V max | 3.068 to 3.687 (worst fast_hot) | three corners | | pending |
+| chopper_junction | 3.65 V max | 3.068 to 3.687 (worst fast_hot) | three corners | | pending |
+| chopper_isolation | 10.8 V max | 5.396 to 6.245 (worst fast_hot) | three corners | | met |
+
+The chopper rows come from its own deck (benches/chopper_boot.spice) through the phase generator, with the inputs at AVDD + 50 mV for the device voltages. Five device-voltage rows miss 3.65 V at fast_hot by 27 to 37 mV, the edges' dips below VSS on top of the 3.65 V that any device between an input and VSS sees there. Three rows have one run each with no value: with reset held, the bootstrap switches' inner nodes are held by leakage alone, and the operating point of one noise run and the supply ramp of one start-up run at slow_cold do not converge at the configuration's 10 Gohm node shunt (design notes, node shunt of the variant). The variant has no mismatch rows yet and is not drawn, and both stand in signoff/pending under keys of their own.
+
+Built into the ground-side amplifier in place of CH_IN, the bootstrapped chopper raises the loaded CMRR at vcm 1.4 V from 101.4 to 110.3 dB at tt and from 95.3 to 97.0 dB at fast_hot (`make boot-record`, 2026-12-22 at 01:53). The ground-side amplifier keeps CH_IN for now (design notes, ground-side record with the bootstrapped chopper).
+
+| Configuration | Time in the CI check of f3383d2 | Verdict |
+|---|---|---|
+| signoff/wimshunt_core.toml | 16 s | SIGNOFF PASS |
+| signoff/wimshunt.toml | 899 s (756 s of spec runs, 142 s of planted faults) | SIGNOFF OPEN, 42 of 43 spec items |
+| signoff/wimshunt_high.toml | 375 s | SIGNOFF OPEN, 29 of 37 spec items |
+| whole check, building and unit tests included | 1340 s (22.3 minutes) | exit 0 |
 
 ## Model, divider and datasheet
 
@@ -169,7 +222,7 @@ The record targets run the benches with deck parameters set by `signoff sim --at
 
 `make check` signs off the drawn core alone first (`signoff run signoff/wimshunt_core.toml`: DRC, LVS, extraction and its ratio row), then the whole circuit, then the high-side variant (signoff/wimshunt_high.toml), and prints each configuration's time. `python -m wimshunt.budget` prints the error budget.
 
-The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 3acf5d9 with the locked files beside it on 2026-12-21 from 21:15, on 8 cores with nothing else running, with an empty HOME. It took 14.2 minutes (850 s, exit 0): 11.0 for the spec check's 147 runs (the model bench's four among them), 2.2 for the four planted faults' runs, all caught (the CH_IN width fault twice, once by a transistor row and once by the model's), and the rest for building, the 211 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (42 of 43 spec items passed, the one failure on the pending list). One check of this change (401e95c, 21:53) failed at the layout build of a planted fault, where two KLayout runs at once removed each other's temporary files, and the layout script now gives each its own folder (design notes, planted faults). The first check (10cfda8, 20:51) and a later one (8d081aa, 22:08) each failed on one model bench run, where ngspice stopped on an empty .param line that the model's deck writer had left (design notes, model on held-aside cases). The writer now drops such lines. The check took 16.1 minutes at ed10cd1, 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
+The CI check of this tree ran on a clean clone of f3383d2 with a fresh empty HOME on 2026-12-22 from 02:50 and took 22.3 minutes (1340 s, exit 0), of which the ground-side configurations took 15.3 and the variant's 6.3 (table in High-side variant above); the ground-side rows read the figures below again, the stretch rows to the last digit. The check before it (e5d2bb3, 02:22) failed, since the top cell's `.if` then drew other mismatch values for the ground-side samples (design notes, high-side variant). The CI check (`.ci/run`, which installs what it uses and calls `make check`) ran on a clean clone of 3acf5d9 with the locked files beside it on 2026-12-21 from 21:15, on 8 cores with nothing else running, with an empty HOME. It took 14.2 minutes (850 s, exit 0): 11.0 for the spec check's 147 runs (the model bench's four among them), 2.2 for the four planted faults' runs, all caught (the CH_IN width fault twice, once by a transistor row and once by the model's), and the rest for building, the 211 unit tests and the drawn core's configuration. The slowest bench is the function bench with the divider's transistors. The drawn core's configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN (42 of 43 spec items passed, the one failure on the pending list). One check of this change (401e95c, 21:53) failed at the layout build of a planted fault, where two KLayout runs at once removed each other's temporary files, and the layout script now gives each its own folder (design notes, planted faults). The first check (10cfda8, 20:51) and a later one (8d081aa, 22:08) each failed on one model bench run, where ngspice stopped on an empty .param line that the model's deck writer had left (design notes, model on held-aside cases). The writer now drops such lines. The check took 16.1 minutes at ed10cd1, 28.6 and 31.4 minutes before the transient benches with the divider in Icarus drove CLK with a sine through the bridge's threshold, and 13.2 minutes before the model, logic and flow benches (design notes, cost of the CI check).
 
 ## Tree
 
