@@ -1,10 +1,9 @@
-import math
 import os
 import sys
 
 import numpy as np
 
-from wimshunt.measure import MeasureError, mean_over, read_wrdata, rising_edges
+from wimshunt.measure import MeasureError, falling_edges, mean_over, read_wrdata, rising_edges, run_folder
 
 # BENCH
 # benches/chopper_boot.spice: both inputs on the node in, each output through TEST_OHMS to a
@@ -231,10 +230,6 @@ def device_voltages(devices, vectors, ground="0"):
 
 
 # ON-RESISTANCE
-def falling_edges(t, y, level):
-    return rising_edges(t, -y, -level)
-
-
 def chopping_reads(data, vdd):
     """On-resistance and gate drive (gate less input) of each switch late in each of its
     on-phases over which the input stood still from just before the phase began, as
@@ -355,8 +350,8 @@ def gate_gaps(data, level=None):
     level = GATE_OFF if level is None else level
     t = data["time"]
     gaps = []
+    gate = {name: gate for name, *_, gate in SWITCHES}
     for first, second in (("as", "bc"), ("bc", "as"), ("bs", "ac"), ("ac", "bs")):
-        gate = {name: gate for name, *_, gate in SWITCHES}
         off = falling_edges(t, data[gate[first]] - data["v(in)"], level)
         on = rising_edges(t, data[gate[second]] - data["v(in)"], level)
         for edge in off:
@@ -436,12 +431,7 @@ def figures_chopper(folder, vdd):
 def main(argv):
     if len(argv) > 1:
         raise MeasureError("usage: python -m wimshunt.chopper [FOLDER]")
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
-    if math.isnan(vdd):
-        raise MeasureError("SIGNOFF_VDD is not set")
+    folder, vdd = run_folder(argv[0] if argv else None)
     figures, notes = figures_chopper(folder, vdd)
     for note in notes:
         print(note)

@@ -716,6 +716,18 @@ def read_noise(path):
 
 
 # COMMAND
+def run_folder(given=None):
+    """The run folder (given, else SIGNOFF_DIR) and the corner's AVDD (SIGNOFF_VDD) of a post
+    command."""
+    folder = given or os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
+    if math.isnan(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return folder, vdd
+
+
 TRANSIENT_COLUMNS = ["v(outp)", "v(outn)", "v(shp)", "v(shn)", "ph1"]
 OTHER_CHOPPERS = ["in_ph1", "vg_ph1", "c1_ph1", "c2_ph1"]
 # ph1, ph1b, ph2, ph2b of CH_IN and CH_FB, as the function deck writes them
@@ -729,12 +741,7 @@ def main(argv):
     if len(argv) not in (1, 2):
         raise MeasureError("usage: python -m wimshunt.measure BENCH [FOLDER]")
     bench = argv[0]
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
-    if math.isnan(vdd):
-        raise MeasureError("SIGNOFF_VDD is not set")
+    folder, vdd = run_folder(argv[1] if len(argv) == 2 else None)
     path = os.path.join(folder, f"{bench}.data")
     if bench == "dc":
         divcode, _ = run_case(os.environ)
